@@ -1,0 +1,184 @@
+# flow/bench_function.tcl -- functional check of a D flip-flop netlist in ngspice.
+# usage: tclsh flow/bench_function.tcl <netlist.spice> <cell> <tt|ss|ff> <outdir> [pattern.txt]
+#   pattern defaults to tests/cases/1_dfftg/function_pattern.txt (one bit per line, # comments).
+# Prints "RESULT function_<corner> PASS" (exit 0) or "RESULT function_<corner> FAIL <details>"
+# (exit 1); set-up or simulator errors print one line "ERROR: bench_function: <reason>" (exit 1).
+#
+# Netlist handling: the netlist is copied into <outdir>/dut.spice with
+#  - M cards turned into X calls ("MMN_C1 ..." -> "XMMN_C1 ..."): in the kit the lv MOS models
+#    sg13_lv_nmos/pmos are subcircuits wrapping the PSP OSDI model, so an M card naming them
+#    does not resolve in ngspice. X cards (xschem sim netlist, kit SPICE, Magic extraction) pass.
+#  - xschem's commented "**.subckt"/"**.ends" (simulation-mode netlist) uncommented,
+#  - ".end" dropped.
+# So the schematic CDL (build/<cell>/<cell>.cdl) is the intended input; the xschem _sim.spice
+# and Magic's extracted netlists work too. The DUT is instantiated by pin name (D CLK Q VDD VSS)
+# in the order of its .subckt line.
+#
+# Fixture (function only, not timing): ideal ramp -> sg13g2_inv_1 shaper (+3 dummy inv_1 loads)
+# -> sg13g2_inv_1 driver (+3 dummy loads) -> DUT pin, for CLK and for D; Q drives 14 sg13g2_inv_1
+# inputs. Drivers/dummies (vdrv) and loads (vload) have their own supplies. The ramp time is a
+# fixed 50 ps (not the corner's calibrated FO4 slew: this bench only checks function).
+# Timing: rising CLK edge k at t0 + k*T; D takes bit k+1 at 0.25*T after edge k; Q is sampled
+# 0.1*T before edge k+1 and must equal bit k (> 0.8 VDD for 1, < 0.2 VDD for 0).
+
+proc err {msg} { puts stderr "ERROR: bench_function: $msg"; exit 1 }
+
+if {[llength $argv] < 4 || [llength $argv] > 5} {
+    err "usage: tclsh flow/bench_function.tcl <netlist.spice> <cell> <tt|ss|ff> <outdir> \[pattern.txt\]"
+}
+lassign $argv netlist cell corner outdir patfile
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {$patfile eq ""} { set patfile [file join $root tests cases 1_dfftg function_pattern.txt] }
+
+# corner: model section, VDD, temperature, clock period
+array set CORNER {
+    tt {mos_tt 1.20  25 2.0e-9}
+    ss {mos_ss 1.08 125 4.0e-9}
+    ff {mos_ff 1.32 -40 2.0e-9}
+}
+if {![info exists CORNER($corner)]} { err "unknown corner '$corner' (tt, ss or ff)" }
+lassign $CORNER($corner) libsec vdd temp T
+
+if {![file isfile $netlist]} { err "netlist not found: $netlist" }
+if {![file isfile $patfile]} { err "pattern file not found: $patfile" }
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { set ::env(PDK_ROOT) /opt/pdk }
+set ::env(PDK) ihp-sg13g2
+set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+set spiceinit [file join $kit libs.tech ngspice .spiceinit]
+set corlib [file join $kit libs.tech ngspice models cornerMOSlv.lib]
+set stdlib [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+foreach f [list $spiceinit $corlib $stdlib] { if {![file isfile $f]} { err "kit file missing: $f" } }
+
+# ---- pattern
+set bits {}
+set f [open $patfile]
+foreach line [split [read $f] \n] {
+    regsub {#.*} $line {} line
+    foreach tok [split [string map {, " "} $line]] {
+        if {$tok eq ""} continue
+        if {$tok ni {0 1}} { close $f; err "bad bit '$tok' in $patfile" }
+        lappend bits $tok
+    }
+}
+close $f
+set N [llength $bits]
+if {$N < 2} { err "pattern $patfile has fewer than 2 bits" }
+
+# ---- netlist: copy with M->X, find the .subckt line of <cell>
+file mkdir $outdir
+set outdir [file normalize $outdir]
+set f [open $netlist]; set src [read $f]; close $f
+set out {}; set ports {}; set found 0; set inports 0
+foreach line [split $src \n] {
+    set t [string trim $line]
+    if {[regexp -nocase {^\*\*\.(subckt|ends)\y(.*)$} $t -> kw rest]} { set line ".$kw$rest"; set t $line }
+    if {[regexp -nocase {^\.end$} $t]} continue
+    if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $t -> name rest] && [string equal -nocase $name $cell]} {
+        if {$found} { err "two .subckt $cell in $netlist" }
+        set found 1
+        foreach p $rest { if {[string first = $p] < 0} { lappend ports $p } }
+        set inports 1
+    } elseif {$inports && [regexp {^\+(.*)$} $t -> rest]} {
+        # port list continued on "+" lines
+        foreach p $rest { if {[string first = $p] < 0} { lappend ports $p } }
+    } else {
+        set inports 0
+    }
+    if {[regexp -nocase {^m} $t]} { set line "X$t" }
+    lappend out $line
+}
+if {!$found} { err "no .subckt $cell in $netlist" }
+set f [open [file join $outdir dut.spice] w]; puts $f [join $out \n]; close $f
+
+array set net {D d_dut CLK clk_dut Q q VDD vdd_dut VSS 0}
+set conn {}; set seen {}
+foreach p $ports {
+    set P [string toupper $p]
+    if {![info exists net($P)]} { err "unexpected pin '$p' on .subckt $cell (want D CLK Q VDD VSS)" }
+    lappend conn $net($P); lappend seen $P
+}
+foreach P {D CLK Q VDD VSS} { if {$P ni $seen} { err "pin $P missing on .subckt $cell" } }
+
+# ---- waveforms
+set tr 50e-12
+set t0 $T                          ;# first rising edge of the ideal clock
+set tstop [expr {$t0 + $N * $T}]
+proc fmt {x} { return [format %.6g $x] }
+set hi $vdd
+# ideal D: bit0 until t0+0.25T, then bit k from edge k-1 +0.25T
+set dpwl [list 0 [expr {[lindex $bits 0] * $hi}]]
+set cur [lindex $bits 0]
+for {set k 1} {$k < $N} {incr k} {
+    set b [lindex $bits $k]
+    set tc [expr {$t0 + ($k - 1) * $T + 0.25 * $T}]
+    lappend dpwl [fmt $tc] [expr {$cur * $hi}] [fmt [expr {$tc + $tr}]] [expr {$b * $hi}]
+    set cur $b
+}
+
+set deck {}
+lappend deck "* function bench: $cell corner $corner (generated by flow/bench_function.tcl)"
+lappend deck ".lib $corlib $libsec"
+lappend deck ".include $stdlib"
+lappend deck ".include [file join $outdir dut.spice]"
+lappend deck ".temp $temp"
+lappend deck ".param vdd=$vdd"
+lappend deck "Vdut vdd_dut 0 $vdd"
+lappend deck "Vdrv vdrv 0 $vdd"
+lappend deck "Vload vload 0 $vdd"
+lappend deck "Vclk clk_in 0 PULSE(0 $vdd [fmt [expr {$t0 - $tr/2}]] $tr $tr [fmt [expr {$T/2 - $tr}]] [fmt $T])"
+lappend deck "Vd d_in 0 PWL([join $dpwl { }])"
+foreach {in mid pin} {clk_in clk_b clk_dut d_in d_b d_dut} {
+    lappend deck "Xs_$in $mid $in vdrv 0 sg13g2_inv_1"
+    lappend deck "Xd_$in $pin $mid vdrv 0 sg13g2_inv_1"
+    foreach i {1 2 3} {
+        lappend deck "Xms${i}_$in dm_${in}_$i $mid vdrv 0 sg13g2_inv_1"
+        lappend deck "Xmd${i}_$in dd_${in}_$i $pin vdrv 0 sg13g2_inv_1"
+    }
+}
+lappend deck "Xdut [join $conn { }] $cell"
+for {set i 1} {$i <= 14} {incr i} { lappend deck "Xl$i ql$i q vload 0 sg13g2_inv_1" }
+lappend deck ".control"
+lappend deck "tran 10p [fmt $tstop]"
+for {set k 0} {$k < $N} {incr k} {
+    set ts [expr {$t0 + ($k + 1) * $T - 0.1 * $T}]
+    lappend deck "meas tran q$k find v(q) at=[fmt $ts]"
+    lappend deck "echo QMEAS $k \$&q$k"
+}
+lappend deck ".endc"
+lappend deck ".end"
+set deckf [file join $outdir function_$corner.spice]
+set f [open $deckf w]; puts $f [join $deck \n]; close $f
+file copy -force $spiceinit [file join $outdir .spiceinit]
+
+# ---- run
+set pwd [pwd]; cd $outdir
+set t_start [clock milliseconds]
+set rc [catch {exec ngspice -b [file tail $deckf] 2>@1} log]
+set dt [expr {([clock milliseconds] - $t_start) / 1000.0}]
+cd $pwd
+set lf [open [file join $outdir function_$corner.log] w]; puts $lf $log; close $lf
+
+array set got {}
+foreach line [split $log \n] {
+    if {[regexp {^QMEAS (\d+) (\S+)} $line -> k v] && [string is double -strict $v]} { set got($k) $v }
+}
+if {[array size got] != $N} {
+    set why [lindex [regexp -inline -nocase {[^\n]*error[^\n]*} $log] 0]
+    if {$why eq ""} { set why "only [array size got] of $N Q samples measured" }
+    err "ngspice run failed ($corner): $why (log: $outdir/function_$corner.log)"
+}
+
+set bad {}; set seq {}
+for {set k 0} {$k < $N} {incr k} {
+    set v $got($k); set e [lindex $bits $k]
+    if {$v > 0.8 * $vdd} { set q 1 } elseif {$v < 0.2 * $vdd} { set q 0 } else { set q X }
+    append seq $q
+    if {$q ne $e} { lappend bad "cycle$k:want=$e,V(Q)=[format %.3f $v]" }
+}
+puts "function_$corner: expected [join $bits {}] got $seq (ngspice [format %.1f $dt] s)"
+if {[llength $bad]} {
+    puts "RESULT function_$corner FAIL [join $bad { }]"
+    exit 1
+}
+puts "RESULT function_$corner PASS"
+exit 0

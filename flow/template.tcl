@@ -1,0 +1,290 @@
+# flow/template.tcl -- the Magic Tcl cell template shared by every lab.
+#
+# A cell is one row of PMOS (top) over NMOS (bottom) on the kit's 3.78 um CoreSite row:
+#   - VSS rail (Metal1, centred on y=0) over a full-width p+ substrate tie (psd + psc),
+#   - VDD rail (Metal1, centred on y=3.78) over a full-width n+ well tie (nsd + nsc) in NWell,
+#   - NWell and the PMOS pSD strip full width and reaching past the cell edge as the kit draws them,
+#   - prBoundary from FIXED_BBOX, pins on Metal1.
+# Devices are laid out as a list of columns (see ox_columns); wiring is explicit (ox_track,
+# ox_via, ox_m1), so a layout script reads like the layout.  All numbers are microns.
+
+namespace eval ox {
+    # --- kit row and rule numbers (sg13g2_stdcell.lef, sg13g2 DRC deck) ---
+    variable site 0.48 height 3.78
+    variable pitch 0.48          ;# column pitch = routing grid of Metal1 (make_tracks)
+    variable nbot 0.48           ;# NMOS active bottom: nFET >= 0.33 from the p-tie (pSD.j + pSD.c1)
+    variable ptop 3.30           ;# PMOS active top:    pFET >= 0.30 from the n-tie (pSD.i)
+    variable lgate 0.13 endcap 0.18 cont 0.16 cspace 0.18 cenc 0.07
+    variable pcpad 0.30          ;# poly (and Metal1) pad around a poly contact: 0.16 + 2*0.07
+    variable m2w 0.22            ;# Metal2 track width
+    variable cols                ;# name -> {x kind ...}
+    variable cellname ""
+    variable width 0
+    array set cols {}
+}
+
+proc ox::um {v} { return [format %.3fum $v] }
+
+# paint layer over a rectangle (microns)
+proc ox::rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc ox::fail {msg} {
+    puts stderr "ERROR: layout: $msg"
+    quit -noprompt
+    exit 1
+}
+
+# Start a new cell of nsites CoreSites: rails, ties, well, implant, boundary.
+proc ox::begin {name nsites} {
+    variable cellname $name
+    variable width [expr {$nsites * $ox::site}]
+    variable height
+    array unset ox::cols
+    load $name -quiet
+    box values 0 0 0 0
+    select top cell
+    erase *
+    set w $width
+    # rails
+    rect m1 0 -0.22 $w 0.22
+    rect m1 0 [expr {$height-0.22}] $w [expr {$height+0.22}]
+    # substrate tie (p+) and well tie (n+), full width, one contact per site
+    rect psd 0 -0.15 $w 0.15
+    rect nsd 0 [expr {$height-0.15}] $w [expr {$height+0.15}]
+    for {set i 0} {$i < $nsites} {incr i} {
+        set xc [expr {0.24 + $i*0.48}]
+        rect psc [expr {$xc-0.08}] -0.08 [expr {$xc+0.08}] 0.08
+        rect nsc [expr {$xc-0.08}] [expr {$height-0.08}] [expr {$xc+0.08}] [expr {$height+0.08}]
+    }
+    rect nwell -0.24 1.75 [expr {$w+0.24}] [expr {$height+0.39}]
+    property FIXED_BBOX "0 0 [expr {round($w*200)}] [expr {round($height*200)}]"
+}
+
+# Number of contacts that fit in an active of width w, and their centres from y0 upward.
+proc ox::contact_ys {y0 w} {
+    variable cont; variable cspace; variable cenc
+    set n [expr {int(($w - 2*$cenc + $cspace) / ($cont + $cspace) + 1e-6)}]
+    if {$n < 1} { fail "active $w too narrow for a contact" }
+    set span [expr {$n*$cont + ($n-1)*$cspace}]
+    set first [expr {$y0 + ($w - $span)/2.0 + $cont/2.0}]
+    set ys {}
+    for {set i 0} {$i < $n} {incr i} { lappend ys [expr {$first + $i*($cont+$cspace)}] }
+    return $ys
+}
+
+proc ox::square {layer x y s} {
+    set h [expr {$s/2.0}]
+    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+# A poly contact at (x,y) with its poly and Metal1 pads (0.30 x 0.30: meets M1 area 0.09).
+proc ox::pcontact {x y} {
+    square poly $x $y $ox::pcpad
+    square m1 $x $y $ox::pcpad
+    square pc $x $y $ox::cont
+}
+
+# Lay out one row of columns.  Items, left to right, each one pitch apart:
+#   {c NAME strap|rail|none}         diffusion contact column; strap joins the P and N contacts
+#                                    in Metal1, rail ties P to VDD and N to VSS, none: no contact
+#   {c NAME strap|rail P|N}          contact on one side only
+#   {g NAME WP WN YPC}               gate shared by the PMOS and NMOS, poly contact at YPC
+#                                    (YPC "-" for none)
+#   {s NAME WP WN YPCP YPCN}         split gate: PMOS gate contacted at YPCP, NMOS at YPCN
+#   {gp NAME WP YPC} / {gn NAME WN YPC}  gate on one side only
+#   brk                              diffusion break: one empty pitch
+# x0 is the first column's x.  Records column name -> x for the wiring commands.
+proc ox::columns {x0 items} {
+    variable pitch; variable nbot; variable ptop; variable lgate; variable endcap
+    variable cols
+    set x $x0
+    set n [llength $items]
+    # first pass: positions and active widths per gate
+    set pos {}
+    foreach it $items {
+        lappend pos $x
+        if {[lindex $it 0] ne "brk"} {
+            set nm [lindex $it 1]
+            if {[info exists cols($nm)]} { fail "column name $nm used twice" }
+            set cols($nm) [list $x [lindex $it 0]]
+        }
+        set x [expr {$x + $pitch}]
+    }
+    # active width on each side of each item: gates carry W, contacts take the widest neighbour
+    set wp {}; set wn {}
+    foreach it $items {
+        switch -- [lindex $it 0] {
+            g  { lappend wp [lindex $it 2]; lappend wn [lindex $it 3] }
+            s  { lappend wp [lindex $it 2]; lappend wn [lindex $it 3] }
+            gp { lappend wp [lindex $it 2]; lappend wn 0 }
+            gn { lappend wp 0; lappend wn [lindex $it 2] }
+            default { lappend wp 0; lappend wn 0 }
+        }
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        set it [lindex $items $i]
+        if {[lindex $it 0] ne "c"} continue
+        foreach side {wp wn} {
+            set l [expr {$i>0 ? [lindex [set $side] [expr {$i-1}]] : 0}]
+            set r [expr {$i<$n-1 ? [lindex [set $side] [expr {$i+1}]] : 0}]
+            lset $side $i [expr {max($l,$r)}]
+        }
+    }
+    # second pass: paint
+    for {set i 0} {$i < $n} {incr i} {
+        set it [lindex $items $i]
+        set x [lindex $pos $i]
+        set kind [lindex $it 0]
+        set P [lindex $wp $i]; set N [lindex $wn $i]
+        set prevg [expr {$i>0 && [lindex $items [expr {$i-1}] 0] ni {c brk}}]
+        set nextg [expr {$i<$n-1 && [lindex $items [expr {$i+1}] 0] ni {c brk}}]
+        switch -- $kind {
+            brk { }
+            c {
+                set how [lindex $it 2]
+                set only [lindex $it 3]
+                # active under the contact, reaching to the neighbouring gates
+                set xl [expr {$prevg ? $x - $pitch/2.0 : $x - 0.15}]
+                set xr [expr {$nextg ? $x + $pitch/2.0 : $x + 0.15}]
+                set ptop_m1 {}; set pbot_m1 {}; set ntop_m1 {}; set nbot_m1 {}
+                if {$P > 0 && $only ne "N"} {
+                    rect pdiff $xl [expr {$ptop-$P}] $xr $ptop
+                    if {$how ne "none"} {
+                        set ys [contact_ys [expr {$ptop-$P}] $P]
+                        foreach y $ys { square pdc $x $y 0.16 }
+                        set pbot_m1 [expr {[lindex $ys 0]-0.13}]
+                        set ptop_m1 [expr {[lindex $ys end]+0.13}]
+                    }
+                } elseif {$P > 0} { rect pdiff $xl [expr {$ptop-$P}] $xr $ptop }
+                if {$N > 0 && $only ne "P"} {
+                    rect ndiff $xl $nbot $xr [expr {$nbot+$N}]
+                    if {$how ne "none"} {
+                        set ys [contact_ys $nbot $N]
+                        foreach y $ys { square ndc $x $y 0.16 }
+                        set nbot_m1 [expr {[lindex $ys 0]-0.13}]
+                        set ntop_m1 [expr {[lindex $ys end]+0.13}]
+                    }
+                } elseif {$N > 0} { rect ndiff $xl $nbot $xr [expr {$nbot+$N}] }
+                set h 0.08
+                switch -- $how {
+                    strap {
+                        if {$nbot_m1 eq "" || $ptop_m1 eq ""} { fail "strap [lindex $it 1] needs contacts on both sides" }
+                        rect m1 [expr {$x-$h}] $nbot_m1 [expr {$x+$h}] $ptop_m1
+                    }
+                    rail {
+                        if {$pbot_m1 ne ""} { rect m1 [expr {$x-$h}] $pbot_m1 [expr {$x+$h}] 3.6 }
+                        if {$nbot_m1 ne ""} { rect m1 [expr {$x-$h}] 0.18 [expr {$x+$h}] $ntop_m1 }
+                    }
+                    none { }
+                    default { fail "unknown contact kind $how" }
+                }
+            }
+            g - s - gp - gn {
+                set hl [expr {$lgate/2.0}]
+                set xl [expr {$x - $pitch/2.0}]; set xr [expr {$x + $pitch/2.0}]
+                if {$kind in {g s gp}} {
+                    set P [lindex $it 2]
+                    rect pdiff $xl [expr {$ptop-$P}] $xr $ptop
+                }
+                if {$kind in {g s}} { set N [lindex $it 3] } elseif {$kind eq "gn"} { set N [lindex $it 2] }
+                if {$kind in {g s gn}} { rect ndiff $xl $nbot $xr [expr {$nbot+$N}] }
+                switch -- $kind {
+                    g {
+                        rect poly [expr {$x-$hl}] [expr {$nbot-$endcap}] [expr {$x+$hl}] [expr {$ptop+$endcap}]
+                        if {[lindex $it 4] ne "-"} { pcontact $x [lindex $it 4] }
+                    }
+                    s {
+                        set yp [lindex $it 4]; set yn [lindex $it 5]
+                        rect poly [expr {$x-$hl}] [expr {$yp-0.15}] [expr {$x+$hl}] [expr {$ptop+$endcap}]
+                        rect poly [expr {$x-$hl}] [expr {$nbot-$endcap}] [expr {$x+$hl}] [expr {$yn+0.15}]
+                        pcontact $x $yp
+                        pcontact $x $yn
+                    }
+                    gp {
+                        set y [lindex $it 3]
+                        rect poly [expr {$x-$hl}] [expr {$y-0.15}] [expr {$x+$hl}] [expr {$ptop+$endcap}]
+                        pcontact $x $y
+                    }
+                    gn {
+                        set y [lindex $it 3]
+                        rect poly [expr {$x-$hl}] [expr {$nbot-$endcap}] [expr {$x+$hl}] [expr {$y+0.15}]
+                        pcontact $x $y
+                    }
+                }
+            }
+            default { fail "unknown column item $it" }
+        }
+    }
+}
+
+proc ox::colx {name} {
+    variable cols
+    if {![info exists cols($name)]} { fail "no column named $name" }
+    return [lindex $cols($name) 0]
+}
+
+# Via1 at column (or x) and y, with its Metal1 and Metal2 landing pads.
+proc ox::via {col y} {
+    set x [expr {[string is double -strict $col] ? $col : [colx $col]}]
+    rect m1 [expr {$x-0.105}] [expr {$y-0.145}] [expr {$x+0.105}] [expr {$y+0.145}]
+    rect m2 [expr {$x-0.145}] [expr {$y-0.11}] [expr {$x+0.145}] [expr {$y+0.11}]
+    square v1 $x $y 0.20
+}
+
+# Metal2 track at y from column a to column b, with a via at every listed column.
+proc ox::track {y cols_with_vias} {
+    set xs {}
+    foreach c $cols_with_vias { lappend xs [colx $c]; via $c $y }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
+    set h [expr {$ox::m2w/2.0}]
+    rect m2 $x1 [expr {$y-$h}] $x2 [expr {$y+$h}]
+}
+
+# Vertical Metal1 line at a column from y1 to y2 (0.16 wide).
+proc ox::m1v {col y1 y2} {
+    set x [colx $col]
+    rect m1 [expr {$x-0.08}] [expr {min($y1,$y2)}] [expr {$x+0.08}] [expr {max($y1,$y2)}]
+}
+
+# Pin: a Metal1 label over the given area (column, y1..y2), made a port.
+proc ox::pin {name col y1 y2 class use} {
+    set x [colx $col]
+    box values [um [expr {$x-0.08}]] [um $y1] [um [expr {$x+0.08}]] [um $y2]
+    label $name c m1
+    port make
+    port class $class
+    port use $use
+}
+
+# Finish: rail pins, the full-width pSD strip over the PMOS row (as the kit's cells draw it),
+# LEF properties, save .mag and write GDS.
+proc ox::finish {outdir} {
+    variable width; variable height; variable cellname
+    box values [um 0] [um -0.22] [um $width] [um 0.22]
+    label VSS c m1
+    port make; port class bidirectional; port use ground
+    box values [um 0] [um [expr {$height-0.22}]] [um $width] [um [expr {$height+0.22}]]
+    label VDD c m1
+    port make; port class bidirectional; port use power
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+    select top cell
+    # DRC in Magic (full style) before writing anything
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n [drc list count total]
+    set ::ox_magic_drc [expr {$n eq "" ? 0 : $n}]
+    file mkdir $outdir
+    set here [pwd]
+    cd $outdir
+    save $cellname
+    property MASKHINTS_PSD "[expr {round(-0.07*200)}] [expr {round(1.76*200)}] [expr {round(($width+0.07)*200)}] [expr {round(3.60*200)}]"
+    gds write $cellname.gds
+    cd $here
+}

@@ -89,10 +89,13 @@ if {[string match -nocase *.mag $cellgds]} {
     if {[catch {load [file rootname [file tail $cellgds]]} err]} { abut_fail "loading $cellgds: $err" }
 } elseif {$cellgds ne [file normalize $kitgds]} {
     if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
-        # Move the kit copy out of the way, so that the GDS read does not merge into it.
+        # Drop the (unused) kit copy, so that the GDS read does not merge into it.
+        # ("cellname rename" is silently ignored here; "cellname delete" works but
+        # tries a Tk dialog in batch mode, hence the catch and the check after it.)
         puts stderr "WARNING: abut: a kit cell is also named $cell; using the one in $cellgds"
-        if {[catch {cellname rename $cell ${cell}__kit_unused} err]} {
-            abut_fail "cannot rename kit cell $cell: $err"
+        catch {cellname delete $cell}
+        if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+            abut_fail "cannot drop the kit cell $cell before reading $cellgds"
         }
     }
     if {[catch {gds read $cellgds} err]} { abut_fail "reading $cellgds: $err" }

@@ -51,17 +51,16 @@ if {[catch {gds read [file normalize $gds]} err]} { nets_fail "reading $gds: $er
 if {[lsearch -exact [cellname list allcells] $top] < 0} { nets_fail "no cell $top in $gds" }
 set ninst [llength [cellname list childinst $top]]
 
+proc ::uf_find {arr x} {
+    upvar #0 $arr p
+    while {$p($x) ne $x} { set x $p($x) }
+    return $x
+}
+
 # Parse a .ext file: union-find over node names and their equiv aliases.
 proc ext_groups {extfile} {
     if {![file isfile $extfile]} { nets_fail "extraction wrote no $extfile" }
     set fh [open $extfile r]; set txt [read $fh]; close $fh
-    array set parent {}
-    proc ::uf_find {arr x} {
-        upvar #0 $arr p
-        while {$p($x) ne $x} { set x $p($x) }
-        return $x
-    }
-    set ::ufp [list]
     array unset ::UF
     foreach line [split $txt \n] {
         if {[regexp {^(node|substrate) "([^"]+)"} $line -> kind name]} {

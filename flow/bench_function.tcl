@@ -73,6 +73,8 @@ foreach line [split $src \n] {
     set t [string trim $line]
     if {[regexp -nocase {^\*\*\.(subckt|ends)\y(.*)$} $t -> kw rest]} { set line ".$kw$rest"; set t $line }
     if {[regexp -nocase {^\.end$} $t]} continue
+    # Magic marks floating-net capacitors with a trailing "**FLOATING": not a comment to ngspice
+    regsub {\s+\*\*FLOATING\s*$} $line {} line
     if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $t -> name rest] && [string equal -nocase $name $cell]} {
         if {$found} { err "two .subckt $cell in $netlist" }
         set found 1

@@ -12,6 +12,8 @@ if {$ox::cellname ne $::env(OX_CELL)} { ox::fail "script built cell '$ox::cellna
 ox::finish $::env(OX_OUT)
 puts "RESULT drc_magic $::ox_magic_drc"
 if {$::ox_magic_drc > 0} {
-    foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] $why" }
+    foreach {why boxes} [drc listall why] {
+        puts "DRC [llength $boxes] $why at [lrange [lindex $boxes 0] 0 3] (internal units, 0.005 um)"
+    }
 }
 quit -noprompt

@@ -1,0 +1,126 @@
+# tests/run.tcl -- the test suite (run by `make test`).
+# Signs off every reference cell and the damaged copies in parallel into build/test/, then
+# asserts each verdict.  Ends with the line "N passed, N failed"; exits 1 on any failure.
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set jobs 2
+foreach {k v} $argv { if {$k eq "-j"} { set jobs $v } }
+set T build/test
+file delete -force $T
+file mkdir $T
+set cases tests/cases/1_dfftg
+set passed 0; set failed 0
+
+proc check {label ok {detail ""}} {
+    global passed failed
+    if {$ok} { incr passed; puts "PASS $label" } else { incr failed; puts "FAIL $label $detail" }
+}
+
+# results.txt of a run as a dict: RESULT name -> value; RULE lines under "rules"
+proc results {dir} {
+    set d [dict create rules {}]
+    if {![file readable $dir/results.txt]} { return $d }
+    set fh [open $dir/results.txt]
+    foreach l [split [read $fh] \n] {
+        if {[regexp {^RESULT (\S+) ?(.*)$} $l -> k v]} { dict set d $k $v }
+        if {[regexp {^RULE (\S+)} $l -> r]} { dict lappend d rules $r }
+    }
+    close $fh
+    return $d
+}
+proc get {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "missing"} }
+
+# ---- run jobs: name -> command; at most $jobs at once (pipes run concurrently)
+proc run_all {jobs_list} {
+    global jobs T
+    set pending $jobs_list
+    array set st {}
+    while {[llength $pending]} {
+        set batch [lrange $pending 0 [expr {$jobs*2-1}]]
+        set pending [lrange $pending [expr {$jobs*2}] end]
+        set chans {}
+        foreach {name cmd} $batch {
+            puts "  running $name"
+            flush stdout
+            lappend chans $name [open "|$cmd 2>@1" r]
+            if {[llength $chans] >= 2*$jobs} break
+        }
+        foreach {name ch} $chans {
+            set out [read $ch]
+            set code [catch {close $ch}]
+            set fh [open $T/$name.log w]; puts $fh $out; close $fh
+            set st($name) [list $code $out]
+        }
+    }
+    return [array get st]
+}
+
+set signoff "tclsh flow/signoff.tcl"
+set jl {}
+foreach sch [lsort [glob labs/*/ox_*.sch]] {
+    set cell [file rootname [file tail $sch]]
+    set lab [file dirname $sch]
+    lappend jl ref_$cell "$signoff -cell $cell -sch $sch -layout $lab/$cell.tcl -out $T/$cell"
+    lappend cells $cell
+}
+set S1 "-cell ox_dfftg_1 -sch labs/1_dfftg/ox_dfftg_1.sch"
+lappend jl dmg_swap "$signoff $S1 -layout $cases/dmg_swap_dclk.tcl -out $T/dmg_swap -steps {cdl layout extract function}"
+lappend jl dmg_m1   "$signoff $S1 -layout $cases/dmg_m1_spacing.tcl -out $T/dmg_m1 -steps {layout drc_kit}"
+lappend jl dmg_cont "$signoff $S1 -layout $cases/dmg_no_contact.tcl -out $T/dmg_cont -steps {cdl layout lvs_kit extract lvs_netgen}"
+lappend jl bad_syntax  "$signoff $S1 -layout $cases/bad_syntax.tcl -out $T/bad_syntax -steps {layout}"
+lappend jl bad_topname "$signoff $S1 -layout $cases/bad_topname.tcl -out $T/bad_topname -steps {layout}"
+lappend jl bad_nosch   "$signoff -cell ox_dfftg_1 -sch $cases/no_such.sch -layout labs/1_dfftg/ox_dfftg_1.tcl -out $T/bad_nosch -steps {cdl}"
+lappend jl bad_make    "make -s signoff CELL=ox_dfftg_1 LAYOUT=$cases/bad_syntax.tcl BUILD=$T/bad_make LIB=$T/bad_make_lib"
+
+set t0 [clock seconds]
+array set st [run_all $jl]
+puts "  (jobs took [expr {[clock seconds]-$t0}] s)"
+
+# ---- reference cells: full sign-off
+foreach cell $cells {
+    set r [results $T/$cell]
+    check "$cell: sign-off ran" [expr {[lindex $st(ref_$cell) 0] == 0}] [lindex [split [lindex $st(ref_$cell) 1] \n] end]
+    check "$cell: Magic DRC 0" [expr {[get $r drc_magic] eq "0"}] [get $r drc_magic]
+    check "$cell: kit DRC 0 (run_drc.py --no_density)" [expr {[get $r drc_kit] eq "0"}] [get $r drc_kit]
+    check "$cell: kit LVS netlists match" [expr {[get $r lvs_kit] eq "PASS"}] [get $r lvs_kit]
+    check "$cell: netgen circuits match uniquely" [expr {[get $r lvs_netgen] eq "PASS"}] [get $r lvs_netgen]
+    foreach k {function_c_tt function_c_ss function_rc_tt function_rc_ss} {
+        check "$cell: post-extraction $k" [expr {[get $r $k] eq "PASS"}] [get $r $k]
+    }
+    check "$cell: abutment rows kit DRC 0" [expr {[get $r abut_drc] eq "0"}] [get $r abut_drc]
+    check "$cell: abutment rows one VDD and one VSS net" [expr {[get $r abut_nets] eq "VDD=1 VSS=1"}] [get $r abut_nets]
+}
+# the committed report agrees with a fresh sign-off (DRC/LVS verdicts and size)
+foreach cell $cells {
+    set rep lib/$cell/signoff.txt
+    if {![file exists $rep]} { check "$cell: committed report exists" 0 $rep; continue }
+    if {[catch {exec tclsh flow/report.tcl $cell $T/$cell $T/$cell/signoff.txt} e]} { check "$cell: report writes" 0 $e; continue }
+    set strip {{set fh [open $f]; set l [lsearch -all -inline -not -regexp [split [read $fh] \n] {^(#|  )}]; close $fh; return $l}}
+    set a [apply [list f [lindex $strip 0]] $rep]
+    set b [apply [list f [lindex $strip 0]] $T/$cell/signoff.txt]
+    check "$cell: committed lib/$cell/signoff.txt matches a fresh sign-off" [expr {$a eq $b}] "run make to refresh it"
+}
+
+# ---- damaged copies must fail the check that guards them
+set r [results $T/dmg_swap]
+check "damaged D/CLK swap: function check fails" [string match FAIL* [get $r function_c_tt]] [get $r function_c_tt]
+set r [results $T/dmg_m1]
+check "damaged M1 spacing: kit DRC > 0" [expr {[string is integer -strict [get $r drc_kit]] && [get $r drc_kit] > 0}] [get $r drc_kit]
+check "damaged M1 spacing: kit DRC names rule M1.b" [expr {"M1.b" in [dict get $r rules]}] [dict get $r rules]
+check "damaged M1 spacing: Magic DRC > 0" [expr {[string is integer -strict [get $r drc_magic]] && [get $r drc_magic] > 0}] [get $r drc_magic]
+set r [results $T/dmg_cont]
+check "damaged missing contact: kit LVS fails" [string match FAIL* [get $r lvs_kit]] [get $r lvs_kit]
+check "damaged missing contact: netgen fails" [string match FAIL* [get $r lvs_netgen]] [get $r lvs_netgen]
+
+# ---- bad input: one-line reason, non-zero exit, nothing half-written
+foreach {name pat} {bad_syntax {ERROR: layout: .*} bad_topname {ERROR: layout: .*expected 'ox_dfftg_1'}
+                    bad_nosch {ERROR: cdl: .*}} {
+    lassign $st($name) code out
+    set errs [lsearch -all -inline -regexp [split $out \n] {^ERROR: }]
+    check "$name: non-zero exit with one ERROR line" [expr {$code != 0 && [llength $errs] == 1 && [regexp $pat [lindex $errs 0]]}] $errs
+}
+lassign $st(bad_make) code out
+check "bad_make: make fails and writes no report in lib" [expr {$code != 0 && ![file exists $T/bad_make_lib/ox_dfftg_1/signoff.txt]}] $code
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

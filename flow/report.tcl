@@ -33,6 +33,7 @@ foreach k {function_c_tt function_c_ss function_rc_tt function_rc_ss} {
 }
 lappend o [format "%-28s %s" "Abutment row kit DRC" [v abut_drc]]
 lappend o [format "%-28s %s" "Abutment row power nets" [v abut_nets]]
+lappend o [format "%-28s %s" "Abutment row metal rails" [v abut_rails]]
 lappend o [format "%-28s %.2f um (%d sites) x %.2f um" "Size" $w [expr {round($w/0.48)}] $h]
 lappend o [format "%-28s %.3f um2" "Area" [expr {$w*$h}]]
 lappend o [format "%-28s %d (%d nmos, %d pmos)" "Transistors" [expr {$nmos+$pmos}] $nmos $pmos]

@@ -60,7 +60,8 @@ proc ox::begin {name nsites} {
         rect nsc [expr {$xc-0.08}] [expr {$height-0.08}] [expr {$xc+0.08}] [expr {$height+0.08}]
     }
     rect nwell -0.24 1.75 [expr {$w+0.24}] [expr {$height+0.39}]
-    property FIXED_BBOX "0 0 [expr {round($w*200)}] [expr {round($height*200)}]"
+    # abutment box (prBoundary in GDS); Magic takes the property in microns here
+    property FIXED_BBOX "0 0 $w $height"
 }
 
 # Number of contacts that fit in an active of width w, and their centres from y0 upward.
@@ -284,7 +285,9 @@ proc ox::finish {outdir} {
     set here [pwd]
     cd $outdir
     save $cellname
-    property MASKHINTS_PSD "[expr {round(-0.07*200)}] [expr {round(1.76*200)}] [expr {round(($width+0.07)*200)}] [expr {round(3.60*200)}]"
+    # full-width pSD over the PMOS row, 0.07 um past each edge (microns: the GDS writer reads
+    # this property in microns, unlike FIXED_BBOX)
+    property MASKHINTS_PSD "-0.07 1.76 [expr {$width+0.07}] 3.60"
     gds write $cellname.gds
     cd $here
 }

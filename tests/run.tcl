@@ -89,6 +89,7 @@ foreach cell $cells {
     }
     check "$cell: abutment rows kit DRC 0" [expr {[get $r abut_drc] eq "0"}] [get $r abut_drc]
     check "$cell: abutment rows one VDD and one VSS net" [expr {[get $r abut_nets] eq "VDD=1 VSS=1"}] [get $r abut_nets]
+    check "$cell: abutment rows metal rails: one shared VDD, one VSS per row" [expr {[get $r abut_rails] eq "VDD=1 VSS=2"}] [get $r abut_rails]
 }
 # the committed report agrees with a fresh sign-off (DRC/LVS verdicts and size)
 foreach cell $cells {

@@ -1,0 +1,50 @@
+# oxbow-flop-labs
+
+Graded flip-flop and synchroniser layout labs for a graduate VLSI course on the IHP SG13G2 open
+process kit. Each lab ships a staff reference cell (xschem schematic + Magic Tcl layout), signed
+off in the kit's own KLayout DRC and LVS decks.
+
+## Set-up and use
+
+```
+make          # checks the tools, builds and signs off every reference cell, writes lib/<cell>/signoff.txt
+make test     # the test suite; ends with "N passed, N failed"
+```
+
+Everything needed is on the course machines (magic, netgen, klayout, xschem, ngspice, tclsh,
+`$PDK_ROOT` with ihp-sg13g2, `$PYTHON_EXE` with klayout for the kit's decks). `make` names any tool
+that is missing. Every recipe sets `PDK=ihp-sg13g2` itself; `PDK_ROOT` defaults to /opt/pdk.
+
+One cell, one step (output in `build/<cell>/`):
+
+```
+make signoff CELL=ox_dfftg_1                 # the whole sign-off of one cell
+make drc|lvs|extract|function|abut CELL=ox_dfftg_1
+make signoff CELL=ox_dfftg_1 LAYOUT=path/to/student.tcl BUILD=build/student LIB=build/student/lib
+```
+
+## Tree
+
+| path | what |
+|---|---|
+| `flow/` | the shared engine, one Tcl job per file: `template.tcl` (Magic cell template and column builder), `layout.tcl`, `cdl.tcl`, `drc_kit.tcl`, `lvs_kit.tcl`, `extract.tcl`, `lvs_netgen.tcl`, `bench_function.tcl`, `abut.tcl` + `abut_nets.tcl`, `signoff.tcl` (runs them all), `report.tcl`, `tools.tcl` |
+| `labs/<n>_<name>/` | per lab: schematics (`<cell>.sch`, the source of truth), layout scripts (`<cell>.tcl`), `lab.tcl` (pins, function, targets) |
+| `lib/<cell>/` | committed reports (`signoff.txt`), later LEF, Liberty, Verilog, datasheets |
+| `tests/` | `run.tcl` (the suite), `cases/` (stimulus tables, damaged copies, bad input) |
+| `build/` | everything generated (GDS, extraction, decks' run folders): git-ignored |
+
+## Cells
+
+| cell | lab | status |
+|---|---|---|
+| ox_dfftg_1 | 1, TG master-slave DFF x1 | kit DRC 0, kit LVS pass, netgen match, post-extraction function tt/ss, abutment clean |
+| ox_dfftg_2 | 1, TG master-slave DFF x2 | same |
+
+See `lib/<cell>/signoff.txt` for the numbers.
+
+## Layout style (flow/template.tcl)
+
+One PMOS row over one NMOS row on the kit's 3.78 um CoreSite row; rails, ties, NWell and the
+full-width pSD strip as the kit's sg13g2_stdcell cells draw them; columns on the 0.48 um Metal1
+grid. Metal1 straps join P and N drains; Metal2 tracks carry the clocks and latch nets (so the
+LEF will need Metal2 OBS). Pins are on Metal1.

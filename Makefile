@@ -47,5 +47,8 @@ abut:     ; @$(STEP) -steps {layout abut} && cat $(BUILD)/$(CELL)/results.txt
 test: tools
 	@tclsh tests/run.tcl -j $(NPROC)
 
+# more targets from fragments (flow/*.mk), one per job family
+-include $(wildcard flow/*.mk)
+
 clean:
 	rm -rf $(BUILD)

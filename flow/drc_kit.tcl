@@ -27,6 +27,7 @@ lassign $argv gds topcell rundir
 
 # Environment: keep PDK_ROOT, force PDK (the login shell sets sky130A).
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { set ::env(PDK_ROOT) /opt/pdk }
+source [file join [file dirname [info script]] util.tcl]
 set ::env(PDK) ihp-sg13g2
 if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
     fail "PYTHON_EXE is not set"
@@ -46,23 +47,7 @@ foreach f [glob -nocomplain -directory $rundir *.lyrdb] { file delete -force $f 
 
 set outfile [file join $rundir drc_kit.out]
 set t0 [clock seconds]
-set rc 0
-if {[catch {
-    exec $py $runner --path=$gds --topcell=$topcell --run_dir=$rundir --no_density \
-        >& $outfile
-} err opts]} {
-    set ec [dict get $opts -errorcode]
-    if {[lindex $ec 0] eq "CHILDSTATUS"} {
-        set rc [lindex $ec 2]
-    } else {
-        fail "could not run the kit DRC runner: $err"
-    }
-}
-
-set out ""
-if {[file isfile $outfile]} {
-    set fh [open $outfile r]; set out [read $fh]; close $fh
-}
+lassign [ox_run_logged "kit DRC runner" $outfile $py $runner --path=$gds --topcell=$topcell --run_dir=$rundir --no_density] rc out
 
 # Did the runner really run?  Fresh run log + fresh lyrdb.
 set freshlog 0

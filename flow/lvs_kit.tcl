@@ -28,6 +28,7 @@ if {[llength $argv] != 4} {
 lassign $argv gds cdl topcell rundir
 
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { set ::env(PDK_ROOT) /opt/pdk }
+source [file join [file dirname [info script]] util.tcl]
 set ::env(PDK) ihp-sg13g2
 if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} { fail "PYTHON_EXE is not set" }
 set py $::env(PYTHON_EXE)
@@ -50,21 +51,7 @@ foreach pat {*.log *.lvsdb *.cir lvs_kit.out} {
 
 set outfile [file join $rundir lvs_kit.out]
 set t0 [clock seconds]
-set rc 0
-if {[catch {
-    exec $py $runner --layout=$gds --netlist=$cdl --topcell=$topcell --run_dir=$rundir \
-        >& $outfile
-} err opts]} {
-    set ec [dict get $opts -errorcode]
-    if {[lindex $ec 0] eq "CHILDSTATUS"} {
-        set rc [lindex $ec 2]
-    } else {
-        fail "could not run the kit LVS runner: $err"
-    }
-}
-
-set out ""
-if {[file isfile $outfile]} { set fh [open $outfile r]; set out [read $fh]; close $fh }
+lassign [ox_run_logged "kit LVS runner" $outfile $py $runner --layout=$gds --netlist=$cdl --topcell=$topcell --run_dir=$rundir] rc out
 
 if {![regexp -line {\|\s*Outcome\s*\|\s*(.*?)\s*\|\s*$} $out -> outcome]} {
     fail "runner printed no Outcome line (rc=$rc, see $outfile)"

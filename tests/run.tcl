@@ -72,6 +72,11 @@ lappend jl bad_topname "$signoff $S1 -layout $cases/bad_topname.tcl -out $T/bad_
 lappend jl bad_nosch   "$signoff -cell ox_dfftg_1 -sch $cases/no_such.sch -layout labs/1_dfftg/ox_dfftg_1.tcl -out $T/bad_nosch -steps {cdl}"
 lappend jl bad_make    "make -s signoff CELL=ox_dfftg_1 LAYOUT=$cases/bad_syntax.tcl BUILD=$T/bad_make LIB=$T/bad_make_lib"
 
+# More tests live in tests/t_*.tcl: each may add jobs to $jl (name, command) and register a
+# checker proc in $checkers, called after every job has run (with st() holding {code output}).
+set checkers {}
+foreach t [lsort [glob -nocomplain tests/t_*.tcl]] { source $t }
+
 set t0 [clock seconds]
 array set st [run_all $jl]
 puts "  (jobs took [expr {[clock seconds]-$t0}] s)"
@@ -122,6 +127,8 @@ foreach {name pat} {bad_syntax {ERROR: layout: .*} bad_topname {ERROR: layout: .
 }
 lassign $st(bad_make) code out
 check "bad_make: make fails and writes no report in lib" [expr {$code != 0 && ![file exists $T/bad_make_lib/ox_dfftg_1/signoff.txt]}] $code
+
+foreach c $checkers { $c }
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,18 @@
+# flow/util.tcl -- small helpers shared by the tclsh jobs of flow/.
+
+# Run a command with its output in outfile; return {exit-code output}.  A command that could
+# not be started at all calls the caller's `fail` with why.
+proc ox_run_logged {what outfile args} {
+    set rc 0
+    if {[catch {exec {*}$args >& $outfile} err opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {
+            set rc [lindex $ec 2]
+        } else {
+            fail "could not run the $what: $err"
+        }
+    }
+    set out ""
+    if {[file isfile $outfile]} { set fh [open $outfile r]; set out [read $fh]; close $fh }
+    return [list $rc $out]
+}

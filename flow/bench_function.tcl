@@ -4,7 +4,7 @@
 # Prints "RESULT function_<corner> PASS" (exit 0) or "RESULT function_<corner> FAIL <details>"
 # (exit 1); set-up or simulator errors print one line "ERROR: bench_function: <reason>" (exit 1).
 #
-# Netlist handling: the netlist is copied into <outdir>/dut.spice with
+# Netlist handling (flow/spice_prep.tcl): the netlist is copied into <outdir>/dut.spice with
 #  - M cards turned into X calls ("MMN_C1 ..." -> "XMMN_C1 ..."): in the kit the lv MOS models
 #    sg13_lv_nmos/pmos are subcircuits wrapping the PSP OSDI model, so an M card naming them
 #    does not resolve in ngspice. X cards (xschem sim netlist, kit SPICE, Magic extraction) pass.
@@ -28,6 +28,7 @@ if {[llength $argv] < 4 || [llength $argv] > 5} {
 }
 lassign $argv netlist cell corner outdir patfile
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow spice_prep.tcl]
 if {$patfile eq ""} { set patfile [file join $root tests cases 1_dfftg function_pattern.txt] }
 
 # corner: model section, VDD, temperature, clock period
@@ -67,39 +68,9 @@ if {$N < 2} { err "pattern $patfile has fewer than 2 bits" }
 # ---- netlist: copy with M->X, find the .subckt line of <cell>
 file mkdir $outdir
 set outdir [file normalize $outdir]
-set f [open $netlist]; set src [read $f]; close $f
-set out {}; set ports {}; set found 0; set inports 0
-foreach line [split $src \n] {
-    set t [string trim $line]
-    if {[regexp -nocase {^\*\*\.(subckt|ends)\y(.*)$} $t -> kw rest]} { set line ".$kw$rest"; set t $line }
-    if {[regexp -nocase {^\.end$} $t]} continue
-    # Magic marks floating-net capacitors with a trailing "**FLOATING": not a comment to ngspice
-    regsub {\s+\*\*FLOATING\s*$} $line {} line
-    if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $t -> name rest] && [string equal -nocase $name $cell]} {
-        if {$found} { err "two .subckt $cell in $netlist" }
-        set found 1
-        foreach p $rest { if {[string first = $p] < 0} { lappend ports $p } }
-        set inports 1
-    } elseif {$inports && [regexp {^\+(.*)$} $t -> rest]} {
-        # port list continued on "+" lines
-        foreach p $rest { if {[string first = $p] < 0} { lappend ports $p } }
-    } else {
-        set inports 0
-    }
-    if {[regexp -nocase {^m} $t]} { set line "X$t" }
-    lappend out $line
-}
-if {!$found} { err "no .subckt $cell in $netlist" }
-set f [open [file join $outdir dut.spice] w]; puts $f [join $out \n]; close $f
-
-array set net {D d_dut CLK clk_dut Q q VDD vdd_dut VSS 0}
-set conn {}; set seen {}
-foreach p $ports {
-    set P [string toupper $p]
-    if {![info exists net($P)]} { err "unexpected pin '$p' on .subckt $cell (want D CLK Q VDD VSS)" }
-    lappend conn $net($P); lappend seen $P
-}
-foreach P {D CLK Q VDD VSS} { if {$P ni $seen} { err "pin $P missing on .subckt $cell" } }
+set ports {}
+if {[catch {set ports [ox_spice_prep $netlist $cell [file join $outdir dut.spice]]} msg]} { err $msg }
+if {[catch {set conn [ox_dut_conn $ports $cell {D d_dut CLK clk_dut Q q VDD vdd_dut VSS 0}]} msg]} { err $msg }
 
 # ---- waveforms
 set tr 50e-12

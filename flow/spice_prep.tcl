@@ -1,0 +1,51 @@
+# flow/spice_prep.tcl -- netlist preparation shared by the ngspice benches (source it).
+#
+# ox_spice_prep <netlist> <cell> <outfile>
+#   Copies <netlist> to <outfile> ready for ngspice and returns the port list of .subckt <cell>
+#   (in its order). On a problem it raises a Tcl error whose message is the one-line reason.
+#  - M cards become X calls ("MMN_C1 ..." -> "XMMN_C1 ..."): in the kit the lv MOS models
+#    sg13_lv_nmos/pmos are subcircuits wrapping the PSP OSDI model, so an M card naming them
+#    does not resolve in ngspice. X cards (xschem sim netlist, kit SPICE, Magic extraction) pass.
+#  - xschem's commented "**.subckt"/"**.ends" (simulation-mode netlist) are uncommented,
+#  - Magic's trailing "**FLOATING" marks on capacitors are stripped (not a comment to ngspice),
+#  - ".end" is dropped, so the result can be .include'd.
+proc ox_spice_prep {netlist cell outfile} {
+    if {![file isfile $netlist]} { error "netlist not found: $netlist" }
+    set f [open $netlist]; set src [read $f]; close $f
+    set out {}; set ports {}; set found 0; set inports 0
+    foreach line [split $src \n] {
+        set t [string trim $line]
+        if {[regexp -nocase {^\*\*\.(subckt|ends)\y(.*)$} $t -> kw rest]} { set line ".$kw$rest"; set t $line }
+        if {[regexp -nocase {^\.end$} $t]} continue
+        regsub {\s+\*\*FLOATING\s*$} $line {} line
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $t -> name rest] && [string equal -nocase $name $cell]} {
+            if {$found} { error "two .subckt $cell in $netlist" }
+            set found 1
+            foreach p $rest { if {[string first = $p] < 0} { lappend ports $p } }
+            set inports 1
+        } elseif {$inports && [regexp {^\+(.*)$} $t -> rest]} {
+            # port list continued on "+" lines
+            foreach p $rest { if {[string first = $p] < 0} { lappend ports $p } }
+        } else {
+            set inports 0
+        }
+        if {[regexp -nocase {^m} $t]} { set line "X$t" }
+        lappend out $line
+    }
+    if {!$found} { error "no .subckt $cell in $netlist" }
+    set f [open $outfile w]; puts $f [join $out \n]; close $f
+    return $ports
+}
+
+# ox_dut_conn <ports> <cell> <pin->net dict>: the DUT's node list in .subckt order; every port
+# must be named in the dict and every dict pin must be a port (error otherwise).
+proc ox_dut_conn {ports cell map} {
+    set conn {}; set seen {}
+    foreach p $ports {
+        set P [string toupper $p]
+        if {![dict exists $map $P]} { error "unexpected pin '$p' on .subckt $cell (want [dict keys $map])" }
+        lappend conn [dict get $map $P]; lappend seen $P
+    }
+    foreach P [dict keys $map] { if {$P ni $seen} { error "pin $P missing on .subckt $cell" } }
+    return $conn
+}

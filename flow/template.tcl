@@ -11,7 +11,13 @@
 namespace eval ox {
     # --- kit row and rule numbers (sg13g2_stdcell.lef, sg13g2 DRC deck) ---
     variable site 0.48 height 3.78
-    variable pitch 0.48          ;# column pitch = routing grid of Metal1 (make_tracks)
+    variable grid 0.48           ;# Metal1 routing grid (make_tracks): pins cover a grid line
+    # column spacing (centre to centre), from the rules:
+    #   contact|gate: strap 0.16/2 + M1.b 0.18 + gate pad 0.30/2 = 0.41 -> 0.42
+    #   gate|gate (uncontacted stack): two gate pads side by side, 0.30 + Gat.b 0.18 = 0.48
+    #     (0.40 would do where the pads sit at different heights; not worth a special case)
+    #   contact|brk|contact: 0.16/2 + Cnt.c 0.07 + Act.b 0.21 + 0.07 + 0.16/2 = 0.51 -> 0.52
+    variable sp_cg 0.42 sp_gg 0.48 sp_brk 0.52
     variable nbot 0.48           ;# NMOS active bottom: nFET >= 0.33 from the p-tie (pSD.j + pSD.c1)
     variable ptop 3.30           ;# PMOS active top:    pFET >= 0.30 from the n-tie (pSD.i)
     variable lgate 0.13 endcap 0.18 cont 0.16 cspace 0.18 cenc 0.07
@@ -37,16 +43,23 @@ proc ox::fail {msg} {
     exit 1
 }
 
-# Start a new cell of nsites CoreSites: rails, ties, well, implant, boundary.
-proc ox::begin {name nsites} {
+# Start a new cell.  nsites: its width in CoreSites, or "auto": the narrowest width that holds
+# the columns (last active edge + half the active spacing), fixed when the cell is finished.
+proc ox::begin {name {nsites auto}} {
     variable cellname $name
-    variable width [expr {$nsites * $ox::site}]
-    variable height
+    variable nsites_req $nsites
+    variable lastx 0
     array unset ox::cols
     load $name -quiet
     box values 0 0 0 0
     select top cell
     erase *
+}
+
+# Rails, ties, well and abutment box for a cell of nsites CoreSites.
+proc ox::frame {nsites} {
+    variable width [expr {$nsites * $ox::site}]
+    variable height
     set w $width
     # rails
     rect m1 0 -0.22 $w 0.22
@@ -82,38 +95,70 @@ proc ox::square {layer x y s} {
 }
 
 # A poly contact at (x,y) with its poly and Metal1 pads (0.30 x 0.30: meets M1 area 0.09).
-proc ox::pcontact {x y} {
+# narrow: a 0.16 um wide Metal1 pad, for a contact whose Metal1 continues in a line (the line
+# then meets the area rule) and whose neighbour is too close for the square pad.
+proc ox::pcontact {x y {narrow 0}} {
     square poly $x $y $ox::pcpad
-    square m1 $x $y $ox::pcpad
+    if {$narrow} {
+        rect m1 [expr {$x-0.08}] [expr {$y-0.15}] [expr {$x+0.08}] [expr {$y+0.15}]
+    } else {
+        square m1 $x $y $ox::pcpad
+    }
     square pc $x $y $ox::cont
 }
 
-# Lay out one row of columns.  Items, left to right, each one pitch apart:
+# Lay out one row of columns.  Items, left to right, spaced by the rules above:
 #   {c NAME strap|rail|none}         diffusion contact column; strap joins the P and N contacts
 #                                    in Metal1, rail ties P to VDD and N to VSS, none: no contact
 #   {c NAME strap|rail P|N}          contact on one side only
-#   {g NAME WP WN YPC}               gate shared by the PMOS and NMOS, poly contact at YPC
-#                                    (YPC "-" for none)
+#   {g NAME WP WN YPC ?narrow?}      gate shared by the PMOS and NMOS, poly contact at YPC
+#                                    (YPC "-" for none; narrow: 0.16 um Metal1 pad, see pcontact)
 #   {s NAME WP WN YPCP YPCN}         split gate: PMOS gate contacted at YPCP, NMOS at YPCN
 #   {gp NAME WP YPC} / {gn NAME WN YPC}  gate on one side only
-#   brk                              diffusion break: one empty pitch
+#   brk                              diffusion break between two contact columns
+#   {grid}                           move the next column right onto the Metal1 grid (pins)
 # x0 is the first column's x.  Records column name -> x for the wiring commands.
 proc ox::columns {x0 items} {
-    variable pitch; variable nbot; variable ptop; variable lgate; variable endcap
+    variable nbot; variable ptop; variable lgate; variable endcap
+    variable sp_cg; variable sp_gg; variable sp_brk; variable grid
     variable cols
-    set x $x0
-    set n [llength $items]
-    # first pass: positions and active widths per gate
-    set pos {}
+    # drop the {grid} markers, remembering which item each one moves
+    set snap {}
+    set clean {}
     foreach it $items {
-        lappend pos $x
-        if {[lindex $it 0] ne "brk"} {
-            set nm [lindex $it 1]
-            if {[info exists cols($nm)]} { fail "column name $nm used twice" }
-            set cols($nm) [list $x [lindex $it 0]]
-        }
-        set x [expr {$x + $pitch}]
+        if {$it eq "grid"} { lappend snap [llength $clean] } else { lappend clean $it }
     }
+    set items $clean
+    set n [llength $items]
+    # first pass: positions
+    set pos {}
+    set x $x0
+    set prev ""
+    set i 0
+    foreach it $items {
+        set k [lindex $it 0]
+        if {$k eq "brk"} {
+            lappend pos $x
+            set prev brk
+            incr i
+            continue
+        }
+        set k [expr {$k eq "c" ? "c" : "g"}]
+        if {$prev eq "brk"} {
+            set x [expr {$x + $sp_brk}]
+        } elseif {$prev ne ""} {
+            set x [expr {$x + ($prev eq "g" && $k eq "g" ? $sp_gg : $sp_cg)}]
+        }
+        if {$i in $snap} { set x [expr {ceil($x/$grid - 1e-9)*$grid}] }
+        set x [expr {round($x*1000)/1000.0}]
+        lappend pos $x
+        set nm [lindex $it 1]
+        if {[info exists cols($nm)]} { fail "column name $nm used twice" }
+        set cols($nm) [list $x [lindex $it 0]]
+        set prev $k
+        incr i
+    }
+    variable lastx $x
     # active width on each side of each item: gates carry W, contacts take the widest neighbour
     set wp {}; set wn {}
     foreach it $items {
@@ -148,8 +193,8 @@ proc ox::columns {x0 items} {
                 set how [lindex $it 2]
                 set only [lindex $it 3]
                 # active under the contact, reaching to the neighbouring gates
-                set xl [expr {$prevg ? $x - $pitch/2.0 : $x - 0.15}]
-                set xr [expr {$nextg ? $x + $pitch/2.0 : $x + 0.15}]
+                set xl [expr {$prevg ? ($x + [lindex $pos [expr {$i-1}]])/2.0 : $x - 0.15}]
+                set xr [expr {$nextg ? ($x + [lindex $pos [expr {$i+1}]])/2.0 : $x + 0.15}]
                 set ptop_m1 {}; set pbot_m1 {}; set ntop_m1 {}; set nbot_m1 {}
                 if {$P > 0 && $only ne "N"} {
                     rect pdiff $xl [expr {$ptop-$P}] $xr $ptop
@@ -185,7 +230,8 @@ proc ox::columns {x0 items} {
             }
             g - s - gp - gn {
                 set hl [expr {$lgate/2.0}]
-                set xl [expr {$x - $pitch/2.0}]; set xr [expr {$x + $pitch/2.0}]
+                set xl [expr {($x + [lindex $pos [expr {$i-1}]])/2.0}]
+                set xr [expr {($x + [lindex $pos [expr {$i+1}]])/2.0}]
                 if {$kind in {g s gp}} {
                     set P [lindex $it 2]
                     rect pdiff $xl [expr {$ptop-$P}] $xr $ptop
@@ -195,7 +241,7 @@ proc ox::columns {x0 items} {
                 switch -- $kind {
                     g {
                         rect poly [expr {$x-$hl}] [expr {$nbot-$endcap}] [expr {$x+$hl}] [expr {$ptop+$endcap}]
-                        if {[lindex $it 4] ne "-"} { pcontact $x [lindex $it 4] }
+                        if {[lindex $it 4] ne "-"} { pcontact $x [lindex $it 4] [expr {[lindex $it 5] eq "narrow"}] }
                     }
                     s {
                         set yp [lindex $it 4]; set yn [lindex $it 5]
@@ -251,10 +297,12 @@ proc ox::m1v {col y1 y2} {
     rect m1 [expr {$x-0.08}] [expr {min($y1,$y2)}] [expr {$x+0.08}] [expr {max($y1,$y2)}]
 }
 
-# Pin: a Metal1 label over the given area (column, y1..y2), made a port.
-proc ox::pin {name col y1 y2 class use} {
+# Pin: a Metal1 label over the given area (column, y1..y2), made a port.  widen: extra Metal1
+# to the left of the column (um), so that the pin covers a line of the Metal1 routing grid.
+proc ox::pin {name col y1 y2 class use {widen 0}} {
     set x [colx $col]
-    box values [um [expr {$x-0.08}]] [um $y1] [um [expr {$x+0.08}]] [um $y2]
+    if {$widen > 0} { rect m1 [expr {$x-0.08-$widen}] $y1 $x $y2 }
+    box values [um [expr {$x-0.08-$widen}]] [um $y1] [um [expr {$x+0.08}]] [um $y2]
     label $name c m1
     port make
     port class $class
@@ -264,7 +312,15 @@ proc ox::pin {name col y1 y2 class use} {
 # Finish: rail pins, the full-width pSD strip over the PMOS row (as the kit's cells draw it),
 # LEF properties, save .mag and write GDS.
 proc ox::finish {outdir} {
-    variable width; variable height; variable cellname
+    variable height; variable cellname; variable nsites_req; variable lastx
+    if {$nsites_req eq "auto"} {
+        set nsites [expr {int(ceil(($lastx + 0.15 + 0.105) / $ox::site - 1e-9))}]
+    } else {
+        set nsites $nsites_req
+        if {$lastx + 0.15 + 0.105 > $nsites * $ox::site + 1e-9} { fail "columns do not fit in $nsites sites" }
+    }
+    frame $nsites
+    variable width
     box values [um 0] [um -0.22] [um $width] [um 0.22]
     label VSS c m1
     port make; port class bidirectional; port use ground

@@ -96,6 +96,17 @@ foreach cell $cells {
     check "$cell: abutment rows one VDD and one VSS net" [expr {[get $r abut_nets] eq "VDD=1 VSS=1"}] [get $r abut_nets]
     check "$cell: abutment rows metal rails: one shared VDD, one VSS per row" [expr {[get $r abut_rails] eq "VDD=1 VSS=2"}] [get $r abut_rails]
 }
+# width targets of the lab configs (CoreSites)
+foreach cfg [glob labs/*/lab.tcl] {
+    unset -nocomplain lab
+    source $cfg
+    foreach {cell target} $lab(target_sites) {
+        set fh [open $T/$cell/$cell.mag]; set mag [read $fh]; close $fh
+        set w [expr {[regexp {FIXED_BBOX \S+ \S+ (\S+)} $mag -> x2] ? $x2*0.005 : 0}]
+        set sites [expr {round($w/0.48)}]
+        check "$cell: width $sites sites <= target $target" [expr {$w > 0 && $sites <= $target}] "[format %.2f $w] um"
+    }
+}
 # the committed report agrees with a fresh sign-off (DRC/LVS verdicts and size)
 foreach cell $cells {
     set rep lib/$cell/signoff.txt

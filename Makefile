@@ -47,6 +47,11 @@ abut:     ; @$(STEP) -steps {layout abut} && cat $(BUILD)/$(CELL)/results.txt
 test: tools
 	@tclsh tests/run.tcl -j $(NPROC)
 
+# cells built from other cells (synchronisers from flops) come after them
+$(BUILD)/deps.mk: $(wildcard labs/*/lab.tcl) flow/deps.tcl
+	@mkdir -p $(BUILD) && tclsh flow/deps.tcl $(LIB) > $@
+-include $(BUILD)/deps.mk
+
 # more targets from fragments (flow/*.mk), one per job family
 -include $(wildcard flow/*.mk)
 

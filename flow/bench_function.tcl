@@ -23,10 +23,13 @@
 
 proc err {msg} { puts stderr "ERROR: bench_function: $msg"; exit 1 }
 
-if {[llength $argv] < 4 || [llength $argv] > 5} {
-    err "usage: tclsh flow/bench_function.tcl <netlist.spice> <cell> <tt|ss|ff> <outdir> \[pattern.txt\]"
+if {[llength $argv] < 4 || [llength $argv] > 6} {
+    err "usage: tclsh flow/bench_function.tcl <netlist.spice> <cell> <tt|ss|ff> <outdir> \[pattern.txt\] \[latency\]"
 }
-lassign $argv netlist cell corner outdir patfile
+# latency: clock edges from D to Q (1 for a flop, 2 for a two-flop synchroniser, ...)
+lassign $argv netlist cell corner outdir patfile latency
+if {$latency eq ""} { set latency 1 }
+if {![string is integer -strict $latency] || $latency < 1} { err "latency must be a whole number >= 1" }
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow spice_prep.tcl]
 if {$patfile eq ""} { set patfile [file join $root tests cases 1_dfftg function_pattern.txt] }
@@ -142,13 +145,20 @@ if {[array size got] != $N} {
 }
 
 set bad {}; set seq {}
+set want ""
 for {set k 0} {$k < $N} {incr k} {
-    set v $got($k); set e [lindex $bits $k]
+    set v $got($k)
     if {$v > 0.8 * $vdd} { set q 1 } elseif {$v < 0.2 * $vdd} { set q 0 } else { set q X }
     append seq $q
+    # sampled after edge k: the bit captured latency-1 edges earlier (unknown before that)
+    set j [expr {$k - $latency + 1}]
+    if {$j < 0} { append want - ; continue }
+    set e [lindex $bits $j]
+    append want $e
     if {$q ne $e} { lappend bad "cycle$k:want=$e,V(Q)=[format %.3f $v]" }
 }
-puts "function_$corner: expected [join $bits {}] got $seq (ngspice [format %.1f $dt] s)"
+if {$N - $latency + 1 < 2} { err "pattern too short for latency $latency" }
+puts "function_$corner: expected $want got $seq (latency $latency, ngspice [format %.1f $dt] s)"
 if {[llength $bad]} {
     puts "RESULT function_$corner FAIL [join $bad { }]"
     exit 1

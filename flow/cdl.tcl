@@ -25,8 +25,12 @@ set outdir [file normalize $outdir]
 set sch [file normalize $sch]
 
 proc netlist {sch rc outdir fname lvs} {
-    set cmd [list xschem -n -s -q -x --rcfile $rc]
-    if {$lvs} { lappend cmd --tcl {set lvs_netlist 1} }
+    # labs/ joins the symbol path, so a lab's schematic can place another lab's cell as
+    # {<n>_<name>/<cell>.sym} (e.g. the synchronisers instantiate the lab-1 flop)
+    set labs [file join [file dirname [file dirname [file normalize [info script]]]] labs]
+    set tcl "append XSCHEM_LIBRARY_PATH :$labs"
+    if {$lvs} { append tcl "; set lvs_netlist 1" }
+    set cmd [list xschem -n -s -q -x --rcfile $rc --tcl $tcl]
     lappend cmd --netlist_path $outdir --netlist_filename $fname $sch
     file delete -force [file join $outdir $fname]
     # xschem chats on stderr (MODELS_NGSPICE ...); keep it for the error message only
@@ -48,18 +52,33 @@ set cdl [file join $outdir $cell.cdl]
 if {![file isfile $cdl]} { fail "xschem wrote no $cell.cdl" }
 set f [open $cdl]; set txt [read $f]; close $f
 
-set insub 0; set nm 0; set found 0; set ends 0
+# M devices per subcircuit, and the subcircuits each one instantiates (hierarchical cells)
+set insub ""; set found 0; set ends 0
+array set nmos {}; array set calls {}
 foreach line [split $txt \n] {
     set w [string trim $line]
     if {[regexp -nocase {^\.subckt\s+(\S+)} $w -> name]} {
-        if {$name eq $cell} { set found 1; set insub 1 }
+        set insub $name; set nmos($name) 0; set calls($name) {}
+        if {$name eq $cell} { set found 1 }
         continue
     }
-    if {$insub && [regexp -nocase {^\.ends} $w]} { set insub 0; set ends 1; continue }
-    if {$insub && [regexp -nocase {^m\S*\s} $w]} { incr nm }
+    if {$insub ne "" && [regexp -nocase {^\.ends} $w]} {
+        if {$insub eq $cell} { set ends 1 }
+        set insub ""; continue
+    }
+    if {$insub ne "" && [regexp -nocase {^m\S*\s} $w]} { incr nmos($insub) }
+    if {$insub ne "" && [regexp -nocase {^x\S*\s.*\s(\S+)\s*$} $w -> sub]} { lappend calls($insub) $sub }
 }
 if {!$found} { fail "$cell.cdl has no \".subckt $cell\" line (lvs_netlist not honoured?)" }
 if {!$ends} { fail "$cell.cdl: .subckt $cell has no .ends" }
+proc devices {c} {
+    global nmos calls cell
+    if {![info exists nmos($c)]} { fail "$cell.cdl: subcircuit $c is used but not defined" }
+    set n $nmos($c)
+    foreach s $calls($c) { incr n [devices $s] }
+    return $n
+}
+set nm [devices $cell]
 if {$nm == 0} { fail "$cell.cdl: .subckt $cell holds no M devices" }
 if {[regexp -nocase {symbol not found|not found:} $log]} {
     fail "xschem reports a missing symbol: [lindex [regexp -inline -nocase {[^\n]*not found[^\n]*} $log] 0]"

@@ -13,6 +13,11 @@ foreach k {-cell -sch -layout -out} {
     if {![info exists opt($k)]} { puts stderr "ERROR: signoff: missing $k"; exit 1 }
 }
 set cell $opt(-cell)
+# the lab's config (beside the schematic) may set a D-to-Q latency in clock edges
+source [file join $flow util.tcl]
+set latency 1
+set cfg [ox_lab_config [file join [file dirname [file normalize $opt(-sch)]] lab.tcl]]
+if {[dict exists $cfg latency $cell]} { set latency [dict get $cfg latency $cell] }
 set out [file normalize $opt(-out)]
 file mkdir $out
 set rc $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -59,7 +64,7 @@ proc magic_job {script envs} {
 foreach step $opt(-steps) {
     switch -- $step {
         cdl      { run_step cdl tclsh $flow/cdl.tcl $opt(-sch) $out }
-        layout   { run_step layout {*}[magic_job layout.tcl [list OX_SCRIPT [file normalize $opt(-layout)] OX_CELL $cell OX_OUT $out]] }
+        layout   { run_step layout {*}[magic_job layout.tcl [list OX_SCRIPT [file normalize $opt(-layout)] OX_CELL $cell OX_OUT $out OX_LIB [file dirname $out]]] }
         drc_kit  { run_step drc_kit tclsh $flow/drc_kit.tcl $out/$cell.gds $cell $out/drc_kit }
         lvs_kit  { run_step lvs_kit tclsh $flow/lvs_kit.tcl $out/$cell.gds $out/$cell.cdl $cell $out/lvs_kit }
         extract  {
@@ -71,7 +76,7 @@ foreach step $opt(-steps) {
         function {
             foreach ex {c rc} {
                 foreach corner {tt ss} {
-                    set txt [run_step function_${ex}_$corner tclsh $flow/bench_function.tcl $out/${cell}_$ex.spice $cell $corner $out/function_${ex}_$corner]
+                    set txt [run_step function_${ex}_$corner tclsh $flow/bench_function.tcl $out/${cell}_$ex.spice $cell $corner $out/function_${ex}_$corner "" $latency]
                     # name the verdict by extraction as well as corner
                     set results [lreplace $results end end [string map [list "function_$corner" "function_${ex}_$corner"] [lindex $results end]]]
                 }

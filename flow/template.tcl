@@ -24,6 +24,8 @@ namespace eval ox {
     variable pcpad 0.30          ;# poly (and Metal1) pad around a poly contact: 0.16 + 2*0.07
     variable m2w 0.22            ;# Metal2 track width
     variable cols                ;# name -> {x kind ...}
+    variable subcells            ;# placed subcell -> its GDS
+    array set subcells {}
     variable cellname ""
     variable width 0
     array set cols {}
@@ -49,7 +51,9 @@ proc ox::begin {name {nsites auto}} {
     variable cellname $name
     variable nsites_req $nsites
     variable lastx 0
+    variable right 0
     array unset ox::cols
+    array unset ox::subcells
     load $name -quiet
     box values 0 0 0 0
     select top cell
@@ -313,8 +317,9 @@ proc ox::pin {name col y1 y2 class use {widen 0}} {
 # LEF properties, save .mag and write GDS.
 proc ox::finish {outdir} {
     variable height; variable cellname; variable nsites_req; variable lastx
+    variable right; variable subcells
     if {$nsites_req eq "auto"} {
-        set nsites [expr {int(ceil(($lastx + 0.15 + 0.105) / $ox::site - 1e-9))}]
+        set nsites [expr {int(ceil(max($lastx + 0.15 + 0.105, $right) / $ox::site - 1e-9))}]
     } else {
         set nsites $nsites_req
         if {$lastx + 0.15 + 0.105 > $nsites * $ox::site + 1e-9} { fail "columns do not fit in $nsites sites" }
@@ -340,10 +345,97 @@ proc ox::finish {outdir} {
     file mkdir $outdir
     set here [pwd]
     cd $outdir
+    # placed subcells get a .mag here too (pointing at their GDS), for extraction
+    foreach sub [array names subcells] { load $sub; save $sub }
+    load $cellname
     save $cellname
     # full-width pSD over the PMOS row, 0.07 um past each edge (microns: the GDS writer reads
     # this property in microns, unlike FIXED_BBOX)
     property MASKHINTS_PSD "-0.07 1.76 [expr {$width+0.07}] 3.60"
     gds write $cellname.gds
     cd $here
+}
+
+# ---- hierarchical cells: place built cells as subcells (their GDS read verbatim) ----------
+# OX_LIB (environment) is the folder holding <sub>/<sub>.gds of built cells (default build).
+proc ox::libdir {} {
+    expr {[info exists ::env(OX_LIB)] ? $::env(OX_LIB) : "build"}
+}
+
+# Place built cell sub with its lower-left abutment corner at (x, 0); returns its width (um).
+proc ox::place {sub x} {
+    variable cellname; variable subcells
+    if {![info exists subcells($sub)]} {
+        set gds [file normalize [file join [libdir] $sub $sub.gds]]
+        if {![file readable $gds]} { fail "subcell $sub not built ($gds)" }
+        gds readonly true
+        gds read $gds
+        set subcells($sub) $gds
+        load $cellname
+    }
+    box values 0 0 0 0
+    getcell $sub child 0um 0um parent [um $x] 0um
+    set w [subwidth $sub]
+    variable right [expr {max($right, $x + $w)}]
+    return $w
+}
+
+# Width of a placed subcell from its abutment box (the kit's reader gives it in microns).
+proc ox::subwidth {sub} {
+    variable cellname
+    load $sub
+    set fb [property FIXED_BBOX]
+    load $cellname
+    return [expr {[lindex $fb 2] - [lindex $fb 0]}]
+}
+
+# A subcell's pin label box {x1 y1 x2 y2} (um), read from the built cell's .mag
+# (label lines "rlabel|flabel <layer> x1 y1 x2 y2 ... <name>", with magscale 1 2: 0.005 um).
+proc ox::pinbox {sub pin} {
+    set mag [file join [libdir] $sub $sub.mag]
+    if {[catch {open $mag} fh]} { fail "subcell $sub has no layout $mag" }
+    set txt [read $fh]; close $fh
+    foreach line [split $txt \n] {
+        if {[regexp {^[rf]label\s+\S+\s+(?:\S+\s+)?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .*\s(\S+)$} $line -> a b c d name]
+            && $name eq $pin} {
+            return [lmap v [list $a $b $c $d] {expr {$v * 0.005}}]
+        }
+    }
+    fail "subcell $sub has no pin $pin"
+}
+
+# Centre of a subcell's pin label, as {x y} in the subcell (um).
+proc ox::pinxy {sub pin} {
+    lassign [pinbox $sub $pin] x1 y1 x2 y2
+    return [list [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]
+}
+
+# Via1 + Via2 stack from Metal1 up to Metal3 at (x, y), with landing pads; the Metal2 pad
+# reaches 0.39 um up (or down) from y to meet the Metal2 area rule (0.144 um2).
+proc ox::via12 {x y {dir up}} {
+    via $x $y
+    if {$dir eq "up"} { set y1 [expr {$y-0.11}]; set y2 [expr {$y+0.39}] } else { set y1 [expr {$y-0.39}]; set y2 [expr {$y+0.11}] }
+    rect m2 [expr {$x-0.145}] $y1 [expr {$x+0.145}] $y2
+    rect m3 [expr {$x-0.145}] [expr {$y-0.11}] [expr {$x+0.145}] [expr {$y+0.11}]
+    square v2 $x $y 0.20
+}
+
+# Metal3 wire (0.22 wide) along a list of points {x y x y ...}, Manhattan segments.
+proc ox::m3path {pts} {
+    set h 0.11
+    foreach {x1 y1} [lrange $pts 0 end-2] {x2 y2} [lrange $pts 2 end] {
+        if {$x2 eq ""} break
+        rect m3 [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
+    }
+}
+
+# A pin of the parent over a subcell's pin: a Metal1 copy of the pin area with the label.
+proc ox::subpin {name sub x0 class use} {
+    lassign [pinbox $sub $name] x1 y1 x2 y2
+    box values [um [expr {$x0+$x1}]] [um $y1] [um [expr {$x0+$x2}]] [um $y2]
+    paint m1
+    label $name c m1
+    port make
+    port class $class
+    port use $use
 }

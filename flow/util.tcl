@@ -16,3 +16,14 @@ proc ox_run_logged {what outfile args} {
     if {[file isfile $outfile]} { set fh [open $outfile r]; set out [read $fh]; close $fh }
     return [list $rc $out]
 }
+
+# A lab's config (labs/<n>_<name>/lab.tcl, which sets lab(...)) as a dict, read in a child
+# interpreter so that it cannot touch the caller's variables.  Empty dict if there is none.
+proc ox_lab_config {cfg} {
+    if {![file readable $cfg]} { return {} }
+    set i [interp create]
+    set code [catch {$i eval [list source $cfg]; $i eval {array get lab}} d]
+    interp delete $i
+    if {$code} { error "lab config $cfg: $d" }
+    return $d
+}

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set jobs 2
 foreach {k v} $argv { if {$k eq "-j"} { set jobs $v } }
+source flow/util.tcl
 set T build/test
 file delete -force $T
 file mkdir $T
@@ -57,10 +58,13 @@ proc run_all {jobs_list} {
 
 set signoff "tclsh flow/signoff.tcl"
 set jl {}
+set jl2 {}   ;# cells built from other cells (lab(subcells)): a second wave
 foreach sch [lsort [glob labs/*/ox_*.sch]] {
     set cell [file rootname [file tail $sch]]
     set lab [file dirname $sch]
-    lappend jl ref_$cell "$signoff -cell $cell -sch $sch -layout $lab/$cell.tcl -out $T/$cell"
+    set d [ox_lab_config $lab/lab.tcl]
+    set wave [expr {[dict exists $d subcells $cell] ? "jl2" : "jl"}]
+    lappend $wave ref_$cell "$signoff -cell $cell -sch $sch -layout $lab/$cell.tcl -out $T/$cell"
     lappend cells $cell
 }
 set S1 "-cell ox_dfftg_1 -sch labs/1_dfftg/ox_dfftg_1.sch"
@@ -79,6 +83,7 @@ foreach t [lsort [glob -nocomplain tests/t_*.tcl]] { source $t }
 
 set t0 [clock seconds]
 array set st [run_all $jl]
+array set st [run_all $jl2]
 puts "  (jobs took [expr {[clock seconds]-$t0}] s)"
 
 # ---- reference cells: full sign-off
@@ -98,9 +103,7 @@ foreach cell $cells {
 }
 # width targets of the lab configs (CoreSites)
 foreach cfg [glob labs/*/lab.tcl] {
-    unset -nocomplain lab
-    source $cfg
-    foreach {cell target} $lab(target_sites) {
+    foreach {cell target} [dict get [ox_lab_config $cfg] target_sites] {
         set fh [open $T/$cell/$cell.mag]; set mag [read $fh]; close $fh
         set w [expr {[regexp {FIXED_BBOX \S+ \S+ (\S+)} $mag -> x2] ? $x2*0.005 : 0}]
         set sites [expr {round($w/0.48)}]

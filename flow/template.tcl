@@ -112,11 +112,14 @@ proc ox::pcontact {x y {narrow 0}} {
 }
 
 # Lay out one row of columns.  Items, left to right, spaced by the rules above:
-#   {c NAME strap|rail|none}         diffusion contact column; strap joins the P and N contacts
-#                                    in Metal1, rail ties P to VDD and N to VSS, none: no contact
+#   {c NAME strap|rail|vdd|vss|open|none}  diffusion contact column; strap joins the P and N
+#                                    contacts in Metal1, rail ties P to VDD and N to VSS, vdd ties
+#                                    P to VDD and leaves N a stub, vss ties N to VSS and leaves P a
+#                                    stub, open leaves both stubs (stubs are wired by vias), none:
+#                                    no contact
 #   {c NAME strap|rail P|N}          contact on one side only
-#   {g NAME WP WN YPC ?narrow?}      gate shared by the PMOS and NMOS, poly contact at YPC
-#                                    (YPC "-" for none; narrow: 0.16 um Metal1 pad, see pcontact)
+#   {g NAME WP WN YPC ?opts?}        gate shared by the PMOS and NMOS, poly contact at YPC
+#                                    (YPC "-" for none; opts: narrow, l <length>: see gopts)
 #   {s NAME WP WN YPCP YPCN}         split gate: PMOS gate contacted at YPCP, NMOS at YPCN
 #   {gp NAME WP YPC} / {gn NAME WN YPC}  gate on one side only
 #   brk                              diffusion break between two contact columns
@@ -196,9 +199,19 @@ proc ox::columns {x0 items} {
             c {
                 set how [lindex $it 2]
                 set only [lindex $it 3]
-                # active under the contact, reaching to the neighbouring gates
+                # active under the contact (0.15 each side, as wide as the wider neighbour),
+                # reaching half way to each neighbouring gate of the same row at its width
                 set xl [expr {$prevg ? ($x + [lindex $pos [expr {$i-1}]])/2.0 : $x - 0.15}]
                 set xr [expr {$nextg ? ($x + [lindex $pos [expr {$i+1}]])/2.0 : $x + 0.15}]
+                set wl_p [expr {$prevg ? [lindex $wp [expr {$i-1}]] : 0}]
+                set wr_p [expr {$nextg ? [lindex $wp [expr {$i+1}]] : 0}]
+                set wl_n [expr {$prevg ? [lindex $wn [expr {$i-1}]] : 0}]
+                set wr_n [expr {$nextg ? [lindex $wn [expr {$i+1}]] : 0}]
+                if {$wl_p > 0} { rect pdiff $xl [expr {$ptop-$wl_p}] $x $ptop }
+                if {$wr_p > 0} { rect pdiff $x [expr {$ptop-$wr_p}] $xr $ptop }
+                if {$wl_n > 0} { rect ndiff $xl $nbot $x [expr {$nbot+$wl_n}] }
+                if {$wr_n > 0} { rect ndiff $x $nbot $xr [expr {$nbot+$wr_n}] }
+                set xl [expr {$x - 0.15}]; set xr [expr {$x + 0.15}]
                 set ptop_m1 {}; set pbot_m1 {}; set ntop_m1 {}; set nbot_m1 {}
                 if {$P > 0 && $only ne "N"} {
                     rect pdiff $xl [expr {$ptop-$P}] $xr $ptop
@@ -228,12 +241,25 @@ proc ox::columns {x0 items} {
                         if {$pbot_m1 ne ""} { rect m1 [expr {$x-$h}] $pbot_m1 [expr {$x+$h}] 3.6 }
                         if {$nbot_m1 ne ""} { rect m1 [expr {$x-$h}] 0.18 [expr {$x+$h}] $ntop_m1 }
                     }
+                    vdd {
+                        if {$pbot_m1 ne ""} { rect m1 [expr {$x-$h}] $pbot_m1 [expr {$x+$h}] 3.6 }
+                        if {$nbot_m1 ne ""} { stub $x $nbot_m1 $ntop_m1 up }
+                    }
+                    vss {
+                        if {$nbot_m1 ne ""} { rect m1 [expr {$x-$h}] 0.18 [expr {$x+$h}] $ntop_m1 }
+                        if {$pbot_m1 ne ""} { stub $x $pbot_m1 $ptop_m1 down }
+                    }
+                    open {
+                        if {$nbot_m1 ne ""} { stub $x $nbot_m1 $ntop_m1 up }
+                        if {$pbot_m1 ne ""} { stub $x $pbot_m1 $ptop_m1 down }
+                    }
                     none { }
                     default { fail "unknown contact kind $how" }
                 }
             }
             g - s - gp - gn {
-                set hl [expr {$lgate/2.0}]
+                set o [gopts $it]
+                set hl [expr {[dict get $o l]/2.0}]
                 set xl [expr {($x + [lindex $pos [expr {$i-1}]])/2.0}]
                 set xr [expr {($x + [lindex $pos [expr {$i+1}]])/2.0}]
                 if {$kind in {g s gp}} {
@@ -245,7 +271,7 @@ proc ox::columns {x0 items} {
                 switch -- $kind {
                     g {
                         rect poly [expr {$x-$hl}] [expr {$nbot-$endcap}] [expr {$x+$hl}] [expr {$ptop+$endcap}]
-                        if {[lindex $it 4] ne "-"} { pcontact $x [lindex $it 4] [expr {[lindex $it 5] eq "narrow"}] }
+                        if {[lindex $it 4] ne "-"} { pcontact $x [lindex $it 4] [dict get $o narrow] }
                     }
                     s {
                         set yp [lindex $it 4]; set yn [lindex $it 5]
@@ -269,6 +295,32 @@ proc ox::columns {x0 items} {
             default { fail "unknown column item $it" }
         }
     }
+}
+
+# Options after a gate item's fixed fields: "narrow" (see pcontact), "l <length>" (gate
+# length, default the minimum; a longer gate makes a weak keeper device).
+proc ox::gopts {it} {
+    set nfixed [dict get {g 5 s 6 gp 4 gn 4} [lindex $it 0]]
+    set o [dict create narrow 0 l $ox::lgate]
+    set rest [lrange $it $nfixed end]
+    while {[llength $rest]} {
+        set rest [lassign $rest k]
+        switch -- $k {
+            narrow { dict set o narrow 1 }
+            l { set rest [lassign $rest v]; dict set o l $v }
+            default { fail "unknown gate option '$k' in {$it}" }
+        }
+    }
+    return $o
+}
+
+# Metal1 over a column's contacts that is wired later (by a via): lengthened toward the middle
+# of the cell (dir up|down) to meet the Metal1 area rule (0.09 um2 at 0.16 um: 0.57 um long).
+proc ox::stub {x y1 y2 dir} {
+    if {$y2 - $y1 < 0.57} {
+        if {$dir eq "up"} { set y2 [expr {$y1 + 0.57}] } else { set y1 [expr {$y2 - 0.57}] }
+    }
+    rect m1 [expr {$x-0.08}] $y1 [expr {$x+0.08}] $y2
 }
 
 proc ox::colx {name} {

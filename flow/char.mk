@@ -1,0 +1,57 @@
+# flow/char.mk -- characterisation, datasheets and the speed benchmark (included by the Makefile).
+#   make char CELL=<cell>        t_DQ sweep, power, input load, patterns of the C and R+C extracted
+#                                netlists at tt and ss -> build/char/<cell>/{c,rc}/char_<corner>.txt
+#   make char-kit                the same bench on the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1
+#                                (their libs.ref SPICE) -> build/char/<kit cell>/kit/
+#   make datasheet-src CELL=<cell>   char + char-kit, then lib/<cell>/datasheet.txt and figures.txt
+#                                (the committed source and figures table)
+#   make datasheet CELL=<cell>   build/<cell>/datasheet.pdf from the committed lib/<cell>/datasheet.txt
+#                                and a KLayout picture of build/<cell>/<cell>.gds
+#   make bench [CELL=<cell>]     wall time of the full datasheet characterisation of one cell (R+C
+#                                netlist) at tt and ss on all cores; target under 120 s on 8 cores
+# CHAR_CORNERS (default "tt ss"; ff works too), CHAR_J (processes, default: all cores).
+CHAR_CORNERS ?= tt ss
+CHAR_J ?= $(NPROC)
+CHAR_DIR ?= $(BUILD)/char
+KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+KIT_LYP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+CHAR_KIT_CELLS ?= sg13g2_dfrbp_1 sg13g2_dfrbpq_1
+BENCH_CELL = $(or $(CELL),ox_dfftg_1)
+CHAR_CELL = tclsh flow/char_cell.tcl -corners "$(CHAR_CORNERS)" -j $(CHAR_J)
+
+.PHONY: char char-kit datasheet datasheet-src char-need
+
+# the extracted netlists (and layout) of one cell, made when missing
+char-need:
+	@test -n "$(CELL)" || { echo "ERROR: char: set CELL=<cell>"; exit 1; }
+	@test -s $(BUILD)/$(CELL)/$(CELL)_rc.spice -a -s $(BUILD)/$(CELL)/$(CELL)_c.spice -a -s $(BUILD)/$(CELL)/$(CELL).gds \
+	  || $(STEP) -steps {layout extract}
+
+char: char-need
+	@for ex in c rc; do \
+	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex || exit 1; \
+	done
+
+char-kit:
+	@for k in $(CHAR_KIT_CELLS); do \
+	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell $$k -out $(CHAR_DIR)/$$k/kit || exit 1; \
+	done
+
+datasheet-src: char char-kit
+	@tclsh flow/datasheet.tcl src -cell $(CELL) -char $(CHAR_DIR) -build $(BUILD)/$(CELL) -out $(LIB)/$(CELL) \
+	   -lab $(call labdir,$(CELL))
+
+datasheet: char-need
+	@klayout -zz -r flow/layout_picture.py -rd gds=$(BUILD)/$(CELL)/$(CELL).gds -rd lyp=$(KIT_LYP) \
+	   -rd w=900 -rd h=340 -rd out=$(BUILD)/$(CELL)/layout.ppm >/dev/null
+	@tclsh flow/datasheet.tcl pdf -src $(LIB)/$(CELL)/datasheet.txt -picture $(BUILD)/$(CELL)/layout.ppm \
+	   -out $(BUILD)/$(CELL)/datasheet.pdf
+
+bench::
+	@$(MAKE) -s char-need CELL=$(BENCH_CELL)
+	@echo "== bench: full datasheet characterisation of $(BENCH_CELL) (R+C) at tt and ss, $(CHAR_J) processes"
+	@s=$$(date +%s.%N); \
+	 tclsh flow/char_cell.tcl -corners "tt ss" -j $(CHAR_J) -netlist $(BUILD)/$(BENCH_CELL)/$(BENCH_CELL)_rc.spice \
+	   -cell $(BENCH_CELL) -out $(CHAR_DIR)/bench/$(BENCH_CELL) || exit 1; \
+	 e=$$(date +%s.%N); t=$$(echo "$$e $$s" | awk '{printf "%.1f", $$1-$$2}'); \
+	 echo "BENCH char $(BENCH_CELL) tt+ss: $$t s on $(CHAR_J) processes ($(NPROC) cores; target < 120 s on 8)"

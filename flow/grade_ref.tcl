@@ -1,0 +1,52 @@
+# flow/grade_ref.tcl -- a lab's reference figures for the grader: labs/<lab>/reference.txt.
+#
+# Usage: tclsh flow/grade_ref.tcl -lab <n> -out <reference.txt> [-grades <dir>] [-j <cores>]
+#   Grades each of the lab's staff reference cells exactly as a student's hand-in (flow/grade.tcl
+#   on the lab folder) into <dir>/<cell>/ (default build/grade/reference_<lab>), then writes
+#   "<cell> <figure> <value>" for area_um2, clk_q_ps and dq_min_ps from their measured.txt.
+#   With -grades given and <dir>/<cell>/measured.txt present, nothing is run (the suite uses this
+#   to check that the committed report still matches a fresh grade of the reference).
+# The file is written to a temporary name and renamed: a failed run leaves the old one.
+set flow [file dirname [file normalize [info script]]]
+set root [file dirname $flow]
+array set opt {-grades "" -j 2}
+foreach {k v} $argv { set opt($k) $v }
+proc fail {msg} { puts stderr "ERROR: grade_ref: $msg"; exit 1 }
+foreach k {-lab -out} { if {![info exists opt($k)]} { fail "missing $k" } }
+set labdirs [glob -nocomplain -types d [file join $root labs $opt(-lab)_*] [file join $root labs $opt(-lab)]]
+if {[llength $labdirs] != 1} { fail "no single lab folder labs/$opt(-lab)_*" }
+set labdir [lindex $labdirs 0]; set labname [file tail $labdir]; regsub {_.*} $labname {} labno
+set i [interp create -safe]; interp expose $i source
+if {[catch {$i eval [list source [file join $labdir lab.tcl]]; $i eval {array get lab}} d]} { fail "lab config: $d" }
+interp delete $i
+array set lab $d
+set grades [expr {$opt(-grades) ne "" ? $opt(-grades) : [file join $root build grade reference_$labname]}]
+set o {}
+lappend o "# Reference figures of lab $labname for the grader (written by flow/grade_ref.tcl; do not edit: make reference LAB=$labno)"
+lappend o "# The staff reference layouts graded as hand-ins (flow/grade.tcl): area from the abutment box;"
+lappend o "# clk_q_ps and dq_min_ps from the t_DQ sweep at tt (flow/char_sweep.tcl -quick 1) on the R+C extraction."
+lappend o "# The band (lab(band) in lab.tcl) multiplies these."
+foreach cell $lab(cells) {
+    set m [file join $grades $cell measured.txt]
+    if {$opt(-grades) eq "" || ![file exists $m]} {
+        puts "grade_ref: grading the reference $cell"
+        if {[catch {exec tclsh [file join $flow grade.tcl] -lab $opt(-lab) -student $labdir -cell $cell \
+                 -out [file join $grades $cell] -j $opt(-j) >@stdout 2>@stderr} e]} { fail "grading $cell: $e" }
+    }
+    if {![file readable $m]} { fail "no $m" }
+    set fh [open $m]; set txt [read $fh]; close $fh
+    array unset M; array set M {}
+    foreach l [split $txt \n] { if {[regexp {^(\S+) (\S+) (\S+)$} $l -> c k v] && $c eq $cell} { set M($k) $v } }
+    foreach k {lvs_kit lvs_netgen function_rc_tt function_rc_ss} {
+        if {![info exists M($k)] || $M($k) ne "PASS"} { fail "the reference $cell does not pass $k: no reference figures from it" }
+    }
+    foreach k {area_um2 clk_q_ps dq_min_ps} {
+        if {![info exists M($k)]} { fail "the reference $cell has no $k measured (see [file join $grades $cell grade.txt])" }
+        lappend o [format "%-12s %-10s %s" $cell $k $M($k)]
+    }
+}
+file mkdir [file dirname $opt(-out)]
+set tmp $opt(-out).tmp[pid]
+set fh [open $tmp w]; puts $fh [join $o \n]; close $fh
+file rename -force $tmp $opt(-out)
+puts [join $o \n]

@@ -36,11 +36,11 @@ signoff: $(LIB)/$(CELL)/signoff.txt
 # single steps on an already built cell (layout step included where needed)
 STEP = tclsh flow/signoff.tcl -cell $(CELL) -sch $(call labdir,$(CELL))/$(CELL).sch \
 	 -layout $(or $(LAYOUT),$(call labdir,$(CELL))/$(CELL).tcl) -out $(BUILD)/$(CELL)
-drc:      ; @$(STEP) -steps {layout drc_kit} && cat $(BUILD)/$(CELL)/results.txt
-lvs:      ; @$(STEP) -steps {cdl layout lvs_kit extract lvs_netgen} && cat $(BUILD)/$(CELL)/results.txt
-extract:  ; @$(STEP) -steps {layout extract} && cat $(BUILD)/$(CELL)/results.txt
-function: ; @$(STEP) -steps {cdl layout extract function} && cat $(BUILD)/$(CELL)/results.txt
-abut:     ; @$(STEP) -steps {layout abut} && cat $(BUILD)/$(CELL)/results.txt
+drc:      ; @$(STEP) -steps 'layout drc_kit' && cat $(BUILD)/$(CELL)/results.txt
+lvs:      ; @$(STEP) -steps 'cdl layout lvs_kit extract lvs_netgen' && cat $(BUILD)/$(CELL)/results.txt
+extract:  ; @$(STEP) -steps 'layout extract' && cat $(BUILD)/$(CELL)/results.txt
+function: ; @$(STEP) -steps 'cdl layout extract function' && cat $(BUILD)/$(CELL)/results.txt
+abut:     ; @$(STEP) -steps 'layout abut' && cat $(BUILD)/$(CELL)/results.txt
 
 # The suite signs off every reference cell (in parallel) into build/test/, then checks
 # verdicts, damaged copies and bad input.

@@ -365,6 +365,14 @@ proc ox::pin {name col y1 y2 class use {widen 0}} {
     port use $use
 }
 
+# A net name (not a pin) on a column's Metal1 at height y, so that extraction keeps the name
+# of an internal node that a bench probes or drives (e.g. the SDFF's dynamic node x).
+proc ox::netlabel {name col y} {
+    set x [colx $col]
+    box values [um [expr {$x-0.08}]] [um [expr {$y-0.08}]] [um [expr {$x+0.08}]] [um [expr {$y+0.08}]]
+    label $name c m1
+}
+
 # Finish: rail pins, the full-width pSD strip over the PMOS row (as the kit's cells draw it),
 # LEF properties, save .mag and write GDS.
 proc ox::finish {outdir} {

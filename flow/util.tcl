@@ -27,3 +27,10 @@ proc ox_lab_config {cfg} {
     if {$code} { error "lab config $cfg: $d" }
     return $d
 }
+
+# Cores to use for parallel simulation: OX_JOBS if set, else all of this machine's.
+proc ox_nproc {} {
+    if {[info exists ::env(OX_JOBS)] && [string is integer -strict $::env(OX_JOBS)]} { return $::env(OX_JOBS) }
+    if {![catch {exec nproc} n] && [string is integer -strict $n]} { return $n }
+    return 2
+}

@@ -1,0 +1,606 @@
+# flow/lib_char.tcl -- Liberty characterisation of a positive-edge D flip-flop in ngspice.
+#
+# usage: tclsh flow/lib_char.tcl -cell <cell> -netlist <cell_rc.spice> -out <dir>
+#            [-corners {tt ss ff}] [-j <parallel ngspice processes>] [-only {nldm cons mpw misc}]
+#            [-slews {0..6}] [-loads {0..6}]      (subset of the NLDM grid, for quick checks)
+# Writes <dir>/<cell>_<corner>.char (a Tcl dict, read by flow/lib_write.tcl) and prints
+# "RESULT char_<corner> <file>" per corner; on failure one line "ERROR: lib_char: <reason>", exit 1.
+#
+# Fixture (the Liberty one, not METHOD.md's FO4 fixture): the DUT's own pins driven by ideal
+# ramps, Q loaded by an ideal capacitor, DUT supply alone on VDD. A slew s is the 20-80% time, so
+# the ramp runs 0-100% in s/0.6 (linear). Delays are 50%-50%, transitions 20-80% (the thresholds
+# written into the Liberty files). Index points are the kit's (sg13g2_stdcell_*.lib):
+#   NLDM (clk->Q delay, Q transition, internal power): CLK slew x Q load, 7 x 7
+#   constraints (setup, hold): D slew x CLK slew, 4 x 4, Q loaded with CONS_LOAD
+#   min pulse width: CLK slew, 4
+# Constraints are found by bisection (to RES seconds) on METHOD.md's 10% pushout criterion: the
+# constraint is the smallest margin at which Q still reaches the right value and stays there, with
+# t_CQ <= 1.10 x t_CQ with an ample margin (the reference run of the same task). The value written
+# is the passing end of the final interval (conservative by at most RES).
+# Internal energy (pJ = V^2 pF) from the DUT's own supply, VDD x integral of its current over the
+# event's window (edge + settling):
+#   Q arc rise  = E(CLK rise that switches Q up)   - C_L VDD^2 - E(CLK rise, Q unchanged)
+#   Q arc fall  = E(CLK rise that switches Q down)             - E(CLK rise, Q unchanged)
+#   CLK pin     = E(CLK edge, Q unchanged), rise and fall (mean of the D=Q=0 and D=Q=1 edges)
+#   D pin       = E(D edge with CLK low: master transparent), rise and fall
+# i.e. the load's charge (switching power, which STA adds itself) and the clock pin's own energy
+# (counted on every clock edge) are not counted twice. (The kit's files include the load's energy
+# in the output arcs: their power tables are not comparable one to one with ours.)
+# Pin capacitance: charge drawn from the ideal source on the edge / VDD (rise, fall); CLK on
+# edges that leave Q unchanged, D with CLK low (transmission gate on: the larger load).
+# Leakage: mean VDD x I(VDD) in each static state (CLK, D, Q), after settling.
+#
+# Speed: one ngspice process per core (-j), single-threaded each; an NLDM deck loops over the
+# loads inside one ngspice process (alterparam + reset); a bisection runs one short transient per
+# step. Work is scheduled as Tcl coroutines over a pool of ngspice processes.
+
+set flow [file dirname [file normalize [info script]]]
+source [file join $flow spice_prep.tcl]
+proc err {msg} { puts stderr "ERROR: lib_char: $msg"; exit 1 }
+
+array set opt {-corners {tt ss ff} -j 0 -only {nldm cons mpw misc} -slews {0 1 2 3 4 5 6} -loads {0 1 2 3 4 5 6}}
+if {[llength $argv] % 2} { err "usage: tclsh flow/lib_char.tcl -cell <cell> -netlist <netlist> -out <dir> \[options\]" }
+foreach {k v} $argv {
+    if {![info exists opt($k)] && $k ni {-cell -netlist -out}} { err "unknown option $k" }
+    set opt($k) $v
+}
+foreach k {-cell -netlist -out} { if {![info exists opt($k)]} { err "missing $k" } }
+set cell $opt(-cell)
+set J $opt(-j)
+if {$J <= 0} { if {[catch {exec nproc} J]} { set J 2 } }
+
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { set ::env(PDK_ROOT) /opt/pdk }
+set ::env(PDK) ihp-sg13g2
+set ::env(OMP_NUM_THREADS) 1
+set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+set spiceinit [file join $kit libs.tech ngspice .spiceinit]
+set corlib [file join $kit libs.tech ngspice models cornerMOSlv.lib]
+foreach f [list $spiceinit $corlib] { if {![file isfile $f]} { err "kit file missing: $f" } }
+if {[auto_execok ngspice] eq ""} { err "ngspice not found on PATH" }
+
+# ---- corners (METHOD.md) and index points (the kit's Liberty templates)
+array set CORNER {
+    tt {mos_tt 1.20  25 1.0}
+    ss {mos_ss 1.08 125 1.8}
+    ff {mos_ff 1.32 -40 0.8}
+}
+foreach c $opt(-corners) { if {![info exists CORNER($c)]} { err "unknown corner '$c' (tt, ss or ff)" } }
+set SLEWS  {0.0186e-9 0.0966e-9 0.174e-9 0.3294e-9 0.6408e-9 1.263e-9 2.5074e-9}
+set LOADS  {0.001e-12 0.0234e-12 0.039e-12 0.0648e-12 0.108e-12 0.18e-12 0.3e-12}
+set CSLEWS {0.0186e-9 0.51636e-9 1.263e-9 2.5074e-9}
+set CONS_LOAD 0.0234e-12      ;# Q load for constraint and pulse-width runs (index_2 point 2)
+set RES 1e-12                 ;# bisection resolution
+set PUSH 1.10                 ;# 10% pushout
+
+# ---- work folder: prepared netlist, single-threaded .spiceinit
+set out [file normalize $opt(-out)]
+set netlist [file normalize $opt(-netlist)]
+set wd [file join $out work]
+file delete -force $wd
+file mkdir $wd
+if {[catch {set ports [ox_spice_prep $opt(-netlist) $cell [file join $wd dut.spice]]} m]} { err $m }
+if {[catch {set conn [ox_dut_conn $ports $cell {D d CLK clk Q q VDD vdd_dut VSS 0}]} m]} { err $m }
+set f [open $spiceinit]; set si [read $f]; close $f
+set f [open [file join $wd .spiceinit] w]; puts $f "set num_threads=1\n$si"; close $f
+cd $wd
+
+proc fmt {x} { return [format %.6g $x] }
+
+# PWL text from a start value and a list of edges {t_start ramp value}; checks the edges do not
+# overlap (a deck whose events collide is a bug in the timing plan, not a measurement).
+proc pwl {v0 edges} {
+    set p [list 0 [fmt $v0]]
+    set tlast 0; set v $v0
+    foreach e [lsort -real -index 0 $edges] {
+        lassign $e t r nv
+        if {$t < $tlast - 1e-15} { error "overlapping edges in PWL ([fmt $t] < [fmt $tlast])" }
+        lappend p [fmt $t] [fmt $v] [fmt [expr {$t + $r}]] [fmt $nv]
+        set tlast [expr {$t + $r}]; set v $nv
+    }
+    return "PWL([join $p { }])"
+}
+
+# A pulse of 50%-50% width x whose first edge starts at t0 (ramp r for a full swing, vfrom ->
+# vto and back). Narrower than the ramp, it is a triangle that does not reach vto (same slopes).
+# Returns {edges second_edge_start second_edge_50%}.
+proc pulse {t0 r x vfrom vto} {
+    if {$x >= $r} {
+        return [list [list [list $t0 $r $vto] [list [expr {$t0 + $x}] $r $vfrom]] [expr {$t0 + $x}] [expr {$t0 + $x + $r / 2}]]
+    }
+    set h [expr {$r / 2 + $x / 2}]
+    set vp [expr {$vfrom + ($vto - $vfrom) * $h / $r}]
+    return [list [list [list $t0 $h $vp] [list [expr {$t0 + $h}] $h $vfrom]] [expr {$t0 + $h}] [expr {$t0 + $r / 2 + $x}]]
+}
+
+proc header {corner title} {
+    global CORNER corlib cell conn
+    lassign $CORNER($corner) sec vdd temp
+    set d {}
+    lappend d "* $title ($cell, $corner; generated by flow/lib_char.tcl)"
+    lappend d ".lib $corlib $sec"
+    lappend d ".include dut.spice"
+    lappend d ".temp $temp"
+    lappend d "Vdut vdd_dut 0 $vdd"
+    lappend d "Xdut [join $conn { }] $cell"
+    return $d
+}
+
+# ---- the pool: sim <name> <deck lines> runs ngspice -b in the work folder and returns its output
+set running 0
+set waitq {}
+set seq 0
+proc sim {name deck} {
+    global running waitq J
+    while {$running >= $J} { lappend waitq [info coroutine]; yield }
+    incr running
+    set fn $name.sp
+    set f [open $fn w]; puts $f [join $deck \n]; close $f
+    set ch [open "|ngspice -b $fn 2>@1" r]
+    fconfigure $ch -blocking 0
+    set ::buf($ch) ""
+    fileevent $ch readable [list reader $ch [info coroutine]]
+    set txt [yield]
+    incr running -1
+    if {[llength $waitq]} {
+        set c [lindex $waitq 0]; set waitq [lrange $waitq 1 end]
+        after 0 $c
+    }
+    set f [open $name.log w]; puts $f $txt; close $f
+    return $txt
+}
+proc reader {ch coro} {
+    append ::buf($ch) [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        catch {close $ch}
+        set t $::buf($ch); unset ::buf($ch)
+        after 0 [list $coro $t]
+    }
+}
+# values printed as "name = value" by .meas cards (batch mode) or "M name value" by echo;
+# a failed measurement is left out of the dict.
+proc meas {txt} {
+    set d {}
+    foreach l [split $txt \n] {
+        if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $l -> k v] && [string is double -strict $v]} { dict set d [string tolower $k] $v }
+        if {[regexp {^M (\w+) ([-+0-9.eE]+)\s*$} $l -> k v] && [string is double -strict $v]} { dict set d [string tolower $k] $v }
+    }
+    return $d
+}
+proc ngerr {txt} {
+    set l [lsearch -inline -regexp [split $txt \n] {(?i)error|cannot|could not}]
+    return [expr {$l eq "" ? "no measurement" : [string trim $l]}]
+}
+
+# ---- tasks (each runs as a coroutine; results land in R(corner,key))
+array set R {}
+set failures {}
+set ntasks 0
+proc spawn {args} {
+    global ntasks seq
+    incr ntasks
+    coroutine task[incr seq] apply {{args} {
+        global failures ntasks
+        if {[catch {{*}$args} m]} { lappend failures "[lrange $args 0 2]: $m" }
+        incr ntasks -1
+        if {$ntasks == 0} { set ::alldone 1 }
+    }} {*}$args
+}
+
+# NLDM deck at CLK slew index i: loops over the loads; returns per load: clk->Q rise/fall, Q
+# transition rise/fall, energies, pin charges.
+proc task_nldm {corner i loads} {
+    global CORNER SLEWS LOADS R
+    lassign $CORNER($corner) sec vdd temp k
+    set s [lindex $SLEWS $i]
+    set r [expr {$s / 0.6}]
+    # events, each one window (ramp + settling) long: E1 rise (Q<-0), E1 fall, D rise, E2 rise
+    # (Q up), E2 fall, E3 rise (passive, D=Q=1), E3 fall, D fall, E4 rise (Q down), E4 fall,
+    # E5 rise (passive, D=Q=0), E5 fall. The settling time is the parameter sset (set per load),
+    # so the PWL times are expressions of it.
+    set names {c1r c1f dr c2r c2f c3r c3f df c4r c4f c5r c5f}
+    set t0 0.05e-9
+    set ck {0 0}; set dd {0 0}; set cv 0; set dv 0
+    set n 0
+    foreach e $names {
+        set ts "{[fmt $t0]+$n*([fmt $r]+sset)}"
+        set te "{[fmt $t0]+$n*([fmt $r]+sset)+[fmt $r]}"
+        switch -glob -- $e {
+            c?r { lappend ck $ts $cv $te $vdd; set cv $vdd }
+            c?f { lappend ck $ts $cv $te 0; set cv 0 }
+            dr  { lappend dd $ts $dv $te $vdd; set dv $vdd }
+            df  { lappend dd $ts $dv $te 0; set dv 0 }
+        }
+        set idx($e) $n
+        incr n
+    }
+    set nev $n
+    set d [header $corner "NLDM slew $i"]
+    lappend d ".param cl=1f sset=1n"
+    lappend d "Vclk clk 0 PWL([join $ck { }])"
+    lappend d "Vd d 0 PWL([join $dd { }])"
+    lappend d "Cl q 0 'cl'"
+    lappend d ".control"
+    set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
+    foreach j $loads {
+        set cl [lindex $LOADS $j]
+        # settling after each event (Q through this load, scaled by corner) and the step cap:
+        # a tenth of the expected Q transition (measurements interpolate between time points)
+        set S [expr {(0.6e-9 + 12e-9 * $cl / 1e-12) * $k}]
+        set tmax [expr {min(50e-12, max(2e-12, (25e-12 + 3.5e-9 * $cl / 1e-12) * $k / 10))}]
+        set step [expr {$r + $S}]
+        foreach e $names { set T($e) [expr {$t0 + $idx($e) * $step}] }
+        set tstop [expr {$t0 + $nev * $step}]
+        lappend d "alterparam cl = [fmt $cl]"
+        lappend d "alterparam sset = [fmt $S]"
+        lappend d "reset"
+        lappend d "tran [fmt [expr {min($tmax, 1e-12)}]] [fmt $tstop] 0 [fmt $tmax]"
+        set m {}
+        lappend m "meas tran tq2 when v(q)=$h rise=1 td=[fmt $T(c2r)]"
+        lappend m "meas tran tq4 when v(q)=$h fall=1 td=[fmt $T(c4r)]"
+        lappend m "meas tran sr trig v(q) val=$lo rise=1 td=[fmt $T(c2r)] targ v(q) val=$hi rise=1 td=[fmt $T(c2r)]"
+        lappend m "meas tran sf trig v(q) val=$hi fall=1 td=[fmt $T(c4r)] targ v(q) val=$lo fall=1 td=[fmt $T(c4r)]"
+        # Q settled at the end of its windows, and unchanged after passive edges
+        lappend m "meas tran q2e find v(q) at=[fmt [expr {$T(c2r) + $step - 1e-12}]]"
+        lappend m "meas tran q4e find v(q) at=[fmt [expr {$T(c4r) + $step - 1e-12}]]"
+        lappend m "meas tran q3e find v(q) at=[fmt [expr {$T(c3f) + $step - 1e-12}]]"
+        lappend m "meas tran q5e find v(q) at=[fmt [expr {$T(c5f) + $step - 1e-12}]]"
+        foreach e {c2r c4r c3r c3f c5r c5f dr df} {
+            lappend m "meas tran e_$e integ i(vdut) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]"
+        }
+        foreach e {c3r c3f c5r c5f} { lappend m "meas tran qc_$e integ i(vclk) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]" }
+        foreach e {dr df} { lappend m "meas tran qd_$e integ i(vd) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]" }
+        foreach l $m {
+            lappend d $l
+            lappend d "echo M [lindex $l 2] \$&[lindex $l 2]"
+        }
+        lappend d "echo M done 1"
+        set Tc2($j) $T(c2r); set Tc4($j) $T(c4r)
+    }
+    lappend d ".endc"
+    lappend d ".end"
+    # one ngspice run per deck; the echo lines come out load by load, in order
+    set txt [sim nldm_${corner}_$i $d]
+    set blocks [lrange [split [string map [list "M done 1" \x01] $txt] \x01] 0 end-1]
+    if {[llength $blocks] != [llength $loads]} { error "NLDM deck slew $i ran [llength $blocks] of [llength $loads] loads: [ngerr $txt]" }
+    foreach j $loads b $blocks {
+        set v [meas $b]
+        foreach key {tq2 tq4 sr sf q2e q4e q3e q5e e_c2r e_c4r e_c3r e_c3f e_c5r e_c5f e_dr e_df qc_c3r qc_c3f qc_c5r qc_c5f qd_dr qd_df} {
+            if {![dict exists $v $key]} { error "NLDM slew $i load $j: no $key ([ngerr $b])" }
+        }
+        set cl [lindex $LOADS $j]
+        dict with v {
+            if {$q2e < 0.98*$vdd || $q3e < 0.98*$vdd || $q4e > 0.02*$vdd || $q5e > 0.02*$vdd} {
+                error "NLDM slew $i load $j: Q not settled or wrong (V(Q) [fmt $q2e] [fmt $q3e] [fmt $q4e] [fmt $q5e])"
+            }
+            set E [dict create]
+            foreach e {c2r c4r c3r c3f c5r c5f dr df} { dict set E $e [expr {-[set e_$e] * $vdd * 1e12}] }
+            set ckr [expr {([dict get $E c3r] + [dict get $E c5r]) / 2}]
+            set ckf [expr {([dict get $E c3f] + [dict get $E c5f]) / 2}]
+            set R($corner,cell_rise,$i,$j) [expr {($tq2 - $Tc2($j) - $r/2) * 1e9}]
+            set R($corner,cell_fall,$i,$j) [expr {($tq4 - $Tc4($j) - $r/2) * 1e9}]
+            set R($corner,rise_tr,$i,$j) [expr {$sr * 1e9}]
+            set R($corner,fall_tr,$i,$j) [expr {$sf * 1e9}]
+            set R($corner,pow_rise,$i,$j) [expr {[dict get $E c2r] - $cl*1e12*$vdd*$vdd - $ckr}]
+            set R($corner,pow_fall,$i,$j) [expr {[dict get $E c4r] - $ckr}]
+            set R($corner,clk_pow_rise,$i,$j) $ckr
+            set R($corner,clk_pow_fall,$i,$j) $ckf
+            set R($corner,d_pow_rise,$i,$j) [dict get $E dr]
+            set R($corner,d_pow_fall,$i,$j) [dict get $E df]
+            # input charge -> capacitance (pF)
+            set R($corner,cap_clk_rise,$i,$j) [expr {-($qc_c3r + $qc_c5r) / 2 / $vdd * 1e12}]
+            set R($corner,cap_clk_fall,$i,$j) [expr {($qc_c3f + $qc_c5f) / 2 / $vdd * 1e12}]
+            set R($corner,cap_d_rise,$i,$j) [expr {-$qd_dr / $vdd * 1e12}]
+            set R($corner,cap_d_fall,$i,$j) [expr {$qd_df / $vdd * 1e12}]
+        }
+    }
+}
+
+
+# One run of a constraint / pulse-width experiment. kind: setup|hold|mpwh|mpwl; dir: rise|fall
+# (the D transition for setup/hold; for mpw the Q transition checked). x: the margin (s);
+# "ref" for the ample-margin reference. Returns {ok t_cq} (t_cq "" when Q did not switch).
+proc cons_run {corner kind dir sd sc x tag} {
+    global CORNER CONS_LOAD
+    lassign $CORNER($corner) sec vdd temp k
+    set rc [expr {$sc / 0.6}]; set rd [expr {$sd / 0.6}]
+    set Sq [expr {1.2e-9 * $k}]      ;# Q settling (constraint load is small)
+    set gap [expr {0.1e-9 * $k}]
+    set new [expr {$dir eq "rise" ? 1 : 0}]
+    set old [expr {1 - $new}]
+    set ck {}; set dd {}
+    set a1 0.05e-9
+    lappend ck [list $a1 $rc $vdd]
+    switch -- $kind {
+        setup {
+            # E1 captures old; D -> new at c2 - x; E2 at c2 must move Q old -> new
+            set f1 [expr {$a1 + $rc + $Sq}]
+            lappend ck [list $f1 $rc 0]
+            set dstart_ref [expr {$f1 + $rc + $gap}]
+            set a2 [expr {$dstart_ref + $rd + 1.5e-9 * $k}]
+            set c2 [expr {$a2 + $rc / 2}]
+            set xref [expr {$c2 - $dstart_ref - $rd / 2}]
+            if {$x eq "ref"} { set x $xref }
+            lappend ck [list $a2 $rc $vdd]
+            lappend dd [list [expr {$c2 - $x - $rd / 2}] $rd [expr {$new * $vdd}]]
+            set d0 [expr {$old * $vdd}]
+            set qdir [expr {$new ? "rise" : "fall"}]
+            set qend [expr {$new * $vdd}]
+            set tstop [expr {max($c2, $c2 - $x + $rd / 2) + $rc / 2 + $Sq}]
+        }
+        hold {
+            # E1 captures new (so Q starts at new); D -> old while CLK is high, half a settling time
+            # after the edge (master opaque, and past a pulsed flop's transparency window); E2
+            # captures old; D -> new at c2 + x
+            set d0 [expr {$new * $vdd}]
+            lappend dd [list [expr {$a1 + $rc + $Sq / 2}] $rd [expr {$old * $vdd}]]
+            set f1 [expr {$a1 + $rc + $Sq / 2 + $rd + max($Sq / 2, $gap)}]
+            lappend ck [list $f1 $rc 0]
+            set a2 [expr {$f1 + $rc + 1.5e-9 * $k + $rd}]
+            set c2 [expr {$a2 + $rc / 2}]
+            lappend ck [list $a2 $rc $vdd]
+            set xmax [expr {$rc / 2 + $rd / 2 + $Sq}]
+            if {$x ne "ref"} {
+                lappend dd [list [expr {$c2 + $x - $rd / 2}] $rd [expr {$new * $vdd}]]
+                set tend [expr {$c2 + $x + $rd / 2}]
+            } else { set tend $c2 }
+            set qdir [expr {$old ? "rise" : "fall"}]
+            set qend [expr {$old * $vdd}]
+            set tstop [expr {max($c2 + $rc / 2 + $Sq, $tend + $Sq)}]
+        }
+        mpwh {
+            # E1 captures 0; D -> 1 in the low phase; E2 high for x (50%-50%), then low for good
+            set d0 0
+            set f1 [expr {$a1 + $rc + $Sq}]
+            lappend ck [list $f1 $rc 0]
+            lappend dd [list [expr {$f1 + $rc + $gap}] $rd $vdd]
+            set a2 [expr {$f1 + $rc + $gap + $rd + 1.5e-9 * $k}]
+            set c2 [expr {$a2 + $rc / 2}]
+            if {$x eq "ref"} { set x [expr {$rc + 2 * $Sq}] }
+            lassign [pulse $a2 $rc $x 0 $vdd] pe
+            lappend ck {*}$pe
+            set qdir rise; set qend $vdd
+            set tstop [expr {$c2 + $x + $rc + 2 * $Sq}]
+        }
+        mpwl {
+            # E1 captures 0; D -> 1 while CLK is high (after any transparency window); CLK low for x (50%-50%); E2 must capture 1
+            set d0 0
+            lappend dd [list [expr {$a1 + $rc + $Sq / 2}] $rd $vdd]
+            set f1 [expr {$a1 + $rc + $Sq / 2 + $rd + max($Sq / 2, $gap)}]
+            if {$x eq "ref"} { set x [expr {$rc + 1.5e-9 * $k}] }
+            lassign [pulse $f1 $rc $x $vdd 0] pe a2 c2
+            lappend ck {*}$pe
+            set qdir rise; set qend $vdd
+            set tstop [expr {$c2 + $rc / 2 + 1.5 * $Sq}]
+        }
+    }
+    set d [header $corner "$kind $dir $tag"]
+    lappend d "Vclk clk 0 [pwl 0 $ck]"
+    lappend d "Vd d 0 [pwl $d0 $dd]"
+    lappend d "Cl q 0 [fmt $CONS_LOAD]"
+    # step cap 10 ps: t_CQ within 0.2 ps of a run capped at 1 ps (measured), 3-7x faster
+    lappend d ".tran 1p [fmt [expr {$tstop + 20e-12}]] 0 10p"
+    set h [expr {$vdd / 2}]
+    lappend d ".meas tran tq when v(q)=$h $qdir=1 td=[fmt $a2]"
+    lappend d ".meas tran qend find v(q) at=[fmt $tstop]"
+    # any crossing back after the switch (a glitch that Q recovers from still counts as a fail)
+    set back [expr {$qdir eq "rise" ? "fall" : "rise"}]
+    lappend d ".meas tran tback when v(q)=$h $back=1 td=[fmt $a2]"
+    lappend d ".end"
+    set txt [sim [string map {. p - m} "${kind}_${corner}_${dir}_${tag}"] $d]
+    set v [meas $txt]
+    if {![dict exists $v qend]} { error "$kind run did not complete: [ngerr $txt]" }
+    set qe [dict get $v qend]
+    set okend [expr {abs($qe - $qend) < 0.1 * $vdd}]
+    set tcq [expr {[dict exists $v tq] ? [dict get $v tq] - $c2 : ""}]
+    if {$tcq ne "" && [dict exists $v tback] && [dict get $v tback] > [dict get $v tq]} { set okend 0 }
+    return [list [expr {$okend && $tcq ne ""}] $tcq $x]
+}
+
+# One run judged: Q right and t_CQ within the pushout limit.
+proc cons_ok {corner kind dir sd sc x tag lim} {
+    lassign [cons_run $corner $kind $dir $sd $sc $x $tag] ok tcq
+    expr {$ok && $tcq <= $lim}
+}
+
+# Bisection of one constraint: pass region is "large x" for setup/hold/mpw.
+proc task_cons {corner kind dir id ic} {
+    global CSLEWS CAX R RES PUSH CORNER
+    set sd [lindex $CSLEWS $id]; set sc [lindex $CAX $ic]
+    set k [lindex $CORNER($corner) 3]
+    lassign [cons_run $corner $kind $dir $sd $sc ref $id$ic] ok ref xref
+    if {!$ok} { error "$kind $dir $id,$ic: the reference run (ample margin $xref) does not capture" }
+    set lim [expr {$PUSH * $ref}]
+    set rc [expr {$sc / 0.6}]; set rd [expr {$sd / 0.6}]
+    # bracket: hi passes, lo fails (checked, widened if needed)
+    switch -- $kind {
+        setup { set hi $xref; set lo [expr {-($rc / 2 + $rd / 2 + 0.2e-9 * $k)}] }
+        hold  { set hi [expr {$rc / 2 + $rd / 2 + 1.2e-9 * $k}]; set lo [expr {-($rc / 2 + $rd / 2 + 0.8e-9 * $k)}] }
+        mpwh - mpwl { set hi $xref; set lo [expr {0.02e-9}] }
+    }
+    set okf cons_ok
+    set tag "$id$ic"
+    if {![{*}$okf $corner $kind $dir $sd $sc $hi $tag $lim]} { error "$kind $dir $id,$ic: passing end [fmt $hi] fails" }
+    if {$kind ni {mpwh mpwl} && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { error "$kind $dir $id,$ic: failing end [fmt $lo] passes" }
+    if {$kind in {mpwh mpwl} && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { set hi $lo }
+    set n 0
+    while {$hi - $lo > $RES} {
+        set mid [expr {($hi + $lo) / 2}]
+        if {[{*}$okf $corner $kind $dir $sd $sc $mid $tag $lim]} { set hi $mid } else { set lo $mid }
+        incr n
+    }
+    set R($corner,$kind\_$dir,$id,$ic) [expr {$hi * 1e9}]
+    set R($corner,$kind\_$dir\_ref,$id,$ic) [expr {$ref * 1e9}]
+}
+
+# Leakage in one static state (CLK, D, Q): the state is set by a short transient (capture Q, then
+# CLK and D to the state's values), then the DC operating point with the pins held is solved
+# from a .nodeset of every node at the transient's last point, so that each latch stays in the
+# state the transient left it in (checked: Q at the wanted rail). A transient alone settles far
+# too slowly for leakage (high-impedance internal nodes: still 6 nA after 2 ns, 0.19 nA after
+# 2 us); the operating point is the settled value.
+proc task_leak {corner c dv q} {
+    global CORNER R
+    lassign $CORNER($corner) sec vdd temp k
+    set st [join [list [expr {$c ? "CLK" : "!CLK"}] [expr {$dv ? "D" : "!D"}] [expr {$q ? "Q" : "!Q"}]] &]
+    set tag leak_${corner}_$c$dv$q
+    set r 50e-12
+    set t1 0.1e-9
+    set ck [list [list $t1 $r $vdd]]
+    set t2 [expr {$t1 + 1.5e-9 * $k}]
+    if {!$c} { lappend ck [list $t2 $r 0] }
+    set t3 [expr {$t2 + 0.5e-9 * $k}]
+    set dd {}
+    if {$dv != $q} { lappend dd [list $t3 $r [expr {$dv * $vdd}]] }
+    set t4 [expr {$t3 + 1.5e-9 * $k}]
+    set d [header $corner "leakage $st: set the state"]
+    lappend d "Vclk clk 0 [pwl 0 $ck]"
+    lappend d "Vd d 0 [pwl [expr {$q * $vdd}] $dd]"
+    lappend d ".control"
+    lappend d "set filetype=ascii"
+    lappend d "tran 5p [fmt $t4] [fmt [expr {$t4 - 20e-12}]]"
+    lappend d "write $tag.raw"
+    lappend d ".endc"
+    lappend d ".end"
+    set txt [sim ${tag}_tran $d]
+    if {![file readable $tag.raw]} { error "leakage state $st: transient did not run: [ngerr $txt]" }
+    # the last point of every node voltage
+    set fh [open $tag.raw]; set raw [split [read $fh] \n]; close $fh
+    set names {}; set i [lsearch $raw "Variables:"]
+    for {incr i} {$i < [llength $raw]} {incr i} {
+        set l [string trim [lindex $raw $i]]
+        if {$l eq "Values:"} break
+        lassign $l idx nm ty
+        lappend names $nm $ty
+    }
+    set nv [expr {[llength $names] / 2}]
+    set vals {}
+    set cur {}
+    foreach l [lrange $raw [expr {$i + 1}] end] {
+        set l [string trim $l]
+        if {$l eq ""} continue
+        if {[llength $l] == 2} { set cur [list [lindex $l 1]] } else { lappend cur [lindex $l 0] }
+        if {[llength $cur] == $nv} { set vals $cur }
+    }
+    if {[llength $vals] != $nv} { error "leakage state $st: could not read the transient's last point" }
+    set ns {}
+    foreach {nm ty} $names v $vals {
+        if {$ty ne "voltage"} continue
+        set nm [string tolower $nm]
+        if {[regexp {^v\((.*)\)$} $nm -> inner]} { set nm $inner }
+        if {$nm in {clk d vdd_dut 0}} continue
+        lappend ns "v($nm)=[fmt $v]"
+    }
+    set d [header $corner "leakage $st"]
+    lappend d ".option gmin=1e-15"
+    lappend d "Vclk clk 0 [expr {$c * $vdd}]"
+    lappend d "Vd d 0 [expr {$dv * $vdd}]"
+    foreach n $ns { lappend d ".nodeset $n" }
+    lappend d ".control"
+    lappend d "op"
+    lappend d "echo M lk \$&i(vdut)"
+    lappend d "echo M qv \$&v(q)"
+    lappend d ".endc"
+    lappend d ".end"
+    set txt [sim $tag $d]
+    set v [meas $txt]
+    if {![dict exists $v lk] || ![dict exists $v qv]} { error "leakage state $st: [ngerr $txt]" }
+    if {abs([dict get $v qv] - $q * $vdd) > 0.02 * $vdd} { error "leakage state $st: operating point has Q at [fmt [dict get $v qv]] V" }
+    # pW
+    set R($corner,leak,$st) [expr {-[dict get $v lk] * $vdd * 1e12}]
+}
+
+# ---- probe: at which of the kit's CLK slews does the cell capture at all (both data values,
+# ample margins, every corner)? A pulsed or semi-dynamic flop stops working on a slow clock edge;
+# its tables then stop at the last working point, and CLK's max_transition says so.
+proc task_probe {corner i} {
+    global SLEWS P
+    set ok 1
+    foreach dir {rise fall} {
+        lassign [cons_run $corner setup $dir [lindex $SLEWS 0] [lindex $SLEWS $i] ref p$i] c
+        if {!$c} { set ok 0 }
+    }
+    set P($corner,$i) $ok
+}
+set t0 [clock milliseconds]
+set probe [lsort -integer -unique [concat $opt(-slews) [expr {[llength [lsearch -all -inline -regexp $opt(-only) {^(cons|mpw)$}]] ? {0 1 2 3 4 5 6} : {}}]]]
+array set P {}
+foreach corner $opt(-corners) { foreach i $probe { spawn task_probe $corner $i } }
+if {$ntasks > 0} { vwait ::alldone }
+if {[llength $failures]} { err "probe: [lindex $failures 0]" }
+set m -1
+foreach i $probe {
+    set all 1
+    foreach corner $opt(-corners) { if {!$P($corner,$i)} { set all 0 } }
+    if {!$all} break
+    set m $i
+}
+if {$m < 0} { err "$cell does not capture at a CLK slew of [fmt [lindex $SLEWS [lindex $probe 0]]] s at every corner" }
+set maxslew [lindex $SLEWS $m]
+set dropped [lmap i $opt(-slews) {if {$i <= $m} continue; set i}]
+set opt(-slews) [lmap i $opt(-slews) {if {$i > $m} continue; set i}]
+if {[llength $dropped]} { puts "lib_char: $cell fails to capture at CLK slew index $dropped (some corner): tables stop at [fmt $maxslew] s" }
+# CLK axis of the constraint and pulse-width tables: the kit's 4 points if they all work, else 4
+# (or fewer) of the working NLDM points, spread from the first to the last
+if {[lindex $CSLEWS end] <= $maxslew * (1 + 1e-9)} {
+    set CAX $CSLEWS
+} else {
+    set CAX {}
+    set n [expr {min(4, $m + 1)}]
+    for {set k 0} {$k < $n} {incr k} {
+        set i [expr {$n == 1 ? 0 : int(round(double($k) * $m / ($n - 1)))}]
+        lappend CAX [lindex $SLEWS $i]
+    }
+    set CAX [lsort -real -unique $CAX]
+}
+
+# ---- schedule everything, then wait
+set failures {}
+unset -nocomplain ::alldone
+foreach corner $opt(-corners) {
+    if {"nldm" in $opt(-only)} {
+        foreach i $opt(-slews) { spawn task_nldm $corner $i $opt(-loads) }
+    }
+    if {"cons" in $opt(-only)} {
+        foreach kind {setup hold} { foreach dir {rise fall} {
+            foreach id {0 1 2 3} { for {set ic 0} {$ic < [llength $CAX]} {incr ic} { spawn task_cons $corner $kind $dir $id $ic } }
+        } }
+    }
+    if {"mpw" in $opt(-only)} {
+        foreach kind {mpwh mpwl} { for {set ic 0} {$ic < [llength $CAX]} {incr ic} { spawn task_cons $corner $kind rise 0 $ic } }
+    }
+    if {"misc" in $opt(-only)} {
+        foreach c {0 1} { foreach dv {0 1} { foreach q {0 1} { spawn task_leak $corner $c $dv $q } } }
+    }
+}
+if {$ntasks > 0} { vwait ::alldone }
+set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+if {[llength $failures]} {
+    foreach m [lrange $failures 0 4] { puts stderr "  $m" }
+    err "[llength $failures] task(s) failed; first: [lindex $failures 0]" }
+
+# ---- write one dict per corner
+foreach corner $opt(-corners) {
+    lassign $CORNER($corner) sec vdd temp
+    set D [dict create cell $cell corner $corner models $sec vdd $vdd temp $temp \
+        netlist $netlist slews [lmap s $SLEWS {expr {$s*1e9}}] \
+        loads [lmap c $LOADS {expr {$c*1e12}}] cslews [lmap s $CSLEWS {expr {$s*1e9}}] \
+        cons_clk_slews [lmap s $CAX {expr {$s*1e9}}] max_clk_slew [expr {$maxslew*1e9}] \
+        cons_load [expr {$CONS_LOAD*1e12}] pushout $PUSH resolution_ns [expr {$RES*1e9}] \
+        nldm_slews $opt(-slews) nldm_loads $opt(-loads) parts $opt(-only) \
+        seconds $dt jobs $J]
+    foreach key [array names R $corner,*] {
+        set parts [split $key ,]
+        set name [lindex $parts 1]
+        if {[llength $parts] == 2} { dict set D $name $R($key); continue }
+        dict set D $name [join [lrange $parts 2 end] ,] $R($key)
+    }
+    set fn [file join $out ${cell}_$corner.char]
+    set f [open $fn.tmp w]
+    dict for {k v} $D { puts $f [list $k $v] }
+    close $f
+    file rename -force $fn.tmp $fn
+    puts "RESULT char_$corner $fn"
+}
+puts "lib_char: $cell [join $opt(-corners) ,] in [format %.1f $dt] s on $J ngspice processes"
+exit 0

@@ -3,7 +3,8 @@
 #                                netlists at tt and ss -> build/char/<cell>/{c,rc}/char_<corner>.txt
 #   make char-kit                the same bench on the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1
 #                                (their libs.ref SPICE) -> build/char/<kit cell>/kit/
-#   make datasheet-src CELL=<cell>   char + char-kit, then lib/<cell>/datasheet.txt and figures.txt
+#   make datasheet-src CELL=<cell>   (char and the kit's dfrbp_1 where not yet run), then
+#                                lib/<cell>/datasheet.txt and figures.txt
 #                                (the committed source and figures table)
 #   make datasheet CELL=<cell>   build/<cell>/datasheet.pdf from the committed lib/<cell>/datasheet.txt
 #                                and a KLayout picture of build/<cell>/<cell>.gds
@@ -37,7 +38,12 @@ char-kit:
 	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell $$k -out $(CHAR_DIR)/$$k/kit || exit 1; \
 	done
 
-datasheet-src: char char-kit
+# results are made when missing (make char / char-kit always re-run them)
+datasheet-src: char-need
+	@for ex in c rc; do test -s $(CHAR_DIR)/$(CELL)/$$ex/char_ss.txt || \
+	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex || exit 1; done
+	@test -s $(CHAR_DIR)/sg13g2_dfrbp_1/kit/char_ss.txt || \
+	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell sg13g2_dfrbp_1 -out $(CHAR_DIR)/sg13g2_dfrbp_1/kit
 	@tclsh flow/datasheet.tcl src -cell $(CELL) -char $(CHAR_DIR) -build $(BUILD)/$(CELL) -out $(LIB)/$(CELL) \
 	   -lab $(call labdir,$(CELL))
 

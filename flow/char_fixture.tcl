@@ -135,13 +135,23 @@ proc char::context {netlist cell corner dir {lab 1_dfftg}} {
     set netlist [file normalize $netlist]
     if {$netlist eq [file normalize [dict get $kit stdlib]]} {
         # a kit cell: its library is already included; read the port order only
-        set ports [ox_spice_prep $netlist $cell [file join $dir kitports.spice]]
-        file delete [file join $dir kitports.spice]
+        set ports [ox_spice_prep $netlist $cell [file join $dir kitports.[pid].spice]]
+        file delete [file join $dir kitports.[pid].spice]
         dict set ctx dutinc ""
         dict set ctx kitcell 1
     } else {
-        set ports [ox_spice_prep $netlist $cell [file join $dir dut_$cell.spice]]
-        dict set ctx dutinc [file join $dir dut_$cell.spice]
+        # written aside and renamed (atomic): a parallel bench may be reading the current copy
+        set dst [file join $dir dut_$cell.spice]
+        set tmp $dst.[pid]
+        set ports [ox_spice_prep $netlist $cell $tmp]
+        set same 0
+        if {[file isfile $dst]} {
+            set f [open $dst]; set a [read $f]; close $f
+            set f [open $tmp]; set b [read $f]; close $f
+            set same [expr {$a eq $b}]
+        }
+        if {$same} { file delete $tmp } else { file rename -force $tmp $dst }
+        dict set ctx dutinc $dst
         dict set ctx kitcell 0
     }
     set map [dict create D d_dut CLK clk_dut Q q VDD vdd_dut VSS 0]

@@ -129,7 +129,7 @@ proc kitlib::compare {corner cell figs clk_slew_ps d_slew_ps load_fF} {
         lassign [kitlib::lookup [kitlib::table $ct Q CLK rising_edge $tname] $s $c] near is ic bil
         dict set R lib_clk_q_${edge}_ps [expr {$near*1000}]
         dict set R lib_clk_q_${edge}_interp_ps [expr {$bil*1000}]
-        dict set R lib_clk_q_index "slew [expr {$is*1000}] ps, load [expr {$ic*1000}] fF"
+        dict set R lib_clk_q_index "slew [format %.1f [expr {$is*1000}]] ps, load [format %.1f [expr {$ic*1000}]] fF"
         set ours [dict get $figs $fig]
         dict set R diff_clk_q_${edge}_pct [expr {100.0*($ours - $near*1000)/($near*1000)}]
     }
@@ -137,7 +137,7 @@ proc kitlib::compare {corner cell figs clk_slew_ps d_slew_ps load_fF} {
         lassign [kitlib::lookup [kitlib::table $ct D CLK setup_rising $tname] $ds $s] near is ic bil
         dict set R lib_setup_${edge}_ps [expr {$near*1000}]
         dict set R lib_setup_${edge}_interp_ps [expr {$bil*1000}]
-        dict set R lib_setup_index "D slew [expr {$is*1000}] ps, CLK slew [expr {$ic*1000}] ps"
+        dict set R lib_setup_index "D slew [format %.1f [expr {$is*1000}]] ps, CLK slew [format %.1f [expr {$ic*1000}]] ps"
         foreach crit {setup10 setup} {
             set ours [dict get $figs ${crit}_${edge}_ps]
             dict set R diff_${crit}_${edge}_ps [expr {$ours - $near*1000}]

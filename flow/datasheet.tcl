@@ -68,7 +68,7 @@ proc gen_src {opt} {
     lappend s "section Function"
     lappend s "para $lab(function). Single output Q, no reset. Figures: post-layout R+C extracted netlist (Magic), ngspice, METHOD.md fixture: FO4 drivers on CLK and D, Q loads 14 x sg13g2_inv_1 ([format %.1f [dict get $ours load_fF]] fF at tt by charge)."
     lappend s "section Pins"
-    lappend s "table pins 6 9 24"
+    lappend s "table pins 5 7 30"
     lappend s "row pin | dir | capacitance (tt)"
     set pd [dict create D "[v $ours cap_d_fF %.2f] fF = [v $ours cap_d_inv %.2f] inv_1" CLK "[v $ours cap_clk_fF %.2f] fF = [v $ours cap_clk_inv %.2f] inv_1" \
             Q "drives 14 inv_1 in the bench" VDD "supply 1.2 V" VSS ground]
@@ -85,7 +85,7 @@ proc gen_src {opt} {
     }
     lappend s "plot t_D,clk (ps, data before the clock > 0) | t_DQ (ps) | t_DQ against t_D,clk at tt, same bench for both cells; capture fails left of each curve."
     lappend s "section Figures"
-    lappend s "table figures 34 10 10 10 10 14"
+    lappend s "table figures 42 10 10 10 10 12"
     lappend s "row figure (R+C extracted; kit: its SPICE) | ours tt | kit tt | ours ss | kit ss | paper MS*"
     set rows {
         {Setup time, t_DQ minimum [ps]} setup_ps 55
@@ -131,7 +131,7 @@ proc gen_src {opt} {
     set row "row Kit Liberty setup rise/fall \[ps\] | - | [v $K(tt) lib_setup_r_ps %.0f]/[v $K(tt) lib_setup_f_ps %.0f] | - | [v $K(ss) lib_setup_r_ps %.0f]/[v $K(ss) lib_setup_f_ps %.0f] | -"
     lappend s $row
     lappend s "note * Paper column: Nedovic et al., ISSCC 2002 19.5, master-slave latch in 0.11 um CMOS, measured: context only, never a pass band."
-    lappend s "note Corners tt 1.20 V 25 C, ss 1.08 V 125 C (kit models mos_tt/mos_ss). Kit Liberty at the nearest index: [v $K(tt) lib_clk_q_index] (clk-Q), [v $K(tt) lib_setup_index] (setup)."
+    lappend s [regsub -all {(\d+\.\d)\d{4,}} "note Corners tt 1.20 V 25 C, ss 1.08 V 125 C (kit models mos_tt/mos_ss). Kit Liberty at the nearest index: [v $K(tt) lib_clk_q_index] (clk-Q), [v $K(tt) lib_setup_index] (setup); our bench: CLK pin slew [v $K(tt) slew_clk_pin_ps] ps, Q load [v $K(tt) lib_load_fF] fF (14 x Liberty inv_1 A)." {\1}]
     lappend s "note Setup: t_D,clk at the t_DQ minimum (paper's definition); 10% pushout: t_CQ = 1.1 x plateau (Liberty-style). Worse of D rising/falling. EDP = energy per cycle x min D-Q."
     file mkdir [dict get $opt -out]
     set f [open [file join [dict get $opt -out] datasheet.txt] w]; puts $f [join $s \n]; close $f
@@ -286,7 +286,7 @@ proc plot_draw {curves x0 y0 w h xl yl} {
     }
     pdf::text [expr {$x0 + $w/2}] [expr {$y0 - 19}] $xl c
     pdf::text [expr {$x0 - 30}] [expr {$y0 + $h + 4}] $yl
-    set ly [expr {$y0 + $h - 10}]
+    set ly [expr {$y0 + 10 + 10 * ([llength $curves] - 1)}]
     foreach c $curves {
         lassign $c label col dash pts
         set xy {}
@@ -297,7 +297,7 @@ proc plot_draw {curves x0 y0 w h xl yl} {
         pdf::color {*}$col; pdf::width 1.1; pdf::dash {*}$dash
         pdf::poly $xy
         # legend
-        set lx [expr {$x0 + $w - 170}]
+        set lx [expr {$x0 + $w - 150}]
         pdf::line $lx [expr {$ly + 2.5}] [expr {$lx + 22}] [expr {$ly + 2.5}]
         pdf::dash 0 0; pdf::color 0 0 0; pdf::font F1 7
         pdf::text [expr {$lx + 26}] $ly $label

@@ -3,6 +3,7 @@
 # usage: tclsh flow/lib_char.tcl -cell <cell> -netlist <cell_rc.spice> -out <dir>
 #            [-corners {tt ss ff}] [-j <parallel ngspice processes>] [-only {nldm cons mpw misc}]
 #            [-slews {0..6}] [-loads {0..6}]      (subset of the NLDM grid, for quick checks)
+#            [-latency <edges> | -lab <lab.tcl>]     D-to-Q latency (2 for the synchronisers)
 # Writes <dir>/<cell>_<corner>.char (a Tcl dict, read by flow/lib_write.tcl) and prints
 # "RESULT char_<corner> <file>" per corner; on failure one line "ERROR: lib_char: <reason>", exit 1.
 #
@@ -28,7 +29,15 @@
 # in the output arcs: their power tables are not comparable one to one with ours.)
 # Pin capacitance: charge drawn from the ideal source on the edge / VDD (rise, fall); CLK on
 # edges that leave Q unchanged, D with CLK low (transmission gate on: the larger load).
-# Leakage: mean VDD x I(VDD) in each static state (CLK, D, Q), after settling.
+# Leakage: VDD x I(VDD) at the DC operating point of each static state (CLK, D, Q), the state set
+# by a short transient (see task_leak).
+#
+# A synchroniser (latency L > 1, -lab / -latency) is measured through its L edges: Q changes after
+# the L-th, t_CQ is taken from that edge, and a constraint is the smallest margin at which Q gets
+# the right value with that t_CQ within 10% of the reference. The first stage's own pushout is
+# absorbed by the clock period of the bench (two ramps + 2.4 ns x corner scale), so its setup and
+# hold are the first stage's capture limits with one period to resolve. Its internal energy per
+# Q change includes the inner stages' edges (above a passive edge).
 #
 # Speed: one ngspice process per core (-j), single-threaded each; an NLDM deck loops over the
 # loads inside one ngspice process (alterparam + reset); a bisection runs one short transient per
@@ -38,14 +47,22 @@ set flow [file dirname [file normalize [info script]]]
 source [file join $flow spice_prep.tcl]
 proc err {msg} { puts stderr "ERROR: lib_char: $msg"; exit 1 }
 
-array set opt {-corners {tt ss ff} -j 0 -only {nldm cons mpw misc} -slews {0 1 2 3 4 5 6} -loads {0 1 2 3 4 5 6}}
+array set opt {-latency 1 -corners {tt ss ff} -j 0 -only {nldm cons mpw misc} -slews {0 1 2 3 4 5 6} -loads {0 1 2 3 4 5 6}}
 if {[llength $argv] % 2} { err "usage: tclsh flow/lib_char.tcl -cell <cell> -netlist <netlist> -out <dir> \[options\]" }
 foreach {k v} $argv {
-    if {![info exists opt($k)] && $k ni {-cell -netlist -out}} { err "unknown option $k" }
+    if {![info exists opt($k)] && $k ni {-cell -netlist -out -lab}} { err "unknown option $k" }
     set opt($k) $v
 }
 foreach k {-cell -netlist -out} { if {![info exists opt($k)]} { err "missing $k" } }
 set cell $opt(-cell)
+# D-to-Q latency in clock edges: -latency, or the lab's config (-lab labs/<n>_<name>/lab.tcl)
+set LAT $opt(-latency)
+if {[info exists opt(-lab)]} {
+    source [file join $flow util.tcl]
+    if {[catch {set cfg [ox_lab_config $opt(-lab)]} m]} { err $m }
+    if {[dict exists $cfg latency $cell]} { set LAT [dict get $cfg latency $cell] }
+}
+if {![string is integer -strict $LAT] || $LAT < 1} { err "latency must be a whole number >= 1" }
 set J $opt(-j)
 if {$J <= 0} { if {[catch {exec nproc} J]} { set J 2 } }
 
@@ -194,22 +211,34 @@ proc task_nldm {corner i loads} {
     lassign $CORNER($corner) sec vdd temp k
     set s [lindex $SLEWS $i]
     set r [expr {$s / 0.6}]
-    # events, each one window (ramp + settling) long: E1 rise (Q<-0), E1 fall, D rise, E2 rise
-    # (Q up), E2 fall, E3 rise (passive, D=Q=1), E3 fall, D fall, E4 rise (Q down), E4 fall,
-    # E5 rise (passive, D=Q=0), E5 fall. The settling time is the parameter sset (set per load),
-    # so the PWL times are expressions of it.
-    set names {c1r c1f dr c2r c2f c3r c3f df c4r c4f c5r c5f}
+    # events, each one window (ramp + settling) long. For a flip-flop (latency L = 1): E1 rise
+    # (Q<-0), E1 fall, D rise, E2 rise (Q up), E2 fall, E3 rise (passive, D=Q=1), E3 fall, D fall,
+    # E4 rise (Q down), E4 fall, E5 rise (passive, D=Q=0), E5 fall. With latency L the clock has
+    # 3L+2 edges, D is 0 for L edges, 1 for L+1, 0 for L+1: Q rises at edge 2L ("c2"), edge 2L+1 is
+    # passive ("c3"), Q falls at 3L+1 ("c4"), 3L+2 is passive ("c5"); the other edges are "x<k>".
+    # The settling time is the parameter sset (set per load), so the PWL times are expressions of it.
+    set L $::LAT
+    set names {}; set dprev 0; set xr {}; set xf {}
+    for {set e 1} {$e <= 3 * $L + 2} {incr e} {
+        set dk [expr {$e > $L && $e <= 2 * $L + 1}]
+        if {$dk != $dprev} { lappend names [expr {$dk ? "dr" : "df"}]; set dprev $dk }
+        if {$e == 1} { set nm c1 } elseif {$e == 2 * $L} { set nm c2 } elseif {$e == 2 * $L + 1} { set nm c3 } elseif {$e == 3 * $L + 1} { set nm c4 } elseif {$e == 3 * $L + 2} { set nm c5 } else { set nm x$e }
+        # edges where an inner stage takes the new data (the energy of Q's change, spread over L edges)
+        if {$nm ne "c2" && $e > $L && $e < 2 * $L} { lappend xr ${nm}r }
+        if {$nm ne "c4" && $e > 2 * $L + 1 && $e < 3 * $L + 1} { lappend xf ${nm}r }
+        lappend names ${nm}r ${nm}f
+    }
     set t0 0.05e-9
     set ck {0 0}; set dd {0 0}; set cv 0; set dv 0
     set n 0
     foreach e $names {
         set ts "{[fmt $t0]+$n*([fmt $r]+sset)}"
         set te "{[fmt $t0]+$n*([fmt $r]+sset)+[fmt $r]}"
-        switch -glob -- $e {
-            c?r { lappend ck $ts $cv $te $vdd; set cv $vdd }
-            c?f { lappend ck $ts $cv $te 0; set cv 0 }
-            dr  { lappend dd $ts $dv $te $vdd; set dv $vdd }
-            df  { lappend dd $ts $dv $te 0; set dv 0 }
+        switch -regexp -- $e {
+            {^[cx]\d+r$} { lappend ck $ts $cv $te $vdd; set cv $vdd }
+            {^[cx]\d+f$} { lappend ck $ts $cv $te 0; set cv 0 }
+            {^dr$}  { lappend dd $ts $dv $te $vdd; set dv $vdd }
+            {^df$}  { lappend dd $ts $dv $te 0; set dv 0 }
         }
         set idx($e) $n
         incr n
@@ -245,7 +274,7 @@ proc task_nldm {corner i loads} {
         lappend m "meas tran q4e find v(q) at=[fmt [expr {$T(c4r) + $step - 1e-12}]]"
         lappend m "meas tran q3e find v(q) at=[fmt [expr {$T(c3f) + $step - 1e-12}]]"
         lappend m "meas tran q5e find v(q) at=[fmt [expr {$T(c5f) + $step - 1e-12}]]"
-        foreach e {c2r c4r c3r c3f c5r c5f dr df} {
+        foreach e [concat {c2r c4r c3r c3f c5r c5f dr df} $xr $xf] {
             lappend m "meas tran e_$e integ i(vdut) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]"
         }
         foreach e {c3r c3f c5r c5f} { lappend m "meas tran qc_$e integ i(vclk) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]" }
@@ -265,7 +294,7 @@ proc task_nldm {corner i loads} {
     if {[llength $blocks] != [llength $loads]} { error "NLDM deck slew $i ran [llength $blocks] of [llength $loads] loads: [ngerr $txt]" }
     foreach j $loads b $blocks {
         set v [meas $b]
-        foreach key {tq2 tq4 sr sf q2e q4e q3e q5e e_c2r e_c4r e_c3r e_c3f e_c5r e_c5f e_dr e_df qc_c3r qc_c3f qc_c5r qc_c5f qd_dr qd_df} {
+        foreach key [concat {tq2 tq4 sr sf q2e q4e q3e q5e e_c2r e_c4r e_c3r e_c3f e_c5r e_c5f e_dr e_df qc_c3r qc_c3f qc_c5r qc_c5f qd_dr qd_df} [lmap e [concat $xr $xf] {set e e_$e}]] {
             if {![dict exists $v $key]} { error "NLDM slew $i load $j: no $key ([ngerr $b])" }
         }
         set cl [lindex $LOADS $j]
@@ -274,15 +303,20 @@ proc task_nldm {corner i loads} {
                 error "NLDM slew $i load $j: Q not settled or wrong (V(Q) [fmt $q2e] [fmt $q3e] [fmt $q4e] [fmt $q5e])"
             }
             set E [dict create]
-            foreach e {c2r c4r c3r c3f c5r c5f dr df} { dict set E $e [expr {-[set e_$e] * $vdd * 1e12}] }
+            foreach e [concat {c2r c4r c3r c3f c5r c5f dr df} $xr $xf] { dict set E $e [expr {-[set e_$e] * $vdd * 1e12}] }
+            # a synchroniser's inner stages take the data on earlier edges: their energy (above a
+            # passive edge's) is part of Q's change
+            set exr 0; set exf 0
+            foreach e $xr { set exr [expr {$exr + [dict get $E $e]}] }
+            foreach e $xf { set exf [expr {$exf + [dict get $E $e]}] }
             set ckr [expr {([dict get $E c3r] + [dict get $E c5r]) / 2}]
             set ckf [expr {([dict get $E c3f] + [dict get $E c5f]) / 2}]
             set R($corner,cell_rise,$i,$j) [expr {($tq2 - $Tc2($j) - $r/2) * 1e9}]
             set R($corner,cell_fall,$i,$j) [expr {($tq4 - $Tc4($j) - $r/2) * 1e9}]
             set R($corner,rise_tr,$i,$j) [expr {$sr * 1e9}]
             set R($corner,fall_tr,$i,$j) [expr {$sf * 1e9}]
-            set R($corner,pow_rise,$i,$j) [expr {[dict get $E c2r] - $cl*1e12*$vdd*$vdd - $ckr}]
-            set R($corner,pow_fall,$i,$j) [expr {[dict get $E c4r] - $ckr}]
+            set R($corner,pow_rise,$i,$j) [expr {[dict get $E c2r] + $exr - $cl*1e12*$vdd*$vdd - $L * $ckr}]
+            set R($corner,pow_fall,$i,$j) [expr {[dict get $E c4r] + $exf - $L * $ckr}]
             set R($corner,clk_pow_rise,$i,$j) $ckr
             set R($corner,clk_pow_fall,$i,$j) $ckf
             set R($corner,d_pow_rise,$i,$j) [dict get $E dr]
@@ -374,6 +408,20 @@ proc cons_run {corner kind dir sd sc x tag} {
             set tstop [expr {$c2 + $rc / 2 + 1.5 * $Sq}]
         }
     }
+    # a synchroniser (latency L > 1): L-1 more ordinary clock edges after the tested one; Q
+    # switches after the last, and t_CQ is taken from that edge
+    for {set n 1} {$n < $::LAT} {incr n} {
+        set le [lindex [lsort -real -index 0 $ck] end]
+        set tl [expr {[lindex $le 0] + [lindex $le 1]}]
+        if {[lindex $le 2] > $vdd / 2} {
+            lappend ck [list [expr {$tl + $Sq}] $rc 0]
+            set tl [expr {$tl + $Sq + $rc}]
+        }
+        set a2 [expr {$tl + $Sq}]
+        set c2 [expr {$a2 + $rc / 2}]
+        lappend ck [list $a2 $rc $vdd]
+        set tstop [expr {max($tstop, $c2 + $rc / 2 + $Sq)}]
+    }
     set d [header $corner "$kind $dir $tag"]
     lappend d "Vclk clk 0 [pwl 0 $ck]"
     lappend d "Vd d 0 [pwl $d0 $dd]"
@@ -446,7 +494,13 @@ proc task_leak {corner c dv q} {
     set tag leak_${corner}_$c$dv$q
     set r 50e-12
     set t1 0.1e-9
-    set ck [list [list $t1 $r $vdd]]
+    # Q takes q after LAT rising edges (a synchroniser passes it through every stage)
+    set ck {}
+    for {set n 1} {$n < $::LAT} {incr n} {
+        lappend ck [list $t1 $r $vdd] [list [expr {$t1 + 0.75e-9 * $k}] $r 0]
+        set t1 [expr {$t1 + 1.5e-9 * $k}]
+    }
+    lappend ck [list $t1 $r $vdd]
     set t2 [expr {$t1 + 1.5e-9 * $k}]
     if {!$c} { lappend ck [list $t2 $r 0] }
     set t3 [expr {$t2 + 0.5e-9 * $k}]
@@ -588,7 +642,7 @@ foreach corner $opt(-corners) {
         cons_clk_slews [lmap s $CAX {expr {$s*1e9}}] max_clk_slew [expr {$maxslew*1e9}] \
         cons_load [expr {$CONS_LOAD*1e12}] pushout $PUSH resolution_ns [expr {$RES*1e9}] \
         nldm_slews $opt(-slews) nldm_loads $opt(-loads) parts $opt(-only) \
-        seconds $dt jobs $J]
+        latency $LAT seconds $dt jobs $J]
     foreach key [array names R $corner,*] {
         set parts [split $key ,]
         set name [lindex $parts 1]

@@ -204,10 +204,19 @@ foreach cell $opt(-cells) {
         out "      when : \"$st\";"
         out "    \}"
     }
-    out "    ff (IQ,IQN) \{"
-    out "      clocked_on : \"CLK\";"
-    out "      next_state : \"D\";"
-    out "    \}"
+    # a synchroniser (latency L > 1) is a chain of L flip-flops: IQ1 <- D, ..., IQ <- IQ<L-1>;
+    # never picked by synthesis for a plain flip-flop (dont_use)
+    set lat [expr {[dict exists $C latency] ? [dict get $C latency] : 1}]
+    if {$lat > 1} { out "    dont_use : true;" }
+    set prev D
+    for {set st 1} {$st <= $lat} {incr st} {
+        set iq [expr {$st == $lat ? "IQ" : "IQ$st"}]
+        out "    ff ($iq,[string map {IQ IQN} $iq]) \{"
+        out "      clocked_on : \"CLK\";"
+        out "      next_state : \"$prev\";"
+        out "    \}"
+        set prev $iq
+    }
     set have {}
     foreach {p info} $pins {
         lassign $info dir use

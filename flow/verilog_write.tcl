@@ -1,6 +1,7 @@
 # flow/verilog_write.tcl -- behavioural Verilog models with timing, from our Liberty files.
 # usage: tclsh flow/verilog_write.tcl -out <file.v> -ff <ff.lib> -tt <tt.lib> -ss <ss.lib>
-# One module per cell of the tt library (pins from its Liberty pins; positive-edge D flip-flops),
+# One module per cell of the tt library (pins from its Liberty pins; positive-edge D flip-flops, or
+# a synchroniser: a chain of them, from its chain of ff groups),
 # with a specify block:
 #   (posedge CLK => (Q +: D)) = (rise, fall)    clk->Q
 #   $setuphold(posedge CLK, posedge D, ...) and (negedge D ...), with a notifier
@@ -75,10 +76,28 @@ foreach C [lib_kids $L(tt) cell] {
     set cell [dict get $C name]
     set pins [lmap p [lib_kids $C pin] {dict get $p name}]
     if {[lsort $pins] ne {CLK D Q}} { err "$cell: pins [lsort $pins], this writer knows D CLK Q" }
-    set ff [lib_kids $C ff]
-    if {[llength $ff] != 1 || [lib_attr [lindex $ff 0] clocked_on] ne "CLK" || [lib_attr [lindex $ff 0] next_state] ne "D"} {
-        err "$cell: not a positive-edge D flip-flop in Liberty"
+    # the ff groups must form a chain D -> IQ1 -> ... -> the variable Q's function names, all on
+    # CLK: a flip-flop (one group) or a synchroniser (one per stage)
+    set ffs {}
+    foreach g [lib_kids $C ff] {
+        if {[lib_attr $g clocked_on] ne "CLK"} { err "$cell: ff group not clocked on CLK" }
+        dict set ffs [lib_attr $g next_state] [lindex [split [string map {, " "} [dict get $g name]]] 0]
     }
+    set chain {}; set at D
+    while {[dict exists $ffs $at] && [llength $chain] <= [dict size $ffs]} { set at [dict get $ffs $at]; lappend chain $at }
+    set qf [lib_attr [lindex [lib_kids $C pin Q] 0] function]
+    if {![llength $chain] || [llength $chain] != [dict size $ffs] || [lindex $chain end] ne $qf} {
+        err "$cell: not a positive-edge D flip-flop (or chain of them) in Liberty"
+    }
+    set lat [llength $chain]
+    # stage registers: s1 .. s<lat-1>, then q_r
+    set regs {}
+    for {set st 1} {$st < $lat} {incr st} { lappend regs s$st }
+    lappend regs q_r
+    set shift {}; set prev D
+    foreach r $regs { lappend shift "$r <= $prev;"; set prev $r }
+    set shift [join $shift " "]
+    set allx [join [lmap r $regs {set r "$r <= 1'bx;"}] " "]
     foreach c {ff tt ss} {
         set F($c) [figures $L($c) $cell]
         if {$F($c) eq ""} { err "$cell missing from the $c library" }
@@ -89,10 +108,11 @@ foreach C [lib_kids $L(tt) cell] {
     lappend o "module $cell (Q, CLK, D);"
     lappend o "  output Q;"
     lappend o "  input CLK, D;"
-    lappend o "  reg q_r;"
+    if {$lat > 1} { lappend o "  // a synchroniser: $lat flip-flops in a chain, Q = D $lat rising edges later" }
+    lappend o "  reg [join $regs {, }];"
     lappend o "`ifdef VERILATOR"
-    lappend o "  // a plain flip-flop here (specify blocks and timing checks are ignored by this simulator)"
-    lappend o "  always @(posedge CLK) q_r <= D;"
+    lappend o "  // plain flip-flops here (specify blocks and timing checks are ignored by this simulator)"
+    lappend o "  always @(posedge CLK) begin $shift end"
     lappend o "  assign Q = q_r;"
     lappend o "`else"
     lappend o "  specparam tCQ_r = [mtm clkq_r], tCQ_f = [mtm clkq_f];"
@@ -100,8 +120,8 @@ foreach C [lib_kids $L(tt) cell] {
     lappend o "  specparam tH_r = [mtm h_r nc], tH_f = [mtm h_f nc];"
     lappend o "  specparam tPWH = [mtm pwh], tPWL = [mtm pwl];"
     lappend o "  reg notifier;"
-    lappend o "  always @(posedge CLK) q_r <= D;"
-    lappend o "  always @(notifier) q_r <= 1'bx;"
+    lappend o "  always @(posedge CLK) begin $shift end"
+    lappend o "  always @(notifier) begin $allx end"
     lappend o "  buf (Q, q_r);"
     lappend o "  specify"
     lappend o "    (posedge CLK => (Q +: D)) = (tCQ_r, tCQ_f);"

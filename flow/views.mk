@@ -3,7 +3,7 @@
 #                          lib/oxbow_sg13g2_{tt_1p20V_25C,ss_1p08V_125C,ff_1p32V_m40C}.lib, lib/oxbow_sg13g2.v
 #   make lib CELL=<cell>   characterise one cell again (tt, ss, ff) and rewrite the Liberty and Verilog views
 #   make bench-lib [CELL=<cell>]   time the characterisation of one cell's three corners (limit 600 s)
-# LEF for every cell; Liberty and Verilog for the single flip-flops (flow/views_cells.tcl lib).
+# Every cell gets LEF, Liberty and Verilog; the synchronisers (lab latency 2) as chains of flip-flops.
 # Views are made from the cell's own sign-off build (build/<cell>/: .mag, R+C extracted netlist) and
 # our own ngspice runs (build/libchar/<cell>/). LEF in Magic (flow/lef.tcl), Liberty by
 # flow/lib_char.tcl + flow/lib_write.tcl, Verilog by flow/verilog_write.tcl.
@@ -33,7 +33,7 @@ $(LIB)/$(1)/$(1).lef: $(LIB)/$(1)/signoff.txt flow/lef.tcl
 $(VIEWS_CHAR)/$(1)/done: $(LIB)/$(1)/signoff.txt flow/lib_char.tcl flow/spice_prep.tcl
 	@$(call views_need_build,$(1))
 	@echo "== characterise $(1) ($(VIEWS_CORNERS)) on $(NPROC) ngspice processes"
-	@tclsh flow/lib_char.tcl -cell $(1) -netlist $(BUILD)/$(1)/$(1)_rc.spice -out $(VIEWS_CHAR)/$(1) -j $(NPROC) -corners "$(VIEWS_CORNERS)"
+	@tclsh flow/lib_char.tcl -cell $(1) -netlist $(BUILD)/$(1)/$(1)_rc.spice -lab $(call labdir,$(1))/lab.tcl -out $(VIEWS_CHAR)/$(1) -j $(NPROC) -corners "$(VIEWS_CORNERS)"
 	@touch $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call VIEWS_CELL_RULES,$(c))))
@@ -59,7 +59,7 @@ bench-lib:
 	@echo "== bench-lib: $(VIEWS_BENCH_CELL), corners $(VIEWS_CORNERS), $(NPROC) processes (load now: $$(cut -d' ' -f1-3 /proc/loadavg))"
 	@t0=$$(date +%s); \
 	 tclsh flow/lib_char.tcl -cell $(VIEWS_BENCH_CELL) -netlist $(BUILD)/$(VIEWS_BENCH_CELL)/$(VIEWS_BENCH_CELL)_rc.spice \
-	   -out $(BUILD)/bench-lib -j $(NPROC) -corners "$(VIEWS_CORNERS)" || exit 1; \
+	   -lab $(call labdir,$(VIEWS_BENCH_CELL))/lab.tcl -out $(BUILD)/bench-lib -j $(NPROC) -corners "$(VIEWS_CORNERS)" || exit 1; \
 	 dt=$$(( $$(date +%s) - t0 )); \
 	 echo "bench-lib: $(VIEWS_BENCH_CELL) tt+ss+ff characterised in $$dt s wall on $(NPROC) cores (limit 600 s)"; \
 	 test $$dt -lt 600

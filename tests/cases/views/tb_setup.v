@@ -1,32 +1,33 @@
 // Timing-check testbench for one cell of lib/oxbow_sg13g2.v (tests/t_views.tcl, Icarus Verilog).
-// Defines from the test: CELL; SU_OFF/SU_DIR: D changes SU_OFF ns before a rising CLK edge, to
-// SU_DIR (half the model's setup limit for that direction: a setup violation); H_OFF/H_DIR: D
-// changes H_OFF ns after the edge (half the hold limit: a hold violation).
+// Defines from the test: CELL; LAT: its latency in clock edges (2 for a synchroniser);
+// SU_OFF/SU_DIR: D changes SU_OFF ns before a rising CLK edge, to SU_DIR (half the model's setup
+// limit for that direction: a setup violation); H_OFF/H_DIR: D changes H_OFF ns after the edge
+// (half the hold limit: a hold violation).
 // Prints one line per phase: notifier toggles so far and Q; the test judges them.
 `timescale 1ns/1ps
 module tb;
   reg clk = 1'b0, d = 1'b0;
   wire q;
   `CELL dut (.Q(q), .CLK(clk), .D(d));
-  integer toggles = 0;
+  integer toggles = 0, n;
   always @(dut.notifier) toggles = toggles + 1;
-  task edge_at(input real t); begin #(t - $realtime) clk = 1'b1; #2 clk = 1'b0; end endtask
+  // LAT clean rising edges, 5 ns apart, D steady
+  task edges; begin for (n = 0; n < `LAT; n = n + 1) begin #3 clk = 1'b1; #2 clk = 1'b0; end end endtask
   initial begin
-    // clean capture, both values: D settles 2 ns before each edge
-    d = ~`SU_DIR;       edge_at(2);
-    #1 d = `SU_DIR;     edge_at(7);
+    // clean capture: D settles 3 ns before each edge
+    d = ~`SU_DIR;  edges;
+    d = `SU_DIR;   edges;
     #1 $display("CLEAN toggles=%0d q=%b want=%b", toggles, q, `SU_DIR);
     // setup violation: old value captured cleanly, new value SU_OFF before the edge
-    d = ~`SU_DIR;       edge_at(14);
-    #(20 - `SU_OFF - $realtime) d = `SU_DIR;
-    edge_at(20);
+    d = ~`SU_DIR;  edges;
+    #(3 - `SU_OFF) d = `SU_DIR;
+    #(`SU_OFF) clk = 1'b1; #2 clk = 1'b0;
     #1 $display("SETUP toggles=%0d q=%b", toggles, q);
-    // recovers on a clean edge
-    d = ~`H_DIR;        edge_at(28);
+    // recovers on clean edges
+    d = ~`H_DIR;   edges;
     #1 $display("RECOVER toggles=%0d q=%b want=%b", toggles, q, ~`H_DIR);
     // hold violation: D changes H_OFF after the edge
-    #(34 - $realtime)   ;
-    clk = 1'b1; #(`H_OFF) d = `H_DIR; #2 clk = 1'b0;
+    #3 clk = 1'b1; #(`H_OFF) d = `H_DIR; #2 clk = 1'b0;
     #1 $display("HOLD toggles=%0d q=%b", toggles, q);
     $finish;
   end

@@ -375,6 +375,7 @@ if {"area" ni $want} { item area SKIP "not asked" "" - } else {
 done $t0 [lindex $line(area) 0]
 
 # ---- grade.txt
+file mkdir $out
 set o {}
 lappend o "# Grade: lab $labname ($lab(name)), cell $cell"
 lappend o "# student: $student ([expr {$entry eq "" ? "no layout" : [file tail $entry]}]); schematic: [expr {$opt(-sch) eq "" ? "staff [file tail $sch]" : "$opt(-sch) (staff variant)"}]"

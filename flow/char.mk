@@ -53,11 +53,15 @@ datasheet: char-need
 	@tclsh flow/datasheet.tcl pdf -src $(LIB)/$(CELL)/datasheet.txt -picture $(BUILD)/$(CELL)/layout.ppm \
 	   -out $(BUILD)/$(CELL)/datasheet.pdf
 
-bench::
+bench:: tools
 	@$(MAKE) -s char-need CELL=$(BENCH_CELL)
 	@echo "== bench: full datasheet characterisation of $(BENCH_CELL) (R+C) at tt and ss, $(CHAR_J) processes"
-	@s=$$(date +%s.%N); \
-	 tclsh flow/char_cell.tcl -corners "tt ss" -j $(CHAR_J) -netlist $(BUILD)/$(BENCH_CELL)/$(BENCH_CELL)_rc.spice \
-	   -cell $(BENCH_CELL) -out $(CHAR_DIR)/bench/$(BENCH_CELL) || exit 1; \
-	 e=$$(date +%s.%N); t=$$(echo "$$e $$s" | awk '{printf "%.1f", $$1-$$2}'); \
-	 echo "BENCH char $(BENCH_CELL) tt+ss: $$t s on $(CHAR_J) processes ($(NPROC) cores; target < 120 s on 8)"
+	@mkdir -p $(CHAR_DIR); l0=$$(cut -d' ' -f1 /proc/loadavg); s=$$(date +%s.%N); \
+	 tclsh flow/char_cell.tcl -corners "tt ss" -j $(CHAR_J) \
+	   -netlist $(BUILD)/$(BENCH_CELL)/$(BENCH_CELL)_rc.spice -cell $(BENCH_CELL) -out $(CHAR_DIR)/bench/$(BENCH_CELL) \
+	   > $(CHAR_DIR)/bench.log 2>&1 || { cat $(CHAR_DIR)/bench.log; exit 1; }; \
+	 e=$$(date +%s.%N); l1=$$(cut -d' ' -f1 /proc/loadavg); cpu=$$(times | tail -1); \
+	 grep -A20 '^== ' $(CHAR_DIR)/bench.log | grep -E '^(==|figure|clk_q_ps|dq_min_ps|setup_ps|hold_ps|points)'; \
+	 echo "$$cpu" | awk -v s=$$s -v e=$$e -v l0=$$l0 -v l1=$$l1 -v j=$(CHAR_J) -v n=$(NPROC) '{ \
+	   split($$1, u, /[ms]/); split($$2, y, /[ms]/); c = u[1]*60 + u[2] + y[1]*60 + y[2]; \
+	   printf "BENCH char $(BENCH_CELL) tt+ss: %.1f s wall, %.0f CPU s, %d processes (%d cores, load average %s -> %s); target < 120 s on 8 quiet cores\n", e-s, c, j, n, l0, l1 }'

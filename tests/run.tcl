@@ -33,27 +33,39 @@ proc get {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "missing"} }
 
 # ---- run jobs: name -> command; at most $jobs at once (pipes run concurrently)
 proc run_all {jobs_list} {
-    global jobs T
+    global jobs T pool
     set pending $jobs_list
-    array set st {}
-    while {[llength $pending]} {
-        set batch [lrange $pending 0 [expr {$jobs*2-1}]]
-        set pending [lrange $pending [expr {$jobs*2}] end]
-        set chans {}
-        foreach {name cmd} $batch {
-            puts "  running $name"
+    array unset pool
+    set pool(active) 0
+    set t0 [clock seconds]
+    while {[llength $pending] || $pool(active)} {
+        # keep $jobs commands running; start the next as soon as one ends
+        while {[llength $pending] && $pool(active) < $jobs} {
+            set pending [lassign $pending name cmd]
+            puts "  running $name ([expr {[clock seconds]-$t0}] s)"
             flush stdout
-            lappend chans $name [open "|$cmd 2>@1" r]
-            if {[llength $chans] >= 2*$jobs} break
+            set ch [open "|$cmd 2>@1" r]
+            fconfigure $ch -blocking 0
+            set pool(out,$name) ""
+            fileevent $ch readable [list run_read $ch $name]
+            incr pool(active)
         }
-        foreach {name ch} $chans {
-            set out [read $ch]
-            set code [catch {close $ch}]
-            set fh [open $T/$name.log w]; puts $fh $out; close $fh
-            set st($name) [list $code $out]
-        }
+        vwait pool(active)
     }
-    return [array get st]
+    set st {}
+    foreach k [array names pool st,*] { lappend st [string range $k 3 end] $pool($k) }
+    return $st
+}
+proc run_read {ch name} {
+    global pool T
+    append pool(out,$name) [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        set code [catch {close $ch}]
+        set fh [open $T/$name.log w]; puts $fh $pool(out,$name); close $fh
+        set pool(st,$name) [list $code $pool(out,$name)]
+        incr pool(active) -1
+    }
 }
 
 set signoff "tclsh flow/signoff.tcl"

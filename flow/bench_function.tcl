@@ -18,17 +18,23 @@
 # -> sg13g2_inv_1 driver (+3 dummy loads) -> DUT pin, for CLK and for D; Q drives 14 sg13g2_inv_1
 # inputs. Drivers/dummies (vdrv) and loads (vload) have their own supplies. The ramp time is a
 # fixed 50 ps (not the corner's calibrated FO4 slew: this bench only checks function).
-# Timing: rising CLK edge k at t0 + k*T; D takes bit k+1 at 0.25*T after edge k; Q is sampled
+# Timing: active CLK edge k at t0 + k*T; D takes bit k+1 at 0.25*T after edge k; Q is sampled
 # 0.1*T before edge k+1 and must equal bit k (> 0.8 VDD for 1, < 0.2 VDD for 0).
+# edge (7th argument, default rise): the active clock edge. fall: the clock is the complement
+# (high before t0, falling edges at t0 + k*T), for a cell that captures on the falling edge.
+# A DUT with a Q_N port gets the same 14-input load on it, and Q_N must be the complement of Q
+# at every sample.
 
 proc err {msg} { puts stderr "ERROR: bench_function: $msg"; exit 1 }
 
-if {[llength $argv] < 4 || [llength $argv] > 6} {
-    err "usage: tclsh flow/bench_function.tcl <netlist.spice> <cell> <tt|ss|ff> <outdir> \[pattern.txt\] \[latency\]"
+if {[llength $argv] < 4 || [llength $argv] > 7} {
+    err "usage: tclsh flow/bench_function.tcl <netlist.spice> <cell> <tt|ss|ff> <outdir> \[pattern.txt\] \[latency\] \[rise|fall\]"
 }
 # latency: clock edges from D to Q (1 for a flop, 2 for a two-flop synchroniser, ...)
-lassign $argv netlist cell corner outdir patfile latency
+lassign $argv netlist cell corner outdir patfile latency edge
 if {$latency eq ""} { set latency 1 }
+if {$edge eq ""} { set edge rise }
+if {$edge ni {rise fall}} { err "edge must be rise or fall, not '$edge'" }
 if {![string is integer -strict $latency] || $latency < 1} { err "latency must be a whole number >= 1" }
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow spice_prep.tcl]
@@ -73,7 +79,10 @@ file mkdir $outdir
 set outdir [file normalize $outdir]
 set ports {}
 if {[catch {set ports [ox_spice_prep $netlist $cell [file join $outdir dut.spice]]} msg]} { err $msg }
-if {[catch {set conn [ox_dut_conn $ports $cell {D d_dut CLK clk_dut Q q VDD vdd_dut VSS 0}]} msg]} { err $msg }
+set pinmap {D d_dut CLK clk_dut Q q VDD vdd_dut VSS 0}
+set hasqn [expr {[lsearch -exact [string toupper $ports] Q_N] >= 0}]
+if {$hasqn} { lappend pinmap Q_N qn }
+if {[catch {set conn [ox_dut_conn $ports $cell $pinmap]} msg]} { err $msg }
 
 # ---- waveforms
 set tr 50e-12
@@ -101,7 +110,8 @@ lappend deck ".param vdd=$vdd"
 lappend deck "Vdut vdd_dut 0 $vdd"
 lappend deck "Vdrv vdrv 0 $vdd"
 lappend deck "Vload vload 0 $vdd"
-lappend deck "Vclk clk_in 0 PULSE(0 $vdd [fmt [expr {$t0 - $tr/2}]] $tr $tr [fmt [expr {$T/2 - $tr}]] [fmt $T])"
+set clo [expr {$edge eq "rise" ? 0 : $vdd}]; set chi [expr {$edge eq "rise" ? $vdd : 0}]
+lappend deck "Vclk clk_in 0 PULSE($clo $chi [fmt [expr {$t0 - $tr/2}]] $tr $tr [fmt [expr {$T/2 - $tr}]] [fmt $T])"
 lappend deck "Vd d_in 0 PWL([join $dpwl { }])"
 foreach {in mid pin} {clk_in clk_b clk_dut d_in d_b d_dut} {
     lappend deck "Xs_$in $mid $in vdrv 0 sg13g2_inv_1"
@@ -113,12 +123,17 @@ foreach {in mid pin} {clk_in clk_b clk_dut d_in d_b d_dut} {
 }
 lappend deck "Xdut [join $conn { }] $cell"
 for {set i 1} {$i <= 14} {incr i} { lappend deck "Xl$i ql$i q vload 0 sg13g2_inv_1" }
+if {$hasqn} { for {set i 1} {$i <= 14} {incr i} { lappend deck "Xln$i qnl$i qn vload 0 sg13g2_inv_1" } }
 lappend deck ".control"
 lappend deck "tran 10p [fmt $tstop]"
 for {set k 0} {$k < $N} {incr k} {
     set ts [expr {$t0 + ($k + 1) * $T - 0.1 * $T}]
     lappend deck "meas tran q$k find v(q) at=[fmt $ts]"
     lappend deck "echo QMEAS $k \$&q$k"
+    if {$hasqn} {
+        lappend deck "meas tran qn$k find v(qn) at=[fmt $ts]"
+        lappend deck "echo QNMEAS $k \$&qn$k"
+    }
 }
 lappend deck ".endc"
 lappend deck ".end"
@@ -134,15 +149,18 @@ set dt [expr {([clock milliseconds] - $t_start) / 1000.0}]
 cd $pwd
 set lf [open [file join $outdir function_$corner.log] w]; puts $lf $log; close $lf
 
-array set got {}
+array set got {}; array set gotn {}
 foreach line [split $log \n] {
     if {[regexp {^QMEAS (\d+) (\S+)} $line -> k v] && [string is double -strict $v]} { set got($k) $v }
+    if {[regexp {^QNMEAS (\d+) (\S+)} $line -> k v] && [string is double -strict $v]} { set gotn($k) $v }
 }
 if {[array size got] != $N} {
     set why [lindex [regexp -inline -nocase {[^\n]*error[^\n]*} $log] 0]
     if {$why eq ""} { set why "only [array size got] of $N Q samples measured" }
     err "ngspice run failed ($corner): $why (log: $outdir/function_$corner.log)"
 }
+
+if {$hasqn && [array size gotn] != $N} { err "ngspice run failed ($corner): only [array size gotn] of $N Q_N samples measured (log: $outdir/function_$corner.log)" }
 
 set bad {}; set seq {}
 set want ""
@@ -156,6 +174,11 @@ for {set k 0} {$k < $N} {incr k} {
     set e [lindex $bits $j]
     append want $e
     if {$q ne $e} { lappend bad "cycle$k:want=$e,V(Q)=[format %.3f $v]" }
+    if {$hasqn} {
+        set vn $gotn($k)
+        set qn [expr {$vn > 0.8 * $vdd ? 1 : ($vn < 0.2 * $vdd ? 0 : "X")}]
+        if {$qn ne [expr {1 - $e}]} { lappend bad "cycle$k:want_QN=[expr {1 - $e}],V(Q_N)=[format %.3f $vn]" }
+    }
 }
 if {$N - $latency + 1 < 2} { err "pattern too short for latency $latency" }
 puts "function_$corner: expected $want got $seq (latency $latency, ngspice [format %.1f $dt] s)"

@@ -18,6 +18,9 @@ source [file join $flow util.tcl]
 set latency 1
 set cfg [ox_lab_config [file join [file dirname [file normalize $opt(-sch)]] lab.tcl]]
 if {[dict exists $cfg latency $cell]} { set latency [dict get $cfg latency $cell] }
+# and the active clock edge (lab(edge) {<cell> fall ...}; default rise)
+set edge rise
+if {[dict exists $cfg edge $cell]} { set edge [dict get $cfg edge $cell] }
 set out [file normalize $opt(-out)]
 file mkdir $out
 set rc $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -76,7 +79,7 @@ foreach step $opt(-steps) {
         function {
             foreach ex {c rc} {
                 foreach corner {tt ss} {
-                    set txt [run_step function_${ex}_$corner tclsh $flow/bench_function.tcl $out/${cell}_$ex.spice $cell $corner $out/function_${ex}_$corner "" $latency]
+                    set txt [run_step function_${ex}_$corner tclsh $flow/bench_function.tcl $out/${cell}_$ex.spice $cell $corner $out/function_${ex}_$corner "" $latency $edge]
                     # name the verdict by extraction as well as corner
                     set results [lreplace $results end end [string map [list "function_$corner" "function_${ex}_$corner"] [lindex $results end]]]
                 }

@@ -2,7 +2,7 @@
 #
 # Usage: tclsh flow/grade.tcl -lab <n> -student <dir> [-cell <cell>] [-out <dir>]
 #          [-sch <cell.sch>] [-items {DRC LVS function timing area}] [-j <cores>]
-#          [-script-seconds <s>]
+#          [-script-seconds <s>] [-stage-seconds <s>]
 #   -lab      lab number (labs/<n>_<name>/) or folder name
 #   -student  the folder handed in: <cell>.tcl (a Magic Tcl script on flow/template.tcl, run in a
 #             safe interpreter) or <cell>.mag (hand-placed); it is only read, never written
@@ -11,6 +11,9 @@
 #             (default build/grade/<lab>_<cell>_<student folder name>); scratch/ is made afresh
 #   -sch      staff schematic (default the lab's <cell>.sch; a variant only for staff tests)
 #   -items    the items to run (default all); an item left out is "SKIP not asked" and not counted
+#   -script-seconds  wall-time limit of the layout script in its safe interpreter (default 30)
+#   -stage-seconds   wall-time limit of each tool stage (default 900: a guard against hangs on a
+#                    loaded machine, not a speed grade)
 #
 # Built on flow/signoff.tcl (layout, kit DRC, cdl + kit LVS + extraction + netgen + function at
 # tt/ss) and flow/char_sweep.tcl (t_DQ sweep at tt on the R+C extraction, -quick 1).  Each stage
@@ -29,7 +32,7 @@ if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { set ::env(PDK_RO
 
 proc usage_error {msg} { puts stderr "ERROR: grade: $msg"; exit 2 }
 
-array set opt {-cell "" -out "" -sch "" -items {DRC LVS function timing area} -j 2 -script-seconds 30}
+array set opt {-cell "" -out "" -sch "" -items {DRC LVS function timing area} -j 2 -script-seconds 30 -stage-seconds 900}
 if {[llength $argv] % 2} { usage_error "options come in pairs (see flow/grade.tcl)" }
 foreach {k v} $argv {
     if {![info exists opt($k)] && $k ni {-lab -student}} { usage_error "unknown option $k" }
@@ -182,10 +185,10 @@ set built 0
 set wdir $scratch/$cell
 if {$entry ne ""} {
     set ::env(OX_SCRIPT_SECONDS) $opt(-script-seconds)
-    lassign [limited [expr {$opt(-script-seconds) + 60}] {*}$signoff -layout $entry -out $wdir -steps layout] st txt
+    lassign [limited [expr {$opt(-script-seconds) + 120}] {*}$signoff -layout $entry -out $wdir -steps layout] st txt
     set e [errline $txt]
     if {$st eq "timeout"} {
-        reason "layout: still running after [expr {$opt(-script-seconds) + 60}] s (time limit)"
+        reason "layout: still running after [expr {$opt(-script-seconds) + 120}] s (time limit)"
     } elseif {$e ne ""} {
         regsub {^layout: } $e {} e
         reason "layout: [string map [list [file normalize $sdir] $student] $e]"
@@ -223,14 +226,14 @@ set chans {}
 if {$built && "DRC" in $want} {
     file mkdir $scratch/drc
     file copy -force $wdir/$cell.gds $scratch/drc/$cell.gds
-    dict set chans drc [start 300 {*}$signoff -layout $entry -out $scratch/drc -steps drc_kit]
+    dict set chans drc [start $opt(-stage-seconds) {*}$signoff -layout $entry -out $scratch/drc -steps drc_kit]
 }
 set steps {}
 if {$built && $pins_ok && [llength [lsearch -all -inline -regexp $want {LVS|function|timing}]]} {
     set steps {cdl extract}
     if {"LVS" in $want} { lappend steps lvs_kit lvs_netgen }
     if {[lsearch -regexp $want {function|timing}] >= 0} { lappend steps function }
-    dict set chans main [start 400 {*}$signoff -layout $entry -out $wdir -steps $steps]
+    dict set chans main [start $opt(-stage-seconds) {*}$signoff -layout $entry -out $wdir -steps $steps]
 }
 dict for {k ch} $chans { dict set chans $k [collect $ch] }
 set drc_reason ""; set main_reason ""
@@ -238,7 +241,7 @@ if {[dict exists $chans drc]} {
     lassign [dict get $chans drc] st txt
     set d [results $scratch/drc]
     set drc [get $d drc_kit]
-    if {$st eq "timeout"} { set drc_reason "kit DRC: still running after 300 s (time limit)"
+    if {$st eq "timeout"} { set drc_reason "kit DRC: still running after $opt(-stage-seconds) s (time limit)"
     } elseif {![string is integer -strict $drc]} { set drc_reason "kit DRC: [errline $txt]" }
     set rules {}
     if {[file readable $scratch/drc/results.txt]} {
@@ -250,7 +253,7 @@ if {[dict exists $chans drc]} {
 if {[dict exists $chans main]} {
     lassign [dict get $chans main] st txt
     set R [results $wdir]
-    if {$st eq "timeout"} { set main_reason "sign-off steps: still running after 400 s (time limit)"
+    if {$st eq "timeout"} { set main_reason "sign-off steps: still running after $opt(-stage-seconds) s (time limit)"
     } elseif {[errline $txt] ne ""} { set main_reason [errline $txt] }
 }
 done $t0 "done"
@@ -320,11 +323,11 @@ if {"timing" ni $want} {
 } elseif {!$func_ok} {
     item timing FAIL [expr {$built && $pins_ok ? "not measured: function fails" : $nores}] $tband 0
 } else {
-    lassign [limited 300 tclsh $sweep -netlist $wdir/${cell}_rc.spice -cell $cell -corner tt -out $scratch/timing -quick 1 -j $opt(-j)] st txt
+    lassign [limited $opt(-stage-seconds) tclsh $sweep -netlist $wdir/${cell}_rc.spice -cell $cell -corner tt -out $scratch/timing -quick 1 -j $opt(-j)] st txt
     set T {}
     foreach l [split $txt \n] { if {[regexp {^RESULT (\S+) (\S+)} $l -> k v]} { dict set T $k $v } }
     if {$st eq "timeout"} {
-        reason "timing: t_DQ sweep still running after 300 s (time limit)"
+        reason "timing: t_DQ sweep still running after $opt(-stage-seconds) s (time limit)"
         item timing FAIL "not measured" $tband 0
     } elseif {![string is double -strict [get $T clk_q_ps]] || ![string is double -strict [get $T dq_min_ps]]} {
         set e [errline $txt]

@@ -60,7 +60,7 @@ bench:: tools
 	 tclsh flow/char_cell.tcl -corners "tt ss" -j $(CHAR_J) \
 	   -netlist $(BUILD)/$(BENCH_CELL)/$(BENCH_CELL)_rc.spice -cell $(BENCH_CELL) -out $(CHAR_DIR)/bench/$(BENCH_CELL) \
 	   > $(CHAR_DIR)/bench.log 2>&1 || { cat $(CHAR_DIR)/bench.log; exit 1; }; \
-	 e=$$(date +%s.%N); l1=$$(cut -d' ' -f1 /proc/loadavg); cpu=$$(times | tail -1); \
+	 e=$$(date +%s.%N); l1=$$(cut -d' ' -f1 /proc/loadavg); times > $(CHAR_DIR)/bench-times.txt; cpu=$$(tail -1 $(CHAR_DIR)/bench-times.txt); \
 	 grep -A20 '^== ' $(CHAR_DIR)/bench.log | grep -E '^(==|figure|clk_q_ps|dq_min_ps|setup_ps|hold_ps|points)'; \
 	 echo "$$cpu" | awk -v s=$$s -v e=$$e -v l0=$$l0 -v l1=$$l1 -v j=$(CHAR_J) -v n=$(NPROC) '{ \
 	   split($$1, u, /[ms]/); split($$2, y, /[ms]/); c = u[1]*60 + u[2] + y[1]*60 + y[2]; \

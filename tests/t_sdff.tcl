@@ -6,7 +6,7 @@ set sd_env "env OX_JOBS=2"
 foreach {name layout} [list sd_ref labs/2_sdff/$sd_cell.tcl \
                             sd_noshut tests/cases/2_sdff/dmg_no_shutoff.tcl \
                             sd_nokeep tests/cases/2_sdff/dmg_no_keeper.tcl] {
-    set ext "tclsh flow/signoff.tcl $sd_s1 -layout $layout -out $T/$name -steps {layout extract}"
+    set ext "tclsh flow/signoff.tcl $sd_s1 -layout $layout -out $T/$name -steps 'layout extract'"
     set bw "$sd_env tclsh flow/bench_window.tcl -netlist $T/$name/${sd_cell}_c.spice -cell $sd_cell -lab 2_sdff"
     switch -- $name {
         sd_ref    { lappend jl $name "sh -c \"$ext && $bw -corner tt -mode window -out $T/$name/win && $bw -corner ss -mode hold -out $T/$name/hold\"" }

@@ -1,0 +1,124 @@
+VERSION 5.7 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+MACRO ox_dfftg_2
+  CLASS CORE ;
+  FOREIGN ox_dfftg_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.040 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.137800 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.400 0.550 1.600 1.310 ;
+        RECT 1.440 1.310 1.600 1.340 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.535300 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.380 0.700 2.540 3.100 ;
+        RECT 2.380 3.100 2.540 3.280 ;
+        RECT 2.380 0.560 2.540 0.700 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.655400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.560 0.700 8.720 3.100 ;
+        RECT 8.560 3.100 8.720 3.210 ;
+        RECT 8.560 0.550 8.720 0.700 ;
+    END
+  END Q
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 11.040 0.220 ;
+        RECT 1.020 0.220 1.180 0.820 ;
+        RECT 4.540 0.220 4.700 0.820 ;
+        RECT 7.540 0.220 7.700 1.150 ;
+        RECT 9.400 0.220 9.560 1.150 ;
+    END
+  END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 11.040 4.000 ;
+        RECT 1.020 2.680 1.180 3.560 ;
+        RECT 4.540 2.680 4.700 3.560 ;
+        RECT 7.540 2.270 7.700 3.560 ;
+        RECT 9.400 2.270 9.560 3.560 ;
+    END
+  END VDD
+  OBS
+      LAYER Metal1 ;
+        RECT 0.180 2.035 0.340 3.280 ;
+        RECT 1.860 2.515 2.020 3.280 ;
+        RECT 3.220 3.125 3.380 3.280 ;
+        RECT 3.195 2.835 3.405 3.125 ;
+        RECT 1.835 2.225 2.045 2.515 ;
+        RECT 0.155 1.745 0.365 2.035 ;
+        RECT 0.180 0.560 0.340 1.745 ;
+        RECT 0.530 1.260 0.830 1.560 ;
+        RECT 1.860 1.555 2.020 2.225 ;
+        RECT 2.730 1.740 3.030 2.040 ;
+        RECT 1.835 1.265 2.045 1.555 ;
+        RECT 1.860 0.560 2.020 1.265 ;
+        RECT 2.730 1.260 3.030 1.560 ;
+        RECT 3.220 0.560 3.380 2.835 ;
+        RECT 4.935 2.835 5.145 3.125 ;
+        RECT 4.960 2.520 5.120 2.835 ;
+        RECT 3.570 2.220 3.870 2.520 ;
+        RECT 4.890 2.220 5.190 2.520 ;
+        RECT 3.570 1.740 3.870 2.040 ;
+        RECT 4.050 1.040 4.350 1.340 ;
+        RECT 4.120 0.835 4.280 1.040 ;
+        RECT 5.380 0.835 5.540 3.280 ;
+        RECT 6.220 3.125 6.380 3.280 ;
+        RECT 6.195 2.835 6.405 3.125 ;
+        RECT 5.730 2.220 6.030 2.520 ;
+        RECT 5.730 1.740 6.030 2.040 ;
+        RECT 4.095 0.545 4.305 0.835 ;
+        RECT 5.355 0.545 5.565 0.835 ;
+        RECT 6.220 0.560 6.380 2.835 ;
+        RECT 7.935 2.835 8.145 3.125 ;
+        RECT 8.955 2.835 9.165 3.125 ;
+        RECT 6.570 1.740 6.870 2.040 ;
+        RECT 6.570 1.260 6.870 1.560 ;
+        RECT 7.050 1.500 7.350 1.800 ;
+        RECT 7.960 1.750 8.120 2.835 ;
+        RECT 8.980 1.750 9.140 2.835 ;
+        RECT 9.795 2.835 10.005 3.125 ;
+        RECT 9.820 1.750 9.980 2.835 ;
+        RECT 7.120 0.835 7.280 1.500 ;
+        RECT 7.890 1.450 8.190 1.750 ;
+        RECT 8.910 1.450 9.210 1.750 ;
+        RECT 9.750 1.450 10.050 1.750 ;
+        RECT 7.095 0.545 7.305 0.835 ;
+        RECT 10.240 0.835 10.400 3.280 ;
+        RECT 10.215 0.545 10.425 0.835 ;
+      LAYER Metal2 ;
+        RECT 3.155 2.870 5.185 3.090 ;
+        RECT 6.155 2.870 10.045 3.090 ;
+        RECT 1.795 2.260 6.025 2.480 ;
+        RECT 0.115 1.780 6.865 2.000 ;
+        RECT 0.535 1.300 6.865 1.520 ;
+        RECT 4.055 0.580 5.605 0.800 ;
+        RECT 7.055 0.580 10.465 0.800 ;
+  END
+END ox_dfftg_2
+END LIBRARY

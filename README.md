@@ -23,13 +23,36 @@ make drc|lvs|extract|function|abut CELL=ox_dfftg_1
 make signoff CELL=ox_dfftg_1 LAYOUT=path/to/student.tcl BUILD=build/student LIB=build/student/lib
 ```
 
+## Library views (flow/views.mk)
+
+```
+make views                 # every committed view, from build/<cell>/ and our own ngspice runs
+make lib CELL=ox_dfftg_1   # characterise one cell again (tt, ss, ff), rewrite the Liberty and Verilog
+make bench-lib             # time one cell's three-corner characterisation (limit 10 min on 8 cores)
+```
+
+| file | what |
+|---|---|
+| `lib/<cell>/<cell>.lef`, `lib/oxbow_sg13g2.lef` | abstracts (Magic `lef write -pinonly`, flow/lef.tcl): CLASS CORE, SITE CoreSite, SYMMETRY X Y, SIZE = prBoundary, pins on Metal1 = the layout's labels, OBS on Metal1 and Metal2 (and Metal3 in the synchronisers): the cells route on Metal2 |
+| `lib/oxbow_sg13g2_{tt_1p20V_25C,ss_1p08V_125C,ff_1p32V_m40C}.lib` | Liberty (flow/lib_char.tcl, flow/lib_write.tcl): kit units, thresholds (50% delays, 20-80% slews) and index points; NLDM clk->Q and Q transition, setup/hold by bisection on the 10% pushout criterion, min pulse width, pin capacitance, internal power, leakage |
+| `lib/oxbow_sg13g2.v` | behavioural models with specify (clk->Q, $setuphold, $width; ff:tt:ss) for Icarus and Verilator |
+
+Every cell gets all views. The synchronisers (latency 2) are chains of ff groups in Liberty (dont_use,
+so synthesis never takes one for a plain flip-flop) and of registers in Verilog; their setup and hold
+are the first stage's capture limits (its pushout is absorbed by the clock period). The semi-dynamic
+flop stops capturing on slow clock edges: its tables end at its last working clock slew (CLK
+max_transition).
+
+Characterisation takes minutes per cell, so `make` (the sign-off) does not run it: run `make views`
+after a layout change (the suite's freshness checks say when a view is stale).
+
 ## Tree
 
 | path | what |
 |---|---|
 | `flow/` | the shared engine, one Tcl job per file: `template.tcl` (Magic cell template and column builder), `layout.tcl`, `cdl.tcl`, `drc_kit.tcl`, `lvs_kit.tcl`, `extract.tcl`, `lvs_netgen.tcl`, `bench_function.tcl`, `abut.tcl` + `abut_nets.tcl`, `signoff.tcl` (runs them all), `report.tcl`, `tools.tcl` |
 | `labs/<n>_<name>/` | per lab: schematics (`<cell>.sch`, the source of truth), layout scripts (`<cell>.tcl`), `lab.tcl` (pins, function, targets) |
-| `lib/<cell>/` | committed reports (`signoff.txt`), later LEF, Liberty, Verilog, datasheets |
+| `lib/` | committed reports (`<cell>/signoff.txt`), views (`<cell>/<cell>.lef`, `oxbow_sg13g2.lef`, `.lib` per corner, `oxbow_sg13g2.v`), later datasheets |
 | `tests/` | `run.tcl` (the suite), `cases/` (stimulus tables, damaged copies, bad input) |
 | `build/` | everything generated (GDS, extraction, decks' run folders): git-ignored |
 

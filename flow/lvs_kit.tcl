@@ -1,6 +1,7 @@
 # flow/lvs_kit.tcl -- run the IHP SG13G2 kit KLayout LVS deck and give a verdict.
 #
-# Usage:  tclsh flow/lvs_kit.tcl <gds> <cdl> <topcell> <rundir>
+# Usage:  tclsh flow/lvs_kit.tcl <gds> <cdl> <topcell> <rundir> ?<runner option> ...?
+#   (extra options go to run_lvs.py as they are, e.g. --run_mode=deep for a block)
 #
 # Runs  $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 #         --layout=<gds> --netlist=<cdl> --topcell=<topcell> --run_dir=<rundir>
@@ -22,10 +23,10 @@ proc fail {msg {result 1}} {
     exit 1
 }
 
-if {[llength $argv] != 4} {
-    fail "usage: tclsh flow/lvs_kit.tcl <gds> <cdl> <topcell> <rundir>" 0
+if {[llength $argv] < 4} {
+    fail "usage: tclsh flow/lvs_kit.tcl <gds> <cdl> <topcell> <rundir> ?<runner option> ...?" 0
 }
-lassign $argv gds cdl topcell rundir
+set extra [lassign $argv gds cdl topcell rundir]
 
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { set ::env(PDK_ROOT) /opt/pdk }
 source [file join [file dirname [info script]] util.tcl]
@@ -51,7 +52,7 @@ foreach pat {*.log *.lvsdb *.cir lvs_kit.out} {
 
 set outfile [file join $rundir lvs_kit.out]
 set t0 [clock seconds]
-lassign [ox_run_logged "kit LVS runner" $outfile $py $runner --layout=$gds --netlist=$cdl --topcell=$topcell --run_dir=$rundir] rc out
+lassign [ox_run_logged "kit LVS runner" $outfile $py $runner --layout=$gds --netlist=$cdl --topcell=$topcell --run_dir=$rundir {*}$extra] rc out
 
 if {![regexp -line {\|\s*Outcome\s*\|\s*(.*?)\s*\|\s*$} $out -> outcome]} {
     fail "runner printed no Outcome line (rc=$rc, see $outfile)"

@@ -1,0 +1,18 @@
+# block/config.mk -- OpenROAD-flow-scripts config of the block (DESIGN_CONFIG), run by flow/block.mk
+# with OX_ROOT (the repository), OX_SRC (the generated RTL/SDC folder) and OX_BUILD (the cells'
+# build folder with build/<cell>/<cell>.gds) set on the command line.
+export PLATFORM = ihp-sg13g2
+include $(OX_SRC)/vars.mk
+export DESIGN_NICKNAME = ox_block
+export VERILOG_FILES = $(OX_SRC)/ox_block.v
+export SDC_FILE      = $(OX_SRC)/ox_block.sdc
+
+# our cells: LEF, GDS (built from the layouts by make), Liberty per corner
+export ADDITIONAL_LEFS      = $(or $(OX_LEF),$(OX_ROOT)/lib/oxbow_sg13g2.lef)
+export ADDITIONAL_GDS       = $(foreach c,$(OX_CELLS),$(OX_BUILD)/$(c)/$(c).gds)
+export ADDITIONAL_TYP_LIBS  = $(OX_ROOT)/lib/oxbow_sg13g2_tt_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(OX_ROOT)/lib/oxbow_sg13g2_ss_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(OX_ROOT)/lib/oxbow_sg13g2_ff_1p32V_m40C.lib
+
+export PLACE_DENSITY   = 0.50
+export TNS_END_PERCENT = 100

@@ -52,4 +52,4 @@ block-route: block-src
 
 block-signoff:
 	@test -f $(BLOCK_RES)/6_final.gds || { echo "ERROR: block-signoff: no final GDS: run make block first"; exit 1; }
-	@tclsh flow/block_signoff.tcl -dir $(BLOCK_ABS) -build $(BUILD)
+	@tclsh flow/block_signoff.tcl -dir $(BLOCK_ABS) -build $(BUILD) -out block/signoff.txt && cat block/signoff.txt

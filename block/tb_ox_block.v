@@ -1,0 +1,75 @@
+// block/tb_ox_block.v -- self-checking gate-level testbench of the routed block (flow/block_signoff.tcl).
+// Compiled with the routed netlist, lib/oxbow_sg13g2.v and the kit's Verilog (iverilog -gspecify: our
+// models' clk->Q delays and $setuphold / $width checks are live; a violation turns a flop to X).
+// ox_block.vh (flow/block_rtl.tcl) gives W (counter bits), NSTAGES (pipeline stages, +1 each), NQN.
+// The two clocks are asynchronous in the design; here their phases are chosen so that the gray
+// bits never change inside a synchroniser's setup/hold window (a real crossing may go metastable;
+// the model would say X, which is no test of the logic).
+// Checks, sampled 0.3 ns before each rising clk_b edge (after every stage, either edge, settled):
+//   after reset and flush, dout = NSTAGES (mod 2^W) and qn_ok = 1;
+//   while inc_a pulses K times (once every 4 clk_a cycles): dout only ever holds or steps by +1,
+//   never X, qn_ok stays 1; at the end dout = K + NSTAGES (mod 2^W) and exactly K steps were seen.
+`timescale 1ns/10ps
+module tb_ox_block;
+  `include "ox_block.vh"
+  localparam real TA = 5.0, TB = 4.0;
+  localparam K = (1 << W) + 3;       // wraps the counter once
+  reg clk_a = 0, clk_b = 0, rst_a = 1, inc_a = 0;
+  wire [W-1:0] dout;
+  wire qn_ok;
+  ox_block dut (.clk_a(clk_a), .clk_b(clk_b), .rst_a(rst_a), .inc_a(inc_a), .dout(dout), .qn_ok(qn_ok));
+  // clk_a rises at 5k + 2.5 (gray bits change ~0.1-0.3 ns later); clk_b rises at 4m + 1.1:
+  // the closest clk_b edge to a gray change is about 0.5 ns away on either side
+  always #(TA/2) clk_a = ~clk_a;
+  initial begin #1.1; clk_b = 1; forever #(TB/2) clk_b = ~clk_b; end
+
+  integer errors = 0, steps = 0, checking = 0, i;
+  reg [W-1:0] prev;
+  reg [8*200-1:0] seq;
+  initial seq = "";
+  // sample 0.3 ns before each rising clk_b edge
+  always @(negedge clk_b) begin
+    #(TB/2 - 0.3);
+    if (checking) begin
+      if (^dout === 1'bx || qn_ok !== 1'b1) begin
+        errors = errors + 1;
+        if (errors < 5) $display("FAIL t=%0t dout=%b qn_ok=%b", $time, dout, qn_ok);
+      end else if (dout == prev + 1'b1) begin
+        steps = steps + 1; prev = dout; $sformat(seq, "%0s %0d", seq, dout);
+      end else if (dout != prev) begin
+        errors = errors + 1;
+        if (errors < 5) $display("FAIL t=%0t dout %0d after %0d (only +1 steps allowed)", $time, dout, prev);
+        prev = dout;
+      end
+    end
+  end
+
+  initial begin
+    repeat (4) @(posedge clk_a);
+    #0.5 rst_a = 0;
+    // flush the synchronisers and the pipeline
+    repeat (NSTAGES + 8) @(posedge clk_b);
+    #(TB - 0.3);
+    if (dout !== NSTAGES % (1 << W) || qn_ok !== 1'b1) begin
+      errors = errors + 1;
+      $display("FAIL after reset: dout=%b (want %0d) qn_ok=%b", dout, NSTAGES % (1 << W), qn_ok);
+    end
+    prev = dout; checking = 1;
+    for (i = 0; i < K; i = i + 1) begin
+      @(posedge clk_a); #0.5 inc_a = 1;
+      @(posedge clk_a); #0.5 inc_a = 0;
+      repeat (2) @(posedge clk_a);
+    end
+    repeat (NSTAGES + 8) @(posedge clk_b);
+    @(negedge clk_b); #(TB/2);
+    checking = 0;
+    if (dout !== (K + NSTAGES) % (1 << W)) begin
+      errors = errors + 1; $display("FAIL end: dout=%0d, want %0d", dout, (K + NSTAGES) % (1 << W));
+    end
+    if (steps != K) begin errors = errors + 1; $display("FAIL %0d +1 steps seen, want %0d", steps, K); end
+    $display("sequence:%0s", seq);
+    if (errors == 0) $display("PASS tb_ox_block: %0d increments crossed clk_a->clk_b through %0d stages (W=%0d, %0d with Q_N): dout %0d", K, NSTAGES, W, NQN, dout);
+    else $display("FAIL tb_ox_block: %0d errors", errors);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,102 @@
+# flow/block_signoff.tcl -- sign-off of the routed block (make block-signoff).
+# usage: tclsh flow/block_signoff.tcl -dir <WORK_HOME of the block> -build <cells' build dir> [-out <report>]
+#   [-steps {drc lvs sim}]
+#  drc  the kit's KLayout DRC (flow/drc_kit.tcl: run_drc.py --no_density) on 6_final.gds
+#  lvs  the kit's LVS (flow/lvs_kit.tcl, run_lvs.py --run_mode=deep) of 6_final.gds against a CDL
+#       written by OpenROAD (flow/block_cdl.tcl: write_cdl -include_fillers, masters = the kit's CDL
+#       and our cells' CDL) with both appended (each .subckt once)
+#  sim  Icarus, gate level: the routed netlist 6_final.v + lib/oxbow_sg13g2.v + the kit's Verilog,
+#       block/tb_ox_block.v (self-checking; -gspecify)
+# Prints RESULT lines and TIME per step; writes them to <dir>/signoff/results.txt and, with -out,
+# a short report.  Exit 1 with one ERROR line when a step could not run.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here util.tcl]
+proc fail {msg} { puts stderr "ERROR: block_signoff: $msg"; exit 1 }
+array set opt {-out "" -steps {drc lvs sim}}
+foreach {k v} $argv { set opt($k) $v }
+foreach k {-dir -build} { if {![info exists opt($k)]} { fail "missing $k" } }
+if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+set ::env(PDK) ihp-sg13g2
+set dir [file normalize $opt(-dir)]
+set res $dir/results/ihp-sg13g2/ox_block/base
+set out $dir/signoff
+file mkdir $out
+set top ox_block
+set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+foreach f [list $res/6_final.gds $res/6_final.odb $res/6_final.v $dir/src/cells.txt] {
+    if {![file readable $f]} { fail "missing $f (run make block first)" }
+}
+set cells {}
+set fh [open $dir/src/cells.txt]
+foreach l [split [read $fh] \n] { if {[regexp {^(stage|sync) (\S+)} $l -> - c]} { lappend cells $c } }
+close $fh
+
+set results {}
+proc step {name args} {
+    global results out
+    set t0 [clock milliseconds]
+    set code [catch {exec {*}$args 2>@1} txt]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set fh [open $out/log_$name.txt w]; puts $fh $txt; close $fh
+    set rl [lsearch -all -inline -regexp [split $txt \n] {^(RESULT|RULE) }]
+    set e [lsearch -inline -regexp [split $txt \n] {^ERROR}]
+    if {$e ne "" || ($code && ![llength $rl])} {
+        fail "$name: [expr {$e ne "" ? $e : [lindex [split $txt \n] end]}] (see $out/log_$name.txt)"
+    }
+    foreach r $rl { lappend results $r; puts $r }
+    lappend results "TIME $name $dt"; puts "TIME $name $dt"
+    return $txt
+}
+
+foreach s $opt(-steps) {
+    if {$s eq "drc"} {
+        step drc tclsh $here/drc_kit.tcl $res/6_final.gds $top $out/drc
+    } elseif {$s eq "lvs"} {
+            # our cells' CDL (the sign-off's cdl step wrote build/<cell>/<cell>.cdl), each subckt once
+            set ours {}; set seen {}
+            foreach c $cells {
+                set f [file join $opt(-build) $c $c.cdl]
+                if {![file readable $f]} { fail "missing $f (make block builds it)" }
+                set fh [open $f]; set t [read $fh]; close $fh
+                set blk ""; set name ""
+                foreach l [split $t \n] {
+                    if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> name]} { set blk "" }
+                    if {$name ne ""} { append blk $l\n }
+                    if {[regexp -nocase {^\.ends} $l] && $name ne ""} {
+                        if {$name ni $seen} { lappend seen $name; append ours $blk }
+                        set name ""
+                    }
+                }
+            }
+            set fh [open $out/ours.cdl w]; puts $fh $ours; close $fh
+            step cdl env OX_ODB=$res/6_final.odb [list OX_MASTERS=$kit/cdl/sg13g2_stdcell.cdl $out/ours.cdl] OX_OUT=$out/top.cdl \
+                openroad -no_init -exit $here/block_cdl.tcl
+            set fh [open $out/top.cdl]; set t [read $fh]; close $fh
+            if {![regexp -nocase {\.subckt ox_block } $t]} { fail "write_cdl wrote no ox_block" }
+            set fh [open $kit/cdl/sg13g2_stdcell.cdl]; set k [read $fh]; close $fh
+            set fh [open $out/$top.cdl w]; puts $fh $t; puts $fh $k; puts $fh $ours; close $fh
+            step lvs tclsh $here/lvs_kit.tcl $res/6_final.gds $out/$top.cdl $top $out/lvs --run_mode=deep
+    } elseif {$s eq "sim"} {
+            set v $kit/verilog
+            file mkdir $out/sim
+            step sim_compile sh -c "iverilog -g2005 -gspecify -Ttyp -I $dir/src -o $out/sim/tb $root/block/tb_ox_block.v $res/6_final.v $root/lib/oxbow_sg13g2.v $v/sg13g2_stdcell.v $v/sg13g2_udp.v 2>$out/sim/iverilog.txt && echo RESULT sim_compile ok"
+            set txt [step sim_run sh -c "vvp -n $out/sim/tb"]
+            set ok [expr {[regexp -line {^PASS tb_ox_block: (.*)$} $txt -> what] && ![regexp -line {^FAIL} $txt]}]
+            set r "RESULT sim [expr {$ok ? "PASS $what" : "FAIL [lindex [lsearch -all -inline -regexp [split $txt \n] {^FAIL}] 0]"}]"
+            lappend results $r; puts $r
+    } else { fail "unknown step $s" }
+}
+set fh [open $out/results.txt w]; puts $fh [join $results \n]; close $fh
+if {$opt(-out) ne ""} {
+    set o [list "# block/signoff.txt -- make block-signoff (flow/block_signoff.tcl) on the final GDS of make block; do not edit"]
+    foreach r $results {
+        if {[regexp {^RESULT drc_kit (\S+)} $r -> n]} { lappend o "kit DRC (run_drc.py, all rules but density): $n violations" }
+        if {[regexp {^RULE (.*)} $r -> x]} { lappend o "  rule $x" }
+        if {[regexp {^RESULT lvs_kit (.*)} $r -> x]} { lappend o "kit LVS (run_lvs.py --run_mode=deep, write_cdl -include_fillers + our CDL): $x" }
+        if {[regexp {^RESULT sim (.*)} $r -> x]} { lappend o "gate-level Icarus (6_final.v + lib/oxbow_sg13g2.v + kit Verilog, block/tb_ox_block.v): $x" }
+        if {[regexp {^TIME (\S+) (\S+)} $r -> n t]} { lappend tl "$n $t s" }
+    }
+    lappend o "time: [join $tl {, }]"
+    set fh [open $opt(-out) w]; puts $fh [join $o \n]; close $fh
+}

@@ -16,11 +16,14 @@ BLOCK_RES    = $(BLOCK_ABS)/results/ihp-sg13g2/ox_block/base
 BLOCK_VIEWS := lib/oxbow_sg13g2_tt_1p20V_25C.lib lib/oxbow_sg13g2.lef
 BLOCK_LIBS  := lib/oxbow_sg13g2_tt_1p20V_25C.lib lib/oxbow_sg13g2_ss_1p08V_125C.lib lib/oxbow_sg13g2_ff_1p32V_m40C.lib
 
-.PHONY: block block-route block-signoff block-src
-# the RTL, SDC and cell list; then every cell's GDS and CDL (the sign-off's own cdl and layout
-# steps, subcells first) where build/<cell>/ has none or an older one than the cell's sources
+.PHONY: block block-route block-signoff block-src block-gds
+# the RTL, SDC and cell list
 block-src:
 	@tclsh flow/block_rtl.tcl -data block/block.tcl -lib lib/oxbow_sg13g2_tt_1p20V_25C.lib -lef lib/oxbow_sg13g2.lef -out $(BLOCK_SRC)
+
+# every cell's GDS and CDL (the sign-off's own cdl and layout steps, subcells first) where
+# build/<cell>/ has none or an older one than the cell's sources (routing needs none of them)
+block-gds: block-src
 	@for c in $$(awk '$$1=="gds"{print $$2}' $(BLOCK_SRC)/cells.txt); do \
 	   sch=$$(ls labs/*/$$c.sch); lab=$$(dirname $$sch); g=$(BUILD)/$$c/$$c.gds; \
 	   if [ ! -f $$g -o ! -f $(BUILD)/$$c/$$c.cdl ] || [ -n "$$(find $$lab/*.tcl $$sch flow/template.tcl flow/layout.tcl -newer $$g 2>/dev/null)" ]; then \
@@ -42,7 +45,7 @@ define block_orfs
 	 if [ $$rc -ne 0 ]; then tail -20 $(BLOCK_ABS)/orfs_$(1).log; exit 1; fi
 endef
 
-block: block-src
+block: block-src block-gds
 	$(call block_orfs,finish)
 	@tclsh flow/block_report.tcl -dir $(BLOCK_ABS) -out block/report.txt && cat block/report.txt
 

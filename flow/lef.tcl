@@ -10,12 +10,17 @@
 #    rest of a pin's own Metal1 (pads, stubs to the rails) as OBS right against the pin; touching
 #    shapes on one layer are one net, so they belong to the pin (the kit's power pins carry
 #    their stubs the same way),
+#  - moves into a signal pin the OBS rectangles on Metal1..Metal5 that lie on the pin's own net
+#    (Magic's whole-net `lef write`, without -pinonly, names them): a pin whose net goes on up to
+#    Metal2/Metal3 (the synchronisers' CLK joins both flops' clocks on a Metal3 bar with Metal2
+#    landing pads right above the Metal1 pin) otherwise sits under OBS of its own net and the
+#    router finds no access point (DRT-0073); those shapes are the pin, as wire of its net,
 #  - keeps OBS on Metal1 and Metal2 and drops the layers below Metal1 (GatPoly): the cells route
 #    clocks and latch nets on Metal2 tracks, so Metal2 OBS is required for a correct abstract
 #    (not only Metal1 OBS), while GatPoly is no routing layer of the abstract,
 # and checks: SIZE equals the prBoundary (FIXED_BBOX) and is whole sites (0.48) by 3.78; CLASS
 # CORE, SITE CoreSite, SYMMETRY X Y; pin names exactly the layout's port labels; signal pins on
-# Metal1 only; VDD USE POWER, VSS USE GROUND.
+# Metal1 (and upper metal of their own net); VDD USE POWER, VSS USE GROUND.
 
 proc fail {msg} { puts stderr "ERROR: lef: $msg"; quit -noprompt; exit 1 }
 foreach v {OX_CELL OX_DIR OX_OUT} {
@@ -64,11 +69,30 @@ if {[llength [cellname list children $cell]]} {
 select top cell
 cd $tmp
 lef write -pinonly
+file mkdir net
+cd net
+lef write
 cd $dir
 if {![file readable [file join $tmp $lefcell.lef]]} { fail "Magic wrote no LEF" }
+if {![file readable [file join $tmp net $lefcell.lef]]} { fail "Magic wrote no whole-net LEF" }
 set fh [open [file join $tmp $lefcell.lef]]; set lef [read $fh]; close $fh
+set fh [open [file join $tmp net $lefcell.lef]]; set netlef [read $fh]; close $fh
 if {$lefcell ne $cell} { set lef [string map [list $lefcell $cell] $lef] }
 file delete -force $tmp
+
+# the whole-net LEF: each pin's metal rectangles (its net), Metal1..Metal5
+array set netrects {}
+set cur ""; set layer ""
+foreach l [split $netlef \n] {
+    set t [string trim $l]
+    if {[regexp {^PIN (\S+)$} $t -> cur]} { set netrects($cur) {}; continue }
+    if {$cur ne "" && $t eq "END $cur"} { set cur ""; continue }
+    if {$cur eq ""} continue
+    if {[regexp {^LAYER (\S+) ;} $t -> layer]} continue
+    if {[regexp {^RECT (\S+) (\S+) (\S+) (\S+) ;} $t -> a b c d] && [regexp {^Metal[1-5]$} $layer]} {
+        lappend netrects($cur) [list $layer $a $b $c $d]
+    }
+}
 
 # ---- parse Magic's LEF: header lines, macro properties, pins (properties + rects), OBS rects
 set head {}; set props {}; array set pprops {}; array set prects {}; set pinorder {}; set obs {}
@@ -105,6 +129,23 @@ foreach l [split $lef \n] {
     }
 }
 if {$state ne "done"} { fail "could not read Magic's LEF for $cell" }
+
+# ---- OBS rectangles inside a signal pin's own net (whole-net LEF) belong to that pin
+proc inside {a b} {
+    lassign $a la ax1 ay1 ax2 ay2; lassign $b lb bx1 by1 bx2 by2
+    expr {$la eq $lb && $ax1 >= $bx1 - 1e-9 && $ay1 >= $by1 - 1e-9 && $ax2 <= $bx2 + 1e-9 && $ay2 <= $by2 + 1e-9}
+}
+set keep {}
+foreach r $obs {
+    set owner ""
+    foreach p $pinorder {
+        if {$p in {VDD VSS} || ![info exists netrects($p)]} continue
+        foreach nr $netrects($p) { if {[inside $r $nr]} { set owner $p; break } }
+        if {$owner ne ""} break
+    }
+    if {$owner ne ""} { lappend prects($owner) $r } else { lappend keep $r }
+}
+set obs $keep
 
 # ---- grow pins by touching Metal1 OBS rectangles (fixed point)
 proc touch {a b} {
@@ -160,7 +201,7 @@ if {[lsort $pinorder] ne $labels} { fail "LEF pins [lsort $pinorder] differ from
 foreach p $pinorder {
     set pp $pprops($p)
     set layers [lsort -unique [lmap r $prects($p) {lindex $r 0}]]
-    if {$layers ne "Metal1"} { fail "pin $p on layers $layers (want Metal1 only)" }
+    if {"Metal1" ni $layers || [lsearch -not -regexp $layers {^Metal[1-5]$}] >= 0} { fail "pin $p on layers $layers (want Metal1, and upper metal of its own net only)" }
     if {[dict get $ports $p] ne "metal1"} { fail "label $p is on [dict get $ports $p], not metal1" }
     if {$p eq "VDD" && {USE POWER ;} ni $pp} { fail "VDD is not USE POWER" }
     if {$p eq "VSS" && {USE GROUND ;} ni $pp} { fail "VSS is not USE GROUND" }

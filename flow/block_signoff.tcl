@@ -90,6 +90,10 @@ foreach s $opt(-steps) {
 set fh [open $out/results.txt w]; puts $fh [join $results \n]; close $fh
 if {$opt(-out) ne ""} {
     set o [list "# block/signoff.txt -- make block-signoff (flow/block_signoff.tcl) on the final GDS of make block; do not edit"]
+    if {[file readable $dir/orfs_finish.time]} {
+        set fh [open $dir/orfs_finish.time]; set run [string trim [read $fh]]; close $fh
+        if {[regexp {lef (\S+)} $run -> lefused]} { lappend o "block built with LEF $lefused" }
+    }
     foreach r $results {
         if {[regexp {^RESULT drc_kit (\S+)} $r -> n]} { lappend o "kit DRC (run_drc.py, all rules but density): $n violations" }
         if {[regexp {^RULE (.*)} $r -> x]} { lappend o "  rule $x" }

@@ -15,6 +15,8 @@
 #    Metal2/Metal3 (the synchronisers' CLK joins both flops' clocks on a Metal3 bar with Metal2
 #    landing pads right above the Metal1 pin) otherwise sits under OBS of its own net and the
 #    router finds no access point (DRT-0073); those shapes are the pin, as wire of its net,
+#  - adds the cell's via cuts (Magic's via1/via2 areas) as Via1/Via2 OBS: Magic's LEF has none,
+#    and a router via dropped onto a pin next to the cell's own via breaks V1.a/V1.b,
 #  - keeps OBS on Metal1 and Metal2 and drops the layers below Metal1 (GatPoly): the cells route
 #    clocks and latch nets on Metal2 tracks, so Metal2 OBS is required for a correct abstract
 #    (not only Metal1 OBS), while GatPoly is no routing layer of the abstract,
@@ -72,13 +74,47 @@ lef write -pinonly
 file mkdir net
 cd net
 lef write
+# the (flattened) cell as Magic holds it, for its via cuts (Magic's LEF has no via layers)
+save [file join $tmp $lefcell]
 cd $dir
 if {![file readable [file join $tmp $lefcell.lef]]} { fail "Magic wrote no LEF" }
 if {![file readable [file join $tmp net $lefcell.lef]]} { fail "Magic wrote no whole-net LEF" }
 set fh [open [file join $tmp $lefcell.lef]]; set lef [read $fh]; close $fh
 set fh [open [file join $tmp net $lefcell.lef]]; set netlef [read $fh]; close $fh
 if {$lefcell ne $cell} { set lef [string map [list $lefcell $cell] $lef] }
+set fh [open [file join $tmp $lefcell.mag]]; set flatmag [split [read $fh] \n]; close $fh
 file delete -force $tmp
+
+# via cuts (Magic's via1/via2 areas; touching fragments are one via): Via1/Via2 OBS, so that the
+# router keeps its own vias at via spacing from the cell's (a pin's upper-metal pad has a via)
+set vias {}
+set sect ""; set magu ""
+foreach l $flatmag {
+    if {[regexp {^magscale (\d+) (\d+)$} $l -> m1 m2]} { set magu [expr {0.01 * $m1 / $m2}] }
+    if {[regexp {^<< (\S+) >>$} $l -> sect]} continue
+    if {$sect in {via1 via2} && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $l -> a b c d]} {
+        lappend vias [list [expr {$sect eq "via1" ? "Via1" : "Via2"}] $a $b $c $d]
+    }
+}
+set merged 1
+while {$merged} {
+    set merged 0
+    set out {}
+    foreach v $vias {
+        set hit -1
+        for {set k 0} {$k < [llength $out]} {incr k} {
+            lassign [lindex $out $k] lo x1 y1 x2 y2
+            lassign $v lv a b c d
+            if {$lo eq $lv && $a <= $x2 && $x1 <= $c && $b <= $y2 && $y1 <= $d} { set hit $k; break }
+        }
+        if {$hit < 0} { lappend out $v; continue }
+        lassign [lindex $out $hit] lo x1 y1 x2 y2
+        lassign $v lv a b c d
+        lset out $hit [list $lo [expr {min($x1,$a)}] [expr {min($y1,$b)}] [expr {max($x2,$c)}] [expr {max($y2,$d)}]]
+        set merged 1
+    }
+    set vias $out
+}
 
 # the whole-net LEF: each pin's metal rectangles (its net), Metal1..Metal5
 array set netrects {}
@@ -180,6 +216,12 @@ foreach p $pinorder {
     }
 }
 set obs [lsearch -all -inline -regexp $obs {^(Metal[1-5]|Via[1-4]|TopMetal[12]|TopVia[12]) }]
+# Magic units: 0.01 um x magscale
+if {[llength $vias] && $magu eq ""} { fail "no magscale in the saved $lefcell.mag" }
+foreach v $vias {
+    lassign $v ly a b c d
+    lappend obs [list $ly [format %.3f [expr {$a*$magu}]] [format %.3f [expr {$b*$magu}]] [format %.3f [expr {$c*$magu}]] [format %.3f [expr {$d*$magu}]]]
+}
 
 # ---- checks
 set u 0.005

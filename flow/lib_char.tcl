@@ -39,6 +39,13 @@
 # hold are the first stage's capture limits with one period to resolve. Its internal energy per
 # Q change includes the inner stages' edges (above a passive edge).
 #
+# A falling-edge cell (lab(edge) fall) is measured through the same events with its clock pin
+# driven by the complement of the bench's clock waveform (ideal, so slews are unchanged): "rise"
+# in the events below is then the pin's falling edge. Pin capacitance, clock-pin energy, pulse
+# widths and leakage states are stored by the pin's own edges and levels.
+# A cell with Q_N: in the Q runs Q_N carries CONS_LOAD; a second NLDM pass sweeps the load on Q_N
+# (Q at CONS_LOAD) for its clk->Q_N delay and transition (qn_* keys; no energy in that pass).
+#
 # Speed: one ngspice process per core (-j), single-threaded each; an NLDM deck loops over the
 # loads inside one ngspice process (alterparam + reset); a bisection runs one short transient per
 # step. Work is scheduled as Tcl coroutines over a pool of ngspice processes.
@@ -57,11 +64,14 @@ foreach k {-cell -netlist -out} { if {![info exists opt($k)]} { err "missing $k"
 set cell $opt(-cell)
 # D-to-Q latency in clock edges: -latency, or the lab's config (-lab labs/<n>_<name>/lab.tcl)
 set LAT $opt(-latency)
+set EDGE rise
 if {[info exists opt(-lab)]} {
     source [file join $flow util.tcl]
     if {[catch {set cfg [ox_lab_config $opt(-lab)]} m]} { err $m }
     if {[dict exists $cfg latency $cell]} { set LAT [dict get $cfg latency $cell] }
+    if {[dict exists $cfg edge $cell]} { set EDGE [dict get $cfg edge $cell] }
 }
+if {$EDGE ni {rise fall}} { err "edge must be rise or fall, not '$EDGE'" }
 if {![string is integer -strict $LAT] || $LAT < 1} { err "latency must be a whole number >= 1" }
 set J $opt(-j)
 if {$J <= 0} { if {[catch {exec nproc} J]} { set J 2 } }
@@ -96,12 +106,19 @@ set wd [file join $out work]
 file delete -force $wd
 file mkdir $wd
 if {[catch {set ports [ox_spice_prep $opt(-netlist) $cell [file join $wd dut.spice]]} m]} { err $m }
-if {[catch {set conn [ox_dut_conn $ports $cell {D d CLK clk Q q VDD vdd_dut VSS 0}]} m]} { err $m }
+set pinmap {D d CLK clk Q q VDD vdd_dut VSS 0}
+set HASQN [expr {"Q_N" in [lmap p $ports {string toupper $p}]}]
+if {$HASQN} { lappend pinmap Q_N qn }
+if {[catch {set conn [ox_dut_conn $ports $cell $pinmap]} m]} { err $m }
 set f [open $spiceinit]; set si [read $f]; close $f
 set f [open [file join $wd .spiceinit] w]; puts $f "set num_threads=1\n$si"; close $f
 cd $wd
 
 proc fmt {x} { return [format %.6g $x] }
+# the clock pin's voltage for a bench clock value v (the complement for a falling-edge cell)
+proc ckv {vdd v} { expr {$::EDGE eq "fall" ? $vdd - $v : $v} }
+# the pin's own edge ("rise"/"fall") for a bench clock edge, and a bench clock level as the pin's
+proc pin_edge {e} { expr {$::EDGE eq "fall" ? ($e eq "rise" ? "fall" : "rise") : $e} }
 
 # PWL text from a start value and a list of edges {t_start ramp value}; checks the edges do not
 # overlap (a deck whose events collide is a bug in the timing plan, not a measurement).
@@ -115,6 +132,11 @@ proc pwl {v0 edges} {
         set tlast [expr {$t + $r}]; set v $nv
     }
     return "PWL([join $p { }])"
+}
+
+# the clock source's PWL from the bench's clock edges (complemented for a falling-edge cell)
+proc ckpwl {vdd v0 edges} {
+    pwl [ckv $vdd $v0] [lmap e $edges {lassign $e t r v; list $t $r [ckv $vdd $v]}]
 }
 
 # A pulse of 50%-50% width x whose first edge starts at t0 (ramp r for a full swing, vfrom ->
@@ -206,8 +228,8 @@ proc spawn {args} {
 
 # NLDM deck at CLK slew index i: loops over the loads; returns per load: clk->Q rise/fall, Q
 # transition rise/fall, energies, pin charges.
-proc task_nldm {corner i loads} {
-    global CORNER SLEWS LOADS R
+proc task_nldm {corner i loads {o q}} {
+    global CORNER SLEWS LOADS R CONS_LOAD
     lassign $CORNER($corner) sec vdd temp k
     set s [lindex $SLEWS $i]
     set r [expr {$s / 0.6}]
@@ -235,8 +257,8 @@ proc task_nldm {corner i loads} {
         set ts "{[fmt $t0]+$n*([fmt $r]+sset)}"
         set te "{[fmt $t0]+$n*([fmt $r]+sset)+[fmt $r]}"
         switch -regexp -- $e {
-            {^[cx]\d+r$} { lappend ck $ts $cv $te $vdd; set cv $vdd }
-            {^[cx]\d+f$} { lappend ck $ts $cv $te 0; set cv 0 }
+            {^[cx]\d+r$} { lappend ck $ts [ckv $vdd $cv] $te [ckv $vdd $vdd]; set cv $vdd }
+            {^[cx]\d+f$} { lappend ck $ts [ckv $vdd $cv] $te [ckv $vdd 0]; set cv 0 }
             {^dr$}  { lappend dd $ts $dv $te $vdd; set dv $vdd }
             {^df$}  { lappend dd $ts $dv $te 0; set dv 0 }
         }
@@ -244,11 +266,21 @@ proc task_nldm {corner i loads} {
         incr n
     }
     set nev $n
-    set d [header $corner "NLDM slew $i"]
+    set d [header $corner "NLDM slew $i ($o)"]
     lappend d ".param cl=1f sset=1n"
-    lappend d "Vclk clk 0 PWL([join $ck { }])"
+    lappend d "Vclk clk 0 PWL([join [lreplace $ck 1 1 [ckv $vdd 0]] { }])"
     lappend d "Vd d 0 PWL([join $dd { }])"
-    lappend d "Cl q 0 'cl'"
+    # the swept load on the measured output; the other output (Q_N) at the constraint load
+    if {$o eq "q"} {
+        lappend d "Cl q 0 'cl'"
+        if {$::HASQN} { lappend d "Cln qn 0 [fmt $CONS_LOAD]" }
+    } else {
+        lappend d "Cl q 0 [fmt $CONS_LOAD]"
+        lappend d "Cln qn 0 'cl'"
+    }
+    # the measured output switches up at edge "up" and down at edge "dn" (Q_N the other way round),
+    # and is high after the c2/c3 windows (Q) or after the c4/c5 windows (Q_N)
+    lassign [expr {$o eq "q" ? {c2r c4r} : {c4r c2r}}] up dn
     lappend d ".control"
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     foreach j $loads {
@@ -265,15 +297,15 @@ proc task_nldm {corner i loads} {
         lappend d "reset"
         lappend d "tran [fmt [expr {min($tmax, 1e-12)}]] [fmt $tstop] 0 [fmt $tmax]"
         set m {}
-        lappend m "meas tran tq2 when v(q)=$h rise=1 td=[fmt $T(c2r)]"
-        lappend m "meas tran tq4 when v(q)=$h fall=1 td=[fmt $T(c4r)]"
-        lappend m "meas tran sr trig v(q) val=$lo rise=1 td=[fmt $T(c2r)] targ v(q) val=$hi rise=1 td=[fmt $T(c2r)]"
-        lappend m "meas tran sf trig v(q) val=$hi fall=1 td=[fmt $T(c4r)] targ v(q) val=$lo fall=1 td=[fmt $T(c4r)]"
-        # Q settled at the end of its windows, and unchanged after passive edges
-        lappend m "meas tran q2e find v(q) at=[fmt [expr {$T(c2r) + $step - 1e-12}]]"
-        lappend m "meas tran q4e find v(q) at=[fmt [expr {$T(c4r) + $step - 1e-12}]]"
-        lappend m "meas tran q3e find v(q) at=[fmt [expr {$T(c3f) + $step - 1e-12}]]"
-        lappend m "meas tran q5e find v(q) at=[fmt [expr {$T(c5f) + $step - 1e-12}]]"
+        lappend m "meas tran tq2 when v($o)=$h rise=1 td=[fmt $T($up)]"
+        lappend m "meas tran tq4 when v($o)=$h fall=1 td=[fmt $T($dn)]"
+        lappend m "meas tran sr trig v($o) val=$lo rise=1 td=[fmt $T($up)] targ v($o) val=$hi rise=1 td=[fmt $T($up)]"
+        lappend m "meas tran sf trig v($o) val=$hi fall=1 td=[fmt $T($dn)] targ v($o) val=$lo fall=1 td=[fmt $T($dn)]"
+        # the output settled at the end of its windows, and unchanged after passive edges
+        lappend m "meas tran q2e find v($o) at=[fmt [expr {$T(c2r) + $step - 1e-12}]]"
+        lappend m "meas tran q4e find v($o) at=[fmt [expr {$T(c4r) + $step - 1e-12}]]"
+        lappend m "meas tran q3e find v($o) at=[fmt [expr {$T(c3f) + $step - 1e-12}]]"
+        lappend m "meas tran q5e find v($o) at=[fmt [expr {$T(c5f) + $step - 1e-12}]]"
         foreach e [concat {c2r c4r c3r c3f c5r c5f dr df} $xr $xf] {
             lappend m "meas tran e_$e integ i(vdut) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]"
         }
@@ -284,12 +316,12 @@ proc task_nldm {corner i loads} {
             lappend d "echo M [lindex $l 2] \$&[lindex $l 2]"
         }
         lappend d "echo M done 1"
-        set Tc2($j) $T(c2r); set Tc4($j) $T(c4r)
+        set Tc2($j) $T($up); set Tc4($j) $T($dn)
     }
     lappend d ".endc"
     lappend d ".end"
     # one ngspice run per deck; the echo lines come out load by load, in order
-    set txt [sim nldm_${corner}_$i $d]
+    set txt [sim nldm_${o}_${corner}_$i $d]
     set blocks [lrange [split [string map [list "M done 1" \x01] $txt] \x01] 0 end-1]
     if {[llength $blocks] != [llength $loads]} { error "NLDM deck slew $i ran [llength $blocks] of [llength $loads] loads: [ngerr $txt]" }
     foreach j $loads b $blocks {
@@ -299,8 +331,16 @@ proc task_nldm {corner i loads} {
         }
         set cl [lindex $LOADS $j]
         dict with v {
+            if {$o eq "qn"} { lassign [list $q4e $q5e $q2e $q3e] q2e q3e q4e q5e }
             if {$q2e < 0.98*$vdd || $q3e < 0.98*$vdd || $q4e > 0.02*$vdd || $q5e > 0.02*$vdd} {
-                error "NLDM slew $i load $j: Q not settled or wrong (V(Q) [fmt $q2e] [fmt $q3e] [fmt $q4e] [fmt $q5e])"
+                error "NLDM slew $i load $j: [string toupper $o] not settled or wrong (V [fmt $q2e] [fmt $q3e] [fmt $q4e] [fmt $q5e])"
+            }
+            if {$o eq "qn"} {
+                set R($corner,qn_cell_rise,$i,$j) [expr {($tq2 - $Tc2($j) - $r/2) * 1e9}]
+                set R($corner,qn_cell_fall,$i,$j) [expr {($tq4 - $Tc4($j) - $r/2) * 1e9}]
+                set R($corner,qn_rise_tr,$i,$j) [expr {$sr * 1e9}]
+                set R($corner,qn_fall_tr,$i,$j) [expr {$sf * 1e9}]
+                continue
             }
             set E [dict create]
             foreach e [concat {c2r c4r c3r c3f c5r c5f dr df} $xr $xf] { dict set E $e [expr {-[set e_$e] * $vdd * 1e12}] }
@@ -317,13 +357,14 @@ proc task_nldm {corner i loads} {
             set R($corner,fall_tr,$i,$j) [expr {$sf * 1e9}]
             set R($corner,pow_rise,$i,$j) [expr {[dict get $E c2r] + $exr - $cl*1e12*$vdd*$vdd - $L * $ckr}]
             set R($corner,pow_fall,$i,$j) [expr {[dict get $E c4r] + $exf - $L * $ckr}]
-            set R($corner,clk_pow_rise,$i,$j) $ckr
-            set R($corner,clk_pow_fall,$i,$j) $ckf
+            # the clock pin's own energy and charge by the pin's edges (swapped for a falling-edge cell)
+            set R($corner,clk_pow_[pin_edge rise],$i,$j) $ckr
+            set R($corner,clk_pow_[pin_edge fall],$i,$j) $ckf
             set R($corner,d_pow_rise,$i,$j) [dict get $E dr]
             set R($corner,d_pow_fall,$i,$j) [dict get $E df]
             # input charge -> capacitance (pF)
-            set R($corner,cap_clk_rise,$i,$j) [expr {-($qc_c3r + $qc_c5r) / 2 / $vdd * 1e12}]
-            set R($corner,cap_clk_fall,$i,$j) [expr {($qc_c3f + $qc_c5f) / 2 / $vdd * 1e12}]
+            set R($corner,cap_clk_[pin_edge rise],$i,$j) [expr {abs($qc_c3r + $qc_c5r) / 2 / $vdd * 1e12}]
+            set R($corner,cap_clk_[pin_edge fall],$i,$j) [expr {abs($qc_c3f + $qc_c5f) / 2 / $vdd * 1e12}]
             set R($corner,cap_d_rise,$i,$j) [expr {-$qd_dr / $vdd * 1e12}]
             set R($corner,cap_d_fall,$i,$j) [expr {$qd_df / $vdd * 1e12}]
         }
@@ -423,9 +464,10 @@ proc cons_run {corner kind dir sd sc x tag} {
         set tstop [expr {max($tstop, $c2 + $rc / 2 + $Sq)}]
     }
     set d [header $corner "$kind $dir $tag"]
-    lappend d "Vclk clk 0 [pwl 0 $ck]"
+    lappend d "Vclk clk 0 [ckpwl $vdd 0 $ck]"
     lappend d "Vd d 0 [pwl $d0 $dd]"
     lappend d "Cl q 0 [fmt $CONS_LOAD]"
+    if {$::HASQN} { lappend d "Cln qn 0 [fmt $CONS_LOAD]" }
     # step cap 10 ps: t_CQ within 0.2 ps of a run capped at 1 ps (measured), 3-7x faster
     lappend d ".tran 1p [fmt [expr {$tstop + 20e-12}]] 0 10p"
     set h [expr {$vdd / 2}]
@@ -490,7 +532,8 @@ proc task_cons {corner kind dir id ic} {
 proc task_leak {corner c dv q} {
     global CORNER R
     lassign $CORNER($corner) sec vdd temp k
-    set st [join [list [expr {$c ? "CLK" : "!CLK"}] [expr {$dv ? "D" : "!D"}] [expr {$q ? "Q" : "!Q"}]] &]
+    # the state by the pin's level (the complement of the bench clock for a falling-edge cell)
+    set st [join [list [expr {[ckv 1 $c] ? "CLK" : "!CLK"}] [expr {$dv ? "D" : "!D"}] [expr {$q ? "Q" : "!Q"}]] &]
     set tag leak_${corner}_$c$dv$q
     set r 50e-12
     set t1 0.1e-9
@@ -508,8 +551,9 @@ proc task_leak {corner c dv q} {
     if {$dv != $q} { lappend dd [list $t3 $r [expr {$dv * $vdd}]] }
     set t4 [expr {$t3 + 1.5e-9 * $k}]
     set d [header $corner "leakage $st: set the state"]
-    lappend d "Vclk clk 0 [pwl 0 $ck]"
+    lappend d "Vclk clk 0 [ckpwl $vdd 0 $ck]"
     lappend d "Vd d 0 [pwl [expr {$q * $vdd}] $dd]"
+    if {$::HASQN} { lappend d "Cln qn 0 1f" }
     lappend d ".control"
     lappend d "set filetype=ascii"
     lappend d "tran 5p [fmt $t4] [fmt [expr {$t4 - 20e-12}]]"
@@ -547,7 +591,8 @@ proc task_leak {corner c dv q} {
     }
     set d [header $corner "leakage $st"]
     lappend d ".option gmin=1e-15"
-    lappend d "Vclk clk 0 [expr {$c * $vdd}]"
+    lappend d "Vclk clk 0 [ckv $vdd [expr {$c * $vdd}]]"
+    if {$::HASQN} { lappend d "Cln qn 0 1f" }
     lappend d "Vd d 0 [expr {$dv * $vdd}]"
     foreach n $ns { lappend d ".nodeset $n" }
     lappend d ".control"
@@ -613,7 +658,10 @@ set failures {}
 unset -nocomplain ::alldone
 foreach corner $opt(-corners) {
     if {"nldm" in $opt(-only)} {
-        foreach i $opt(-slews) { spawn task_nldm $corner $i $opt(-loads) }
+        foreach i $opt(-slews) {
+            spawn task_nldm $corner $i $opt(-loads)
+            if {$HASQN} { spawn task_nldm $corner $i $opt(-loads) qn }
+        }
     }
     if {"cons" in $opt(-only)} {
         foreach kind {setup hold} { foreach dir {rise fall} {
@@ -642,10 +690,12 @@ foreach corner $opt(-corners) {
         cons_clk_slews [lmap s $CAX {expr {$s*1e9}}] max_clk_slew [expr {$maxslew*1e9}] \
         cons_load [expr {$CONS_LOAD*1e12}] pushout $PUSH resolution_ns [expr {$RES*1e9}] \
         nldm_slews $opt(-slews) nldm_loads $opt(-loads) parts $opt(-only) \
-        latency $LAT seconds $dt jobs $J]
+        latency $LAT edge $EDGE outputs [expr {$HASQN ? {Q Q_N} : {Q}}] seconds $dt jobs $J]
     foreach key [array names R $corner,*] {
         set parts [split $key ,]
         set name [lindex $parts 1]
+        # pulse widths by the pin's level: a falling-edge cell's bench-high pulse is its CLK low
+        if {$EDGE eq "fall"} { set name [string map {mpwh_ mpwl_ mpwl_ mpwh_} $name] }
         if {[llength $parts] == 2} { dict set D $name $R($key); continue }
         dict set D $name [join [lrange $parts 2 end] ,] $R($key)
     }

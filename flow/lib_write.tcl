@@ -10,6 +10,9 @@
 # 20%-80% with slew_derate_from_library 1, as flow/lib_char.tcl measures them.
 # A cell that stops capturing on a slow clock edge (the semi-dynamic flop) gets tables up to its last
 # working CLK slew (each table states its index_1 / index_2) and that slew as CLK max_transition.
+# A falling-edge cell (the characterisation's edge fall) is clocked_on "!CLK" with falling_edge,
+# setup_falling and hold_falling arcs; a cell with Q_N gets the pin (function IQN) and its own
+# clk->Q_N tables (measured with the load on Q_N, Q at the constraint load).
 proc err {msg} { puts stderr "ERROR: lib_write: $msg"; exit 1 }
 
 array set opt {}
@@ -207,12 +210,16 @@ foreach cell $opt(-cells) {
     # a synchroniser (latency L > 1) is a chain of L flip-flops: IQ1 <- D, ..., IQ <- IQ<L-1>;
     # never picked by synthesis for a plain flip-flop (dont_use)
     set lat [expr {[dict exists $C latency] ? [dict get $C latency] : 1}]
+    set fall [expr {[dict exists $C edge] && [dict get $C edge] eq "fall"}]
+    set outs [expr {[dict exists $C outputs] ? [dict get $C outputs] : {Q}}]
+    set ckon [expr {$fall ? "!CLK" : "CLK"}]
+    set edge [expr {$fall ? "falling" : "rising"}]
     if {$lat > 1} { out "    dont_use : true;" }
     set prev D
     for {set st 1} {$st <= $lat} {incr st} {
         set iq [expr {$st == $lat ? "IQ" : "IQ$st"}]
         out "    ff ($iq,[string map {IQ IQN} $iq]) \{"
-        out "      clocked_on : \"CLK\";"
+        out "      clocked_on : \"$ckon\";"
         out "      next_state : \"$prev\";"
         out "    \}"
         set prev $iq
@@ -223,7 +230,10 @@ foreach cell $opt(-cells) {
         if {$use in {POWER GROUND}} continue
         lappend have $p
     }
-    if {[lsort $have] ne {CLK D Q}} { err "$lf: signal pins [lsort $have], this writer knows D CLK Q" }
+    if {[lsort $have] ne [lsort [concat CLK D $outs]]} { err "$lf: signal pins [lsort $have], characterised [concat D CLK $outs]" }
+    if {"Q_N" in $outs} {
+        foreach k {qn_cell_rise qn_cell_fall qn_rise_tr qn_fall_tr} { if {![dict exists $C $k]} { err "$cf has no $k (characterisation incomplete)" } }
+    }
     # CLK
     lassign [grid_mean $C cap_clk_rise] cr crlo crhi
     lassign [grid_mean $C cap_clk_fall] cf cflo cfhi
@@ -261,7 +271,7 @@ foreach cell $opt(-cells) {
     out "      rise_capacitance_range ([n $drlo], [n $drhi]);"
     out "      fall_capacitance : [n $df];"
     out "      fall_capacitance_range ([n $dflo], [n $dfhi]);"
-    foreach {tt key} {setup_rising setup hold_rising hold} {
+    foreach {tt key} [list setup_$edge setup hold_$edge hold] {
         out "      timing () \{"
         out "        related_pin : \"CLK\";"
         out "        timing_type : $tt;"
@@ -270,31 +280,36 @@ foreach cell $opt(-cells) {
         out "      \}"
     }
     out "      internal_power () \{"
-    out "        when : \"!CLK\";"
+    out "        when : \"[expr {$fall ? "CLK" : "!CLK"}]\";"
     emit rise_power passive_POWER_7x1ds1 [list $SA] [list [row [per_slew $C d_pow_rise $NS]]] "        "
     emit fall_power passive_POWER_7x1ds1 [list $SA] [list [row [per_slew $C d_pow_fall $NS]]] "        "
     out "      \}"
     out "    \}"
-    # Q
-    out "    pin (Q) \{"
-    out "      direction : \"output\";"
-    out "      function : \"IQ\";"
-    out "      min_capacitance : [n [lindex $L 0]];"
-    out "      max_capacitance : [n [lindex $L end]];"
-    out "      timing () \{"
-    out "        related_pin : \"CLK\";"
-    out "        timing_sense : non_unate;"
-    out "        timing_type : rising_edge;"
-    foreach {g key} {cell_rise cell_rise rise_transition rise_tr cell_fall cell_fall fall_transition fall_tr} {
-        emit $g TIMING_DELAY_7x7ds1 [list $SA $L] [tab2 $C $key $NS [seq 7]] "        "
+    # Q (and Q_N: its own delay tables; the flop's internal energy is on Q's arcs)
+    foreach pin $outs {
+        set pre [expr {$pin eq "Q" ? "" : "qn_"}]
+        out "    pin ($pin) \{"
+        out "      direction : \"output\";"
+        out "      function : \"[expr {$pin eq "Q" ? "IQ" : "IQN"}]\";"
+        out "      min_capacitance : [n [lindex $L 0]];"
+        out "      max_capacitance : [n [lindex $L end]];"
+        out "      timing () \{"
+        out "        related_pin : \"CLK\";"
+        out "        timing_sense : non_unate;"
+        out "        timing_type : ${edge}_edge;"
+        foreach {g key} {cell_rise cell_rise rise_transition rise_tr cell_fall cell_fall fall_transition fall_tr} {
+            emit $g TIMING_DELAY_7x7ds1 [list $SA $L] [tab2 $C $pre$key $NS [seq 7]] "        "
+        }
+        out "      \}"
+        if {$pin eq "Q"} {
+            out "      internal_power () \{"
+            out "        related_pin : \"CLK\";"
+            emit rise_power POWER_7x7ds1 [list $SA $L] [tab2 $C pow_rise $NS [seq 7]] "        "
+            emit fall_power POWER_7x7ds1 [list $SA $L] [tab2 $C pow_fall $NS [seq 7]] "        "
+            out "      \}"
+        }
+        out "    \}"
     }
-    out "      \}"
-    out "      internal_power () \{"
-    out "        related_pin : \"CLK\";"
-    emit rise_power POWER_7x7ds1 [list $SA $L] [tab2 $C pow_rise $NS [seq 7]] "        "
-    emit fall_power POWER_7x7ds1 [list $SA $L] [tab2 $C pow_fall $NS [seq 7]] "        "
-    out "      \}"
-    out "    \}"
     out "  \}"
 }
 if {$first} { err "no cells" }

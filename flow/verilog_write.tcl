@@ -1,6 +1,7 @@
 # flow/verilog_write.tcl -- behavioural Verilog models with timing, from our Liberty files.
 # usage: tclsh flow/verilog_write.tcl -out <file.v> -ff <ff.lib> -tt <tt.lib> -ss <ss.lib>
-# One module per cell of the tt library (pins from its Liberty pins; positive-edge D flip-flops, or
+# One module per cell of the tt library (pins from its Liberty pins; D flip-flops on the rising
+# edge, or on the falling edge (clocked_on "!CLK": negedge below), with Q or Q and Q_N, or
 # a synchroniser: a chain of them, from its chain of ff groups),
 # with a specify block:
 #   (posedge CLK => (Q +: D)) = (rise, fall)    clk->Q
@@ -37,16 +38,19 @@ proc figures {lib cell} {
     if {[llength $C] != 1} { return "" }
     set C [lindex $C 0]
     set f {}
-    set q [lindex [lib_kids $C pin Q] 0]
-    set tm [lindex [lib_kids $q timing] 0]
-    foreach {g k} {cell_rise clkq_r cell_fall clkq_f} {
-        set tab [lib_table [lindex [lib_kids $tm $g] 0]]
-        dict set f $k [lindex [lindex $tab 2] 0 1]
+    foreach {pin pre} {Q clkq Q_N clkqn} {
+        set q [lindex [lib_kids $C pin $pin] 0]
+        if {$q eq ""} continue
+        set tm [lindex [lib_kids $q timing] 0]
+        foreach {g k} {cell_rise _r cell_fall _f} {
+            set tab [lib_table [lindex [lib_kids $tm $g] 0]]
+            dict set f $pre$k [lindex [lindex $tab 2] 0 1]
+        }
     }
     set d [lindex [lib_kids $C pin D] 0]
     foreach tm [lib_kids $d timing] {
         set ty [lib_attr $tm timing_type]
-        set p [expr {$ty eq "setup_rising" ? "su" : "h"}]
+        set p [expr {[string match setup_* $ty] ? "su" : "h"}]
         foreach {g s} {rise_constraint r fall_constraint f} {
             dict set f ${p}_$s [lindex [lindex [lib_table [lindex [lib_kids $tm $g] 0]] 2] 0 0]
         }
@@ -75,19 +79,22 @@ set cells {}
 foreach C [lib_kids $L(tt) cell] {
     set cell [dict get $C name]
     set pins [lmap p [lib_kids $C pin] {dict get $p name}]
-    if {[lsort $pins] ne {CLK D Q}} { err "$cell: pins [lsort $pins], this writer knows D CLK Q" }
+    if {[lsort $pins] ni {{CLK D Q} {CLK D Q Q_N}}} { err "$cell: pins [lsort $pins], this writer knows D CLK Q (Q_N)" }
+    set qn [expr {"Q_N" in $pins}]
     # the ff groups must form a chain D -> IQ1 -> ... -> the variable Q's function names, all on
     # CLK: a flip-flop (one group) or a synchroniser (one per stage)
     set ffs {}
+    set ckons [lsort -unique [lmap g [lib_kids $C ff] {lib_attr $g clocked_on}]]
+    if {$ckons ni {CLK !CLK}} { err "$cell: ff groups clocked on '$ckons', not all on CLK or all on !CLK" }
+    set ae [expr {$ckons eq "CLK" ? "posedge" : "negedge"}]
     foreach g [lib_kids $C ff] {
-        if {[lib_attr $g clocked_on] ne "CLK"} { err "$cell: ff group not clocked on CLK" }
         dict set ffs [lib_attr $g next_state] [lindex [split [string map {, " "} [dict get $g name]]] 0]
     }
     set chain {}; set at D
     while {[dict exists $ffs $at] && [llength $chain] <= [dict size $ffs]} { set at [dict get $ffs $at]; lappend chain $at }
     set qf [lib_attr [lindex [lib_kids $C pin Q] 0] function]
     if {![llength $chain] || [llength $chain] != [dict size $ffs] || [lindex $chain end] ne $qf} {
-        err "$cell: not a positive-edge D flip-flop (or chain of them) in Liberty"
+        err "$cell: not a D flip-flop (or chain of them) in Liberty"
     }
     set lat [llength $chain]
     # stage registers: s1 .. s<lat-1>, then q_r
@@ -105,39 +112,47 @@ foreach C [lib_kids $L(tt) cell] {
     proc mtm {k {f n}} { upvar F F; return "[$f [dict get $F(ff) $k]]:[$f [dict get $F(tt) $k]]:[$f [dict get $F(ss) $k]]" }
     lappend cells $cell
     lappend o "`celldefine"
-    lappend o "module $cell (Q, CLK, D);"
-    lappend o "  output Q;"
+    lappend o "module $cell ([expr {$qn ? "Q, Q_N" : "Q"}], CLK, D);"
+    lappend o "  output [expr {$qn ? "Q, Q_N" : "Q"}];"
     lappend o "  input CLK, D;"
-    if {$lat > 1} { lappend o "  // a synchroniser: $lat flip-flops in a chain, Q = D $lat rising edges later" }
+    if {$ae eq "negedge"} { lappend o "  // captures D on the falling edge of CLK" }
+    if {$lat > 1} { lappend o "  // a synchroniser: $lat flip-flops in a chain, Q = D $lat active edges later" }
     lappend o "  reg [join $regs {, }];"
     lappend o "`ifdef VERILATOR"
     lappend o "  // plain flip-flops here (specify blocks and timing checks are ignored by this simulator)"
-    lappend o "  always @(posedge CLK) begin $shift end"
+    lappend o "  always @($ae CLK) begin $shift end"
     lappend o "  assign Q = q_r;"
+    if {$qn} { lappend o "  assign Q_N = ~q_r;" }
     lappend o "`else"
     lappend o "  specparam tCQ_r = [mtm clkq_r], tCQ_f = [mtm clkq_f];"
+    if {$qn} { lappend o "  specparam tCQN_r = [mtm clkqn_r], tCQN_f = [mtm clkqn_f];" }
     lappend o "  specparam tSU_r = [mtm su_r nc], tSU_f = [mtm su_f nc];"
     lappend o "  specparam tH_r = [mtm h_r nc], tH_f = [mtm h_f nc];"
     lappend o "  specparam tPWH = [mtm pwh], tPWL = [mtm pwl];"
     lappend o "  reg notifier;"
-    lappend o "  always @(posedge CLK) begin $shift end"
+    lappend o "  always @($ae CLK) begin $shift end"
     lappend o "  always @(notifier) begin $allx end"
     lappend o "  buf (Q, q_r);"
+    if {$qn} { lappend o "  not (Q_N, q_r);" }
     lappend o "  specify"
-    lappend o "    (posedge CLK => (Q +: D)) = (tCQ_r, tCQ_f);"
-    lappend o "    \$setuphold(posedge CLK, posedge D, tSU_r, tH_r, notifier);"
-    lappend o "    \$setuphold(posedge CLK, negedge D, tSU_f, tH_f, notifier);"
+    lappend o "    ($ae CLK => (Q +: D)) = (tCQ_r, tCQ_f);"
+    if {$qn} { lappend o "    ($ae CLK => (Q_N -: D)) = (tCQN_r, tCQN_f);" }
+    lappend o "    \$setuphold($ae CLK, posedge D, tSU_r, tH_r, notifier);"
+    lappend o "    \$setuphold($ae CLK, negedge D, tSU_f, tH_f, notifier);"
     lappend o "    \$width(posedge CLK, tPWH, 0, notifier);"
     lappend o "    \$width(negedge CLK, tPWL, 0, notifier);"
     lappend o "  endspecify"
     lappend o "`ifdef __ICARUS__"
     lappend o "  // the checks above, in behavioural code (Icarus does not run timing checks)"
-    lappend o "  realtime t_ck_r, t_ck_f, t_d;"
+    lappend o "  realtime t_ck_r, t_ck_f, t_ck_a, t_d;"
     lappend o "  reg d_rose;"
-    lappend o "  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end"
-    lappend o "  always @(posedge CLK) begin"
-    lappend o "    // D changed less than the setup limit before this edge"
+    lappend o "  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end"
+    lappend o "  always @($ae CLK) begin"
+    lappend o "    // D changed less than the setup limit before this (active) edge"
     lappend o "    if (\$realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;"
+    lappend o "    t_ck_a = \$realtime;"
+    lappend o "  end"
+    lappend o "  always @(posedge CLK) begin"
     lappend o "    if (\$realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;"
     lappend o "    t_ck_r = \$realtime;"
     lappend o "  end"
@@ -146,8 +161,8 @@ foreach C [lib_kids $L(tt) cell] {
     lappend o "    t_ck_f = \$realtime;"
     lappend o "  end"
     lappend o "  always @(D) begin"
-    lappend o "    // D changes inside (edge - setup, edge + hold) of the last rising edge (covers negative setup)"
-    lappend o "    if (\$realtime - t_ck_r < (D ? tH_r : tH_f) && \$realtime - t_ck_r > -(D ? tSU_r : tSU_f))"
+    lappend o "    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)"
+    lappend o "    if (\$realtime - t_ck_a < (D ? tH_r : tH_f) && \$realtime - t_ck_a > -(D ? tSU_r : tSU_f))"
     lappend o "      notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;"
     lappend o "    t_d = \$realtime; d_rose = D;"
     lappend o "  end"

@@ -3,6 +3,7 @@
 #   lef, lib: every cell of the labs (labs/*/ox_*.sch): each gets a LEF, and a Liberty and Verilog
 #             model (the synchronisers as a chain of flip-flops, dont_use for synthesis)
 #   latency <cell>: its D-to-Q latency in clock edges (lab.tcl's lab(latency), default 1)
+#   edge <cell>: its active clock edge, rise or fall (lab.tcl's lab(edge), default rise)
 #   lab <cell>: its lab config file
 set here [file dirname [file normalize [info script]]]
 source [file join $here util.tcl]
@@ -15,13 +16,14 @@ foreach sch [lsort [glob -nocomplain [file join $root labs * ox_*.sch]]] {
 }
 switch -- $what {
     lef - lib { puts [join [dict keys $cells] { }] }
-    latency - lab {
+    latency - edge - lab {
         set c [lindex $argv 1]
         if {![dict exists $cells $c]} { puts stderr "ERROR: views_cells: no cell $c"; exit 1 }
         set lab [dict get $cells $c]
         if {$what eq "lab"} { puts [file join labs [file tail [file dirname $lab]] lab.tcl]; exit 0 }
         set cfg [ox_lab_config $lab]
-        puts [expr {[dict exists $cfg latency $c] ? [dict get $cfg latency $c] : 1}]
+        set dflt [dict create latency 1 edge rise]
+        puts [expr {[dict exists $cfg $what $c] ? [dict get $cfg $what $c] : [dict get $dflt $what]}]
     }
     default usage
 }

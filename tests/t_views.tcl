@@ -64,7 +64,8 @@ proc tv_jobs {} {
             set su_off [expr {$su > 0 ? $su / 2 : -$h_sd / 2}]
             set h_off [expr {$h > 0 ? $h / 2 : -$su_hd / 2}]
             set lat [exec tclsh flow/views_cells.tcl latency $c]
-            lappend cmds "echo CELL $c && iverilog -Ttyp -g2005 -gspecify -o $TV/tb_$c -DCELL=$c -DLAT=$lat -DSU_OFF=$su_off -DSU_DIR=$sd -DH_OFF=$h_off -DH_DIR=$hd lib/oxbow_sg13g2.v tests/cases/views/tb_setup.v && vvp -n $TV/tb_$c"
+            set neg [regexp {always @\(negedge CLK\) begin s|always @\(negedge CLK\) begin q_r} $body]
+            lappend cmds "echo CELL $c && iverilog -Ttyp -g2005 -gspecify -o $TV/tb_$c -DCELL=$c -DLAT=$lat -DNEG=$neg -DSU_OFF=$su_off -DSU_DIR=$sd -DH_OFF=$h_off -DH_DIR=$hd lib/oxbow_sg13g2.v tests/cases/views/tb_setup.v && vvp -n $TV/tb_$c"
         }
         lappend jl views_iverilog [list sh -c [join $cmds " && "]]
         # verilator: lint each model, then run two_flop.v
@@ -101,6 +102,10 @@ proc tv_mag {f} {
     return [list [lsort $ports] $bb]
 }
 proc tv_cell {lib c} { lindex [lib_kids $lib cell $c] 0 }
+# the clk->Q timing type of a Liberty cell: falling_edge when its ff groups are clocked on !CLK
+proc tv_edge {cellnode} {
+    expr {[lib_attr [lindex [lib_kids $cellnode ff] 0] clocked_on] eq "!CLK" ? "falling_edge" : "rising_edge"}
+}
 proc tv_tab {cellnode pin timing_type group {related CLK}} {
     set p [lindex [lib_kids $cellnode pin $pin] 0]
     foreach t [lib_kids $p timing] {
@@ -231,8 +236,9 @@ proc tv_check {} {
         if {$fp eq "" || "cell_footprint : \"$fp\"" in $kitfp} { lappend bad "$c: footprint '$fp'" }
         # ff groups: one per stage, a chain from D to Q's function, all clocked on CLK
         set ffs {}
+        set want [expr {[exec tclsh flow/views_cells.tcl edge $c] eq "fall" ? "!CLK" : "CLK"}]
         foreach g [lib_kids $C ff] {
-            if {[lib_attr $g clocked_on] ne "CLK"} { lappend bad "$c: ff not on CLK" }
+            if {[lib_attr $g clocked_on] ne $want} { lappend bad "$c: ff not on $want (the lab's edge)" }
             dict set ffs [lib_attr $g next_state] [lindex [split [string map {, " "} [dict get $g name]]] 0]
         }
         set at D; set n 0
@@ -242,7 +248,7 @@ proc tv_check {} {
         # a synchroniser is never a plain flip-flop for synthesis
         if {($lat > 1) != ([lib_attr $C dont_use] eq "true")} { lappend bad "$c: dont_use '[lib_attr $C dont_use]' with latency $lat" }
     }
-    check "views: Liberty cells have ff groups from D to Q's function on CLK (one per stage, dont_use for synchronisers), clock : true and a footprint none of the kit's" [expr {![llength $bad]}] $bad
+    check "views: Liberty cells have ff groups from D to Q's function on CLK (!CLK for a falling-edge cell) (one per stage, dont_use for synchronisers), clock : true and a footprint none of the kit's" [expr {![llength $bad]}] $bad
 
     # ---- freshness: LEF from the fresh layout, merged LEF, Verilog
     set bad {}
@@ -275,7 +281,7 @@ proc tv_check {} {
         set C [tv_cell [dict get $L tt] $c]
         foreach {key g} {cell_rise cell_rise cell_fall cell_fall rise_tr rise_transition fall_tr fall_transition} {
             set fresh [dict get $D $key 1,1]
-            set com [lindex [lindex [tv_tab $C Q rising_edge $g] 2] 1 1]
+            set com [lindex [lindex [tv_tab $C Q [tv_edge $C] $g] 2] 1 1]
             if {![tv_near $fresh $com [expr {0.01 * $com}]]} { lappend bad "$c $g: fresh [format %.4f $fresh] vs committed $com" }
         }
     }

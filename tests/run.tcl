@@ -80,7 +80,7 @@ foreach sch [lsort [glob labs/*/ox_*.sch]] {
     lappend cells $cell
 }
 set S1 "-cell ox_dfftg_1 -sch labs/1_dfftg/ox_dfftg_1.sch"
-lappend jl dmg_swap "$signoff $S1 -layout $cases/dmg_swap_dclk.tcl -out $T/dmg_swap -steps {cdl layout extract function}"
+lappend jl dmg_swap "$signoff $S1 -layout tests/cases/grade/swap_dclk/ox_dfftg_1.tcl -out $T/dmg_swap -steps {cdl layout extract function}"
 lappend jl dmg_m1   "$signoff $S1 -layout $cases/dmg_m1_spacing.tcl -out $T/dmg_m1 -steps {layout drc_kit}"
 lappend jl dmg_cont "$signoff $S1 -layout $cases/dmg_no_contact.tcl -out $T/dmg_cont -steps {cdl layout lvs_kit extract lvs_netgen}"
 lappend jl bad_syntax  "$signoff $S1 -layout $cases/bad_syntax.tcl -out $T/bad_syntax -steps {layout}"

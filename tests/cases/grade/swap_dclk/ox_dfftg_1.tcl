@@ -1,4 +1,4 @@
-# Graded case: the lab-1 flop with the D and CLK pin labels swapped.  Expected: function FAIL.
+# Damaged copy (signoff suite and grader case): the lab-1 flop with the D and CLK pin labels swapped.  Expected: function FAIL.
 set drive 1
 rename ox::pin ox::pin_ref
 proc ox::pin {name args} {

@@ -46,6 +46,25 @@ max_transition).
 Characterisation takes minutes per cell, so `make` (the sign-off) does not run it: run `make views`
 after a layout change (the suite's freshness checks say when a view is stale).
 
+## The OpenROAD block (flow/block.mk, block/)
+
+```
+make block            # RTL + SDC from block/block.tcl and the views present, our cells' GDS when missing,
+                      # OpenROAD-flow-scripts ($FLOW_HOME, ihp-sg13g2, NUM_CORES=2) to the final GDS in
+                      # build/block/, then block/report.txt
+make block-route      # the same flow up to detailed routing only (what tests/t_block.tcl runs)
+make block-signoff    # kit DRC + kit LVS (--run_mode=deep) of the final GDS, gate-level Icarus sim: block/signoff.txt
+```
+
+A gray-coded counter in clk_a crosses into clk_b through `ox_sync2_*` cells (one per bit); in clk_b
+one pipeline stage per library flop (every latency-1 cell of `labs/*/lab.tcl` whose Liberty and LEF
+are committed, on its own clock edge), +1 between stages, so the output is the count plus the number
+of stages; cells with Q_N drive `qn_ok` (AND of Q xor Q_N). `flow/block_rtl.tcl` writes the RTL, SDC
+and the ORFS variables (`block/config.mk` includes them); the kit's flip-flops are dont_use, so the
+counter's inferred registers map to ours. Our views go in through ADDITIONAL_LEFS, ADDITIONAL_GDS
+(`build/<cell>/<cell>.gds` from the sign-off's layout step) and ADDITIONAL_TYP/SLOW/FAST_LIBS.
+`BLOCK_LEF=<file>` runs the flow on another LEF (experiments only; the report names the LEF used).
+
 ## Tree
 
 | path | what |
@@ -53,6 +72,7 @@ after a layout change (the suite's freshness checks say when a view is stale).
 | `flow/` | the shared engine, one Tcl job per file: `template.tcl` (Magic cell template and column builder), `layout.tcl`, `cdl.tcl`, `drc_kit.tcl`, `lvs_kit.tcl`, `extract.tcl`, `lvs_netgen.tcl`, `bench_function.tcl`, `abut.tcl` + `abut_nets.tcl`, `signoff.tcl` (runs them all), `report.tcl`, `tools.tcl` |
 | `labs/<n>_<name>/` | per lab: schematics (`<cell>.sch`, the source of truth), layout scripts (`<cell>.tcl`), `lab.tcl` (pins, function, targets) |
 | `lib/` | committed reports (`<cell>/signoff.txt`), views (`<cell>/<cell>.lef`, `oxbow_sg13g2.lef`, `.lib` per corner, `oxbow_sg13g2.v`), later datasheets |
+| `block/` | the OpenROAD block: `block.tcl` (data), `config.mk` (ORFS), `tb_ox_block.v` (gate-level testbench), committed `report.txt` and `signoff.txt` |
 | `tests/` | `run.tcl` (the suite), `cases/` (stimulus tables, damaged copies, bad input) |
 | `build/` | everything generated (GDS, extraction, decks' run folders): git-ignored |
 

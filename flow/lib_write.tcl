@@ -1,6 +1,10 @@
 # flow/lib_write.tcl -- write one corner's Liberty file from the characterisation results.
 #
 # usage: tclsh flow/lib_write.tcl -corner <tt|ss|ff> -cells {<cell> ...} -char <dir> -lef <dir> -out <file.lib>
+#            [-keep <old.lib>]
+#   -keep: a cell with no characterisation result under -char keeps its cell group from <old.lib>
+#   (the library written before, by this writer): `make lib CELL=<cell>` characterises one cell
+#   again and leaves the others as they were. At least one cell must be characterised.
 #   reads <char>/<cell>/<cell>_<corner>.char (flow/lib_char.tcl) and <lef>/<cell>/<cell>.lef (area
 #   from SIZE, pins and directions). Written to a temporary file and renamed: a failed run leaves
 #   no half-written library. On failure one line "ERROR: lib_write: <reason>", exit 1.
@@ -92,10 +96,29 @@ proc per_slew {C key is} {
     return $r
 }
 
+# one cell group of a Liberty file written by this writer, as lines
+proc kept_cell {file cell} {
+    set lines [split [readfile $file] \n]
+    set i [lsearch -exact $lines "  cell ($cell) \{"]
+    if {$i < 0} { return "" }
+    set depth 0
+    for {set j $i} {$j < [llength $lines]} {incr j} {
+        set l [lindex $lines $j]
+        incr depth [expr {[regexp -all \{ $l] - [regexp -all \} $l]}]
+        if {$depth == 0} { return [lrange $lines $i $j] }
+    }
+    return ""
+}
+
 set first 1
+set chunks [dict create]
 foreach cell $opt(-cells) {
     set cf [file join $opt(-char) $cell ${cell}_$corner.char]
     set lf [file join $opt(-lef) $cell $cell.lef]
+    if {![file readable $cf] && [info exists opt(-keep)] && [file readable $opt(-keep)]} {
+        set k [kept_cell $opt(-keep) $cell]
+        if {[llength $k]} { dict set chunks $cell $k; continue }
+    }
     foreach f [list $cf $lf] { if {![file readable $f]} { err "missing $f (run: make lib CELL=$cell)" } }
     set C [readfile $cf]
     if {[catch {dict size $C}]} { err "$cf is not a characterisation result" }
@@ -194,6 +217,7 @@ foreach cell $opt(-cells) {
     set MX [dict get $C max_clk_slew]
     set area [expr {$w * $h}]
     set fp [regsub {_[0-9]+$} $cell {}]
+    set mark [llength $o]
     out "  cell ($cell) \{"
     out "    area : [n $area];"
     out "    cell_footprint : \"$fp\";"
@@ -311,8 +335,11 @@ foreach cell $opt(-cells) {
         out "    \}"
     }
     out "  \}"
+    dict set chunks $cell [lrange $o $mark end]
+    set o [lrange $o 0 [expr {$mark - 1}]]
 }
-if {$first} { err "no cells" }
+if {$first} { err "no characterised cell (at least one is needed for the library header)" }
+foreach cell $opt(-cells) { out {*}[dict get $chunks $cell] }
 out "\}"
 file mkdir [file dirname $opt(-out)]
 set f [open $opt(-out).tmp w]; puts $f [join $o \n]; close $f

@@ -2,6 +2,7 @@
 #   make views             regenerate every committed view: lib/<cell>/<cell>.lef, lib/oxbow_sg13g2.lef,
 #                          lib/oxbow_sg13g2_{tt_1p20V_25C,ss_1p08V_125C,ff_1p32V_m40C}.lib, lib/oxbow_sg13g2.v
 #   make lib CELL=<cell>   characterise one cell again (tt, ss, ff) and rewrite the Liberty and Verilog views
+#                          (the other cells' groups are kept from the committed Liberty files)
 #   make bench-lib [CELL=<cell>]   time the characterisation of one cell's three corners (limit 600 s)
 # Every cell gets LEF, Liberty and Verilog; the synchronisers (lab latency 2) as chains of flip-flops.
 # Views are made from the cell's own sign-off build (build/<cell>/: .mag, R+C extracted netlist) and
@@ -16,7 +17,7 @@ VIEWS_V    := $(LIB)/oxbow_sg13g2.v
 VIEWS_MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 VIEWS_BENCH_CELL := $(or $(CELL),ox_dfftg_1)
 
-.PHONY: views lib bench-lib lef
+.PHONY: views lib lib-write bench-lib lef
 views: $(VIEWS_LEFS) $(LIB)/oxbow_sg13g2.lef $(VIEWS_LIBS) $(VIEWS_V)
 lef: $(VIEWS_LEFS) $(LIB)/oxbow_sg13g2.lef
 
@@ -47,11 +48,18 @@ $(LIB)/oxbow_sg13g2_%.lib: $(foreach c,$(VIEWS_LIB_CELLS),$(VIEWS_CHAR)/$(c)/don
 $(VIEWS_V): $(VIEWS_LIBS) flow/verilog_write.tcl flow/liberty.tcl
 	@tclsh flow/verilog_write.tcl -out $@ -ff $(word 3,$(VIEWS_LIBS)) -tt $(word 1,$(VIEWS_LIBS)) -ss $(word 2,$(VIEWS_LIBS))
 
-# one cell again, then the library views
+# one cell again, then the library views: the other cells keep their committed cell groups
+# (lib_write -keep) unless their own characterisation is in $(VIEWS_CHAR)
 lib:
 	@test -n "$(CELL)" || { echo "ERROR: make lib needs CELL=<cell>"; exit 1; }
 	@rm -f $(VIEWS_CHAR)/$(CELL)/done
-	@$(MAKE) --no-print-directory $(VIEWS_LIBS) $(VIEWS_V)
+	@$(MAKE) --no-print-directory $(VIEWS_CHAR)/$(CELL)/done $(VIEWS_LEFS) $(LIB)/oxbow_sg13g2.lef
+	@$(MAKE) --no-print-directory lib-write
+# the Liberty files again from what is in $(VIEWS_CHAR), other cells kept; then the Verilog
+lib-write:
+	@for f in $(VIEWS_LIBS); do c=$$(basename $$f .lib); c=$${c#oxbow_sg13g2_}; \
+	   tclsh flow/lib_write.tcl -corner $${c%%_*} -cells "$(VIEWS_LIB_CELLS)" -char $(VIEWS_CHAR) -lef $(LIB) -out $$f -keep $$f || exit 1; done
+	@tclsh flow/verilog_write.tcl -out $(VIEWS_V) -ff $(word 3,$(VIEWS_LIBS)) -tt $(word 1,$(VIEWS_LIBS)) -ss $(word 2,$(VIEWS_LIBS))
 
 # the speed requirement: one cell, three corners, NPROC ngspice processes, under 10 minutes
 bench-lib:

@@ -28,6 +28,7 @@ make signoff CELL=ox_dfftg_1 LAYOUT=path/to/student.tcl BUILD=build/student LIB=
 ```
 make views                 # every committed view, from build/<cell>/ and our own ngspice runs
 make lib CELL=ox_dfftg_1   # characterise one cell again (tt, ss, ff), rewrite the Liberty and Verilog
+                           # (the other cells keep their committed Liberty groups)
 make bench-lib             # time one cell's three-corner characterisation (limit 10 min on 8 cores)
 ```
 
@@ -37,7 +38,11 @@ make bench-lib             # time one cell's three-corner characterisation (limi
 | `lib/oxbow_sg13g2_{tt_1p20V_25C,ss_1p08V_125C,ff_1p32V_m40C}.lib` | Liberty (flow/lib_char.tcl, flow/lib_write.tcl): kit units, thresholds (50% delays, 20-80% slews) and index points; NLDM clk->Q and Q transition, setup/hold by bisection on the 10% pushout criterion, min pulse width, pin capacitance, internal power, leakage |
 | `lib/oxbow_sg13g2.v` | behavioural models with specify (clk->Q, $setuphold, $width; ff:tt:ss) for Icarus and Verilator |
 
-Every cell gets all views. The synchronisers (latency 2) are chains of ff groups in Liberty (dont_use,
+Every cell gets all views. A falling-edge cell (lab(edge) fall, the STFF-SE) is characterised with its
+clock pin driven by the complement of the bench clock and written as clocked_on "!CLK", falling_edge
+arcs, setup_falling/hold_falling, negedge in Verilog. A cell with Q_N gets the pin (function IQN) and
+its own clk->Q_N tables, measured with the swept load on Q_N and Q at 0.0234 pF (and the reverse for Q).
+The synchronisers (latency 2) are chains of ff groups in Liberty (dont_use,
 so synthesis never takes one for a plain flip-flop) and of registers in Verilog; their setup and hold
 are the first stage's capture limits (its pushout is absorbed by the clock period). The semi-dynamic
 flop stops capturing on slow clock edges: its tables end at its last working clock slew (CLK
@@ -45,6 +50,24 @@ max_transition).
 
 Characterisation takes minutes per cell, so `make` (the sign-off) does not run it: run `make views`
 after a layout change (the suite's freshness checks say when a view is stale).
+
+## Grading a student's cell (flow/grade.mk, flow/grade.tcl)
+
+```
+make grade LAB=1 STUDENT=path/to/folder [CELL=ox_dfftg_2] [OUT=dir]   # writes <OUT>/grade.txt
+make reference [LAB=1]      # the staff reference figures, labs/<lab>/reference.txt (also part of make)
+make bench                  # grading the lab-1 reference end to end on 2 cores (target < 90 s)
+```
+
+The folder holds `<cell>.tcl` (a Magic Tcl script on flow/template.tcl, run in a safe interpreter
+with a time and command limit) or a hand-placed `<cell>.mag`; it is only read. The schematic is always
+the staff's. The grader builds the layout in a fresh scratch folder, runs the kit DRC, the kit LVS and
+netgen against the staff CDL, the post-extraction function check at tt and ss, the t_DQ sweep at tt
+and the area, and writes one line per item, `PASS|FAIL <measured> | band: <band> | <marks>`, then
+`SCORE n/100`. The band is lab(band) in the lab's lab.tcl (for lab 1: clk-Q and minimum D-Q within
++10 % of the staff reference, area within +15 %) applied to the committed reference.txt. Bad input
+(empty folder, syntax error, endless loop, wrong cell name, no pins, not a layout) gives a reason
+line and a score, never a crash; the same input gives the same grade.txt.
 
 ## Tree
 

@@ -9,6 +9,10 @@
 #           bench evaluates with D=1 and checks that the dynamic node (lab(window) node, e.g. x)
 #           is pulled below 10% of VDD before CLK falls.
 #           Prints "STEP <td_ps> PASS|FAIL <V(node)/VDD>" and "RESULT window_fail <td list or none>".
+#           -steps "<td> ..." replaces lab(window) steps (a finer sweep by hand).
+#   delay:  the intact cell: the delay of its own delayed clock node (50% of the CLK pin rising to
+#           50% of the node rising), to set beside the window sweep's failing steps.
+#           Prints "RESULT own_delay_ps <ps>".
 #   hold:   the clock is held in evaluation (high) for lab(hold) hold_us microseconds; D has
 #           the value lab(hold) capture at the edge and the other one from lab(hold) release_ps later, so the
 #           captured level of the dynamic node is left to its keeper; the node must stay within
@@ -30,6 +34,7 @@ if {[catch {char::context $opt(-netlist) $opt(-cell) $opt(-corner) $opt(-out) $o
 set vdd [dict get $ctx vdd]
 set ramp [dict get $ctx ramp]
 set node [dict get $W node]
+if {[info exists opt(-steps)]} { dict set W steps $opt(-steps) }
 
 # ---- the DUT with its delayed-clock node cut from its driver and brought out as a port
 proc cut_delayed {ctx delayed driver} {
@@ -96,6 +101,19 @@ switch -- $opt(-mode) {
             if {!$ok} { lappend bad $td }
         }
         puts "RESULT window_fail [expr {[llength $bad] ? [join [lsort -integer $bad] ,] : "none"}]"
+    }
+    delay {
+        set dl [dict get $W delayed]
+        set clk "PULSE(0 $vdd [char::fmt [expr {$T - $ramp/2}]] [char::fmt $ramp] [char::fmt $ramp] [char::fmt [expr {$T/2 - $ramp}]] [char::fmt $T])"
+        set d [char::header $ctx "delay of the delayed clock node $dl"]
+        lappend d {*}[char::circuit $ctx $clk "DC $vdd"]
+        lappend d ".control" "tran 2p [char::fmt [expr {1.5*$T}]]"
+        lappend d "meas tran t50 when v(clk_dut)=[expr {$vdd/2}] rise=1"
+        lappend d "meas tran td50 when v(xdut.$dl)=[expr {$vdd/2}] rise=1"
+        lappend d "echo DELAY \$&t50 \$&td50" ".endc" ".end"
+        if {[catch {char::run_jobs [list delay $d] 1 [dict get $ctx dir]} out]} { fail $out }
+        if {![regexp {DELAY (\S+) (\S+)} [dict get $out delay] -> a b] || ![string is double -strict $b]} { fail "delay not measured ([dict get $ctx dir]/delay.log)" }
+        puts [format "RESULT own_delay_ps %.1f" [expr {($b - $a) * 1e12}]]
     }
     hold {
         set hus [dict get $H hold_us]; set cap [dict get $H capture]; set lim [dict get $H limit]

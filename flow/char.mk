@@ -19,6 +19,10 @@ KIT_LYP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 CHAR_KIT_CELLS ?= sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 BENCH_CELL = $(or $(CELL),ox_dfftg_1)
 CHAR_CELL = tclsh flow/char_cell.tcl -corners "$(CHAR_CORNERS)" -j $(CHAR_J)
+# our cells take their lab's stimulus tables (tests/cases/<lab>/); the kit's cells the default
+CHAR_LAB = -lab $(notdir $(call labdir,$(1)))
+# our other cells drawn beside this one in its datasheet (lab(peers) in its lab.tcl)
+DS_PEERS = $(shell sed -n 's/^set lab(peers) *{\(.*\)}.*/\1/p' $(call labdir,$(CELL))/lab.tcl 2>/dev/null)
 
 .PHONY: char char-kit datasheet datasheet-src char-need
 
@@ -26,11 +30,11 @@ CHAR_CELL = tclsh flow/char_cell.tcl -corners "$(CHAR_CORNERS)" -j $(CHAR_J)
 char-need:
 	@test -n "$(CELL)" || { echo "ERROR: char: set CELL=<cell>"; exit 1; }
 	@test -s $(BUILD)/$(CELL)/$(CELL)_rc.spice -a -s $(BUILD)/$(CELL)/$(CELL)_c.spice -a -s $(BUILD)/$(CELL)/$(CELL).gds \
-	  || $(STEP) -steps {layout extract}
+	  || $(STEP) -steps 'layout extract'
 
 char: char-need
 	@for ex in c rc; do \
-	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex || exit 1; \
+	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex $(call CHAR_LAB,$(CELL)) || exit 1; \
 	done
 
 char-kit:
@@ -41,7 +45,9 @@ char-kit:
 # results are made when missing (make char / char-kit always re-run them)
 datasheet-src: char-need
 	@for ex in c rc; do test -s $(CHAR_DIR)/$(CELL)/$$ex/char_ss.txt || \
-	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex || exit 1; done
+	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex $(call CHAR_LAB,$(CELL)) || exit 1; done
+	@$(foreach p,$(DS_PEERS),$(MAKE) -s char-need CELL=$(p) && { test -s $(CHAR_DIR)/$(p)/rc/char_ss.txt || \
+	  $(CHAR_CELL) -netlist $(BUILD)/$(p)/$(p)_rc.spice -cell $(p) -out $(CHAR_DIR)/$(p)/rc $(call CHAR_LAB,$(p)); } || exit 1;) true
 	@test -s $(CHAR_DIR)/sg13g2_dfrbp_1/kit/char_ss.txt || \
 	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell sg13g2_dfrbp_1 -out $(CHAR_DIR)/sg13g2_dfrbp_1/kit
 	@tclsh flow/datasheet.tcl src -cell $(CELL) -char $(CHAR_DIR) -build $(BUILD)/$(CELL) -out $(LIB)/$(CELL) \

@@ -16,7 +16,8 @@
 #                    loaded machine, not a speed grade)
 #
 # Built on flow/signoff.tcl (layout, kit DRC, cdl + kit LVS + extraction + netgen + function at
-# tt/ss) and flow/char_sweep.tcl (t_DQ sweep at tt on the R+C extraction, -quick 1).  Each stage
+# tt/ss) and flow/char_sweep.tcl (t_DQ sweep at tt on the R+C extraction, -quick 1, with the lab's
+# stimulus tables in tests/cases/<lab>/).  Each stage
 # runs under `timeout`; the layout script also has its own time and command limit in the safe
 # interpreter.  The band: lab(band) in the lab's lab.tcl, applied to the reference figures in the
 # lab's reference.txt (flow/grade_ref.tcl).
@@ -323,7 +324,7 @@ if {"timing" ni $want} {
 } elseif {!$func_ok} {
     item timing FAIL [expr {$built && $pins_ok ? "not measured: function fails" : $nores}] $tband 0
 } else {
-    lassign [limited $opt(-stage-seconds) tclsh $sweep -netlist $wdir/${cell}_rc.spice -cell $cell -corner tt -out $scratch/timing -quick 1 -j $opt(-j)] st txt
+    lassign [limited $opt(-stage-seconds) tclsh $sweep -netlist $wdir/${cell}_rc.spice -cell $cell -corner tt -out $scratch/timing -quick 1 -j $opt(-j) -lab $labname] st txt
     set T {}
     foreach l [split $txt \n] { if {[regexp {^RESULT (\S+) (\S+)} $l -> k v]} { dict set T $k $v } }
     if {$st eq "timeout"} {

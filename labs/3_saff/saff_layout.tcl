@@ -35,8 +35,10 @@ foreach {k v} [list \
 # finger, two fingers); WNI input pair; WSH the always-on shorting NMOS; WPI/WNI2 S and R
 # inverters; WPU1/WND1 output finger of the split column, WPU2 (MP_QU over MN_QK1) and WND2
 # (MN_QD under MP_QK1) the other output finger; WK keeper devices.
-# switch for the lab's damaged copy (tests/cases/3_saff): short 0 leaves out MN_SH
+# switches for the lab's damaged copies (tests/cases/3_saff): short 0 leaves out MN_SH (the
+# always-on device between ns and nr); swapq 1 puts the Q pin on the Q_N strap and Q_N on the Q strap
 if {![info exists short]} { set short 1 }
+if {![info exists swapq]} { set swapq 0 }
 set sh [expr {$short ? [list {c NS2 open N} [list gn SHG $WSH 1.50] {c NR2 open N}] : {}}]
 
 ox::begin ox_saff_1
@@ -111,8 +113,9 @@ ox::track $Y(3) {QKG N3 N2 QN1}
 ox::pin D DIG 0.55 1.35 input signal
 ox::m1v CKA 0.55 2.00
 ox::pin CLK CKA 0.55 1.40 input signal
-ox::pin Q Q1 0.70 3.10 output signal
-ox::pin Q_N QN1 0.70 3.10 output signal
+set qs [expr {$swapq ? {QN1 Q1} : {Q1 QN1}}]
+ox::pin Q [lindex $qs 0] 0.70 3.10 output signal
+ox::pin Q_N [lindex $qs 1] 0.70 3.10 output signal
 # internal net names (kept by extraction, for benches that probe them): the schematic's names
 ox::netlabel D_b DB 2.2
 ox::netlabel S_b SB 1.6

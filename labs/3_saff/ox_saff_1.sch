@@ -41,7 +41,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l_MP_DI_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 0 0 1 {name=l_MP_DI_3 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP_PS
 l=0.13u
-w=0.30u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -53,7 +53,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l_MP_PS_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l_MP_PS_3 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP_PR
 l=0.13u
-w=0.30u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -19,15 +19,16 @@
 #   0.59  D_b (inverter -> MN_DR), then S (S inverter -> latch)
 #   1.02  D (pin -> MN_DS), then nr (stage one -> MN_SH), then R (R inverter -> latch)
 #   1.45  nt (the two foot contacts), then Q_N (latch)
-#   1.98  ns (stage one -> MN_SH), then Q (latch)
-#   2.41  R_b (stage one -> R inverter -> latch)
+#   1.98  R_b (stage one -> R inverter -> latch)
+#   2.41  ns (stage one -> MN_SH), then Q (latch): between the two sense nodes, which would
+#         otherwise run side by side over 10 um (their coupling slows the decision)
 #   2.84  S_b (stage one -> S inverter -> latch)
 # Gate contacts sit in the gap (narrow pads) and reach their track with a Metal1 line over the gate.
 set Y(1) 0.59; set Y(2) 1.02; set Y(3) 1.45; set Y(4) 1.98; set Y(5) 2.41; set Y(6) 2.84
 # Device widths (um, gate length 0.13 um), as in the schematic.  A variable set before this file is
 # sourced wins (sizing experiments).
 foreach {k v} [list \
-    WPDI 0.64 WNDI 0.42   WPX 0.30 WNX 0.84   WPC 0.30 WCK 0.80   WNI 0.96   WSH 0.30 \
+    WPDI 0.64 WNDI 0.42   WPX 0.30 WNX 0.84   WPC 1.0 WCK 0.80   WNI 0.96   WSH 0.30 \
     WPI 0.64 WNI2 0.42   WPU1 1.0 WND1 0.64   WPU2 1.2 WND2 0.96   WK 0.30] {
     if {![info exists $k]} { set $k $v }
 }
@@ -45,19 +46,19 @@ ox::begin ox_saff_1
 ox::columns 0.30 [list \
     {c DB strap} [list g DIG $WPDI $WNDI 1.50 narrow] {c V1 rail} \
     brk \
-    {c SB strap} [list g XSG $WPX $WNX 2.20 narrow] {c C1 vdd} [list gn DSG $WNI 1.85 thin] \
-    {c C2 open} [list g CKA $WPC $WCK 2.00] {c C3 rail} [list g CKB $WPC $WCK 2.00] {c C4 open} \
+    {c SB strap} [list g XSG $WPX $WNX 2.30 narrow] {c C1 vdd} [list gn DSG $WNI 1.85 thin] \
+    {c C2 open} [list g CKA $WPC $WCK 2.00 narrow] {c C3 rail} [list g CKB $WPC $WCK 2.00 narrow] {c C4 open} \
     [list gn DRG $WNI 1.85 thin] {c C5 vdd} [list g XRG $WPX $WNX 2.20 narrow] {c RB strap} \
     brk \
     {*}$sh \
     {*}[expr {$short ? "brk" : ""}] \
-    {c SS strap} [list g ISG $WPI $WNI2 2.00 narrow] {c V4 rail} [list g IRG $WPI $WNI2 2.00 narrow] {c RR strap} \
+    {c SS strap} [list g ISG $WPI $WNI2 2.00 narrow] {c V4 rail} [list g IRG $WPI $WNI2 2.30 narrow] {c RR strap} \
     brk \
     {c Q1 strap} [list s QSP $WPU1 $WND1 1.97 1.47 thin] {c V5 rail} [list g QUG $WPU2 $WK 1.70 narrow] \
     {c Q2 open P} [list g QKG $WK $WK $Y(3)] {c Q3 open N} [list g QDG $WK $WND2 1.85 narrow] \
     {c V6 rail} \
-    [list g NDG $WK $WND2 1.85 narrow] {c N3 open N} [list g NKG $WK $WK $Y(4)] {c N2 open P} \
-    [list g NUG $WPU2 $WK 1.70 narrow] {c V7 rail} [list s NSP $WPU1 $WND1 1.97 1.47 thin] {c QN1 strap} \
+    [list g NDG $WK $WND2 1.85 narrow] {c N3 open N} [list g NKG $WK $WK $Y(5)] {c N2 open P} \
+    [list g NUG $WPU2 $WK 1.55 narrow] {c V7 rail} [list s NSP $WPU1 $WND1 $Y(4) 1.47 thin] {c QN1 strap} \
 ]
 
 # --- D inverter and stage one
@@ -72,30 +73,29 @@ ox::rect m1 [ox::colx CKA] 1.92 [ox::colx CKB] 2.08
 ox::m1v C2 1.00 $Y(3); ox::m1v C4 1.00 $Y(3)
 ox::track $Y(3) {C2 C4}
 # ns, nr: stage one -> MN_SH
-ox::m1v C1 1.00 $Y(4)
+ox::m1v C1 1.00 $Y(5)
 if {$short} {
-    ox::m1v NS2 0.60 $Y(4)
-    ox::track $Y(4) {C1 NS2}
+    ox::m1v NS2 0.60 $Y(5)
+    ox::track $Y(5) {C1 NS2}
     ox::track $Y(2) {C5 NR2}
     # MN_SH gate to VDD
     ox::m1v SHG 1.50 3.60
-} else {
-    ox::m1v C1 1.00 $Y(4)
 }
 # S_b and R_b
-ox::m1v XSG 2.20 $Y(5)
+ox::m1v XSG 2.30 $Y(4)
 ox::m1v XRG 2.20 $Y(6)
 ox::m1v C2 $Y(6) 3.00
-ox::m1v C4 $Y(5) 3.00
+ox::m1v C4 $Y(4) 3.00
 ox::m1v ISG 2.00 $Y(6)
-ox::m1v IRG 2.00 $Y(5)
+ox::m1v IRG 2.30 $Y(4)
 # --- stage two
 ox::m1v QSP 1.97 $Y(6)
 ox::m1v QUG 1.70 $Y(6)
-ox::m1v NSP 1.97 $Y(5)
-ox::m1v NUG 1.70 $Y(5)
+ox::m1v NUG 1.55 $Y(4)
+# the R_b via sits on the split gate's PMOS contact: a full pad under it
+ox::square m1 [ox::colx NSP] $Y(4) 0.30
 ox::track $Y(6) {SB C2 XRG ISG QSP QUG}
-ox::track $Y(5) {XSG C4 RB IRG NUG NSP}
+ox::track $Y(4) {XSG C4 RB IRG NUG NSP}
 ox::m1v QSP 1.47 $Y(2)
 ox::m1v QDG 1.85 $Y(2)
 ox::track $Y(2) {RR QSP QDG}
@@ -103,9 +103,9 @@ ox::m1v NSP 1.47 $Y(1)
 ox::m1v NDG 1.85 $Y(1)
 ox::track $Y(1) {SS NDG NSP}
 # Q and Q_N
-ox::m1v Q2 $Y(4) 3.00
-ox::m1v Q3 1.00 $Y(4)
-ox::track $Y(4) {Q1 Q2 Q3 NKG}
+ox::m1v Q2 $Y(5) 3.00
+ox::m1v Q3 1.00 $Y(5)
+ox::track $Y(5) {Q1 Q2 Q3 NKG}
 ox::m1v N3 1.00 $Y(3)
 ox::m1v N2 $Y(3) 3.00
 ox::track $Y(3) {QKG N3 N2 QN1}

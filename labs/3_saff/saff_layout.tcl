@@ -43,22 +43,22 @@ if {![info exists swapq]} { set swapq 0 }
 set sh [expr {$short ? [list {c NS2 open N} [list gn SHG $WSH 1.50] {c NR2 open N}] : {}}]
 
 ox::begin ox_saff_1
-ox::columns 0.30 [list \
+ox::columns 0.54 [list \
     {c DB strap} [list g DIG $WPDI $WNDI 1.50 narrow] {c V1 rail} \
     brk \
     {c SB strap} [list g XSG $WPX $WNX 2.30 narrow] {c C1 vdd} [list gn DSG $WNI 1.85 thin] \
-    {c C2 open} [list g CKA $WPC $WCK 2.00 narrow] {c C3 rail} [list g CKB $WPC $WCK 2.00 narrow] {c C4 open} \
+    {c C2 open} grid [list g CKA $WPC $WCK 2.00 narrow] {c C3 rail} [list g CKB $WPC $WCK 2.00 narrow] {c C4 open} \
     [list gn DRG $WNI 1.85 thin] {c C5 vdd} [list g XRG $WPX $WNX 2.20 narrow] {c RB strap} \
     brk \
     {*}$sh \
     {*}[expr {$short ? "brk" : ""}] \
     {c SS strap} [list g ISG $WPI $WNI2 2.00 narrow] {c V4 rail} [list g IRG $WPI $WNI2 2.30 narrow] {c RR strap} \
     brk \
-    {c Q1 strap} [list s QSP $WPU1 $WND1 1.97 1.47 thin] {c V5 rail} [list g QUG $WPU2 $WK 1.70 narrow] \
+    grid {c Q1 strap} [list s QSP $WPU1 $WND1 1.97 1.47 thin] {c V5 rail} [list g QUG $WPU2 $WK 1.70 narrow] \
     {c Q2 open P} [list g QKG $WK $WK $Y(3)] {c Q3 open N} [list g QDG $WK $WND2 1.85 narrow] \
     {c V6 rail} \
     [list g NDG $WK $WND2 1.85 narrow] {c N3 open N} [list g NKG $WK $WK $Y(5)] {c N2 open P} \
-    [list g NUG $WPU2 $WK 1.55 narrow] {c V7 rail} [list s NSP $WPU1 $WND1 $Y(4) 1.47 thin] {c QN1 strap} \
+    [list g NUG $WPU2 $WK 1.55 narrow] {c V7 rail} [list s NSP $WPU1 $WND1 $Y(4) 1.47 thin] grid {c QN1 strap} \
 ]
 
 # --- D inverter and stage one

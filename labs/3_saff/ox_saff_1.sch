@@ -89,7 +89,7 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l_MP_XR_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 0 0 1 {name=l_MP_XR_3 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN_XS
 l=0.13u
-w=0.84u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -101,7 +101,7 @@ C {lab_pin.sym} 1220 30 0 0 {name=l_MN_XS_2 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1220 0 0 1 {name=l_MN_XS_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MN_XR
 l=0.13u
-w=0.84u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -149,7 +149,7 @@ C {lab_pin.sym} 20 330 0 0 {name=l_MN_SH_2 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 20 300 0 1 {name=l_MN_SH_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MN_CK
 l=0.13u
-w=1.6u
+w=1.92u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -161,7 +161,7 @@ C {lab_pin.sym} 220 330 0 0 {name=l_MN_CK_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 300 0 1 {name=l_MN_CK_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN_IS
 l=0.13u
-w=0.42u
+w=0.64u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -173,7 +173,7 @@ C {lab_pin.sym} 420 330 0 0 {name=l_MN_IS_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l_MN_IS_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MP_IS
 l=0.13u
-w=0.64u
+w=0.84u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -185,7 +185,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l_MP_IS_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 300 0 1 {name=l_MP_IS_3 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MN_IR
 l=0.13u
-w=0.42u
+w=0.64u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -197,7 +197,7 @@ C {lab_pin.sym} 820 330 0 0 {name=l_MN_IR_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 300 0 1 {name=l_MN_IR_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MP_IR
 l=0.13u
-w=0.64u
+w=0.84u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -28,14 +28,16 @@ set Y(1) 0.59; set Y(2) 1.02; set Y(3) 1.45; set Y(4) 1.98; set Y(5) 2.41; set Y
 # Device widths (um, gate length 0.13 um), as in the schematic.  A variable set before this file is
 # sourced wins (sizing experiments).
 foreach {k v} [list \
-    WPDI 0.64 WNDI 0.42   WPX 0.30 WNX 0.84   WPC 1.0 WCK 0.80   WNI 0.96   WSH 0.30 \
-    WPI 0.64 WNI2 0.42   WPU1 1.0 WND1 0.64   WPU2 1.2 WND2 0.96   WK 0.30] {
+    WPDI 0.64 WNDI 0.42   WPX 0.30 WNX 0.96   WPC 1.0 WCK 0.96   WNI 0.96   WSH 0.30 \
+    WPI 0.84 WNI2 0.64   WPU1 1.0 WND1 0.64   WPU2 1.2 WND2 0.96   WK 0.30] {
     if {![info exists $k]} { set $k $v }
 }
 # WPDI/WNDI D inverter; WPX/WNX cross-coupled pairs; WPC precharge PMOS and WCK clock foot (per
 # finger, two fingers); WNI input pair; WSH the always-on shorting NMOS; WPI/WNI2 S and R
 # inverters; WPU1/WND1 output finger of the split column, WPU2 (MP_QU over MN_QK1) and WND2
 # (MN_QD under MP_QK1) the other output finger; WK keeper devices.
+# R inverter gate contact: above the R_b via (1.98), below its PMOS
+set yIR [expr {min(2.30, 3.30 - $WPI - 0.29)}]
 # switches for the lab's damaged copies (tests/cases/3_saff): short 0 leaves out MN_SH (the
 # always-on device between ns and nr); swapq 1 puts the Q pin on the Q_N strap and Q_N on the Q strap
 if {![info exists short]} { set short 1 }
@@ -52,7 +54,7 @@ ox::columns 0.54 [list \
     brk \
     {*}$sh \
     {*}[expr {$short ? "brk" : ""}] \
-    {c SS strap} [list g ISG $WPI $WNI2 2.00 narrow] {c V4 rail} [list g IRG $WPI $WNI2 2.30 narrow] {c RR strap} \
+    {c SS strap} [list g ISG $WPI $WNI2 2.00 narrow] {c V4 rail} [list g IRG $WPI $WNI2 $yIR narrow] {c RR strap} \
     brk \
     grid {c Q1 strap} [list s QSP $WPU1 $WND1 1.97 1.47 thin] {c V5 rail} [list g QUG $WPU2 $WK 1.70 narrow] \
     {c Q2 open P} [list g QKG $WK $WK $Y(3)] {c Q3 open N} [list g QDG $WK $WND2 1.85 narrow] \
@@ -87,7 +89,7 @@ ox::m1v XRG 2.20 $Y(6)
 ox::m1v C2 $Y(6) 3.00
 ox::m1v C4 $Y(4) 3.00
 ox::m1v ISG 2.00 $Y(6)
-ox::m1v IRG 2.30 $Y(4)
+ox::m1v IRG $yIR $Y(4)
 # --- stage two
 ox::m1v QSP 1.97 $Y(6)
 ox::m1v QUG 1.70 $Y(6)

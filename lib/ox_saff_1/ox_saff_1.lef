@@ -23,7 +23,7 @@ MACRO ox_saff_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.468000 ;
+    ANTENNAGATEAREA 0.509600 ;
     PORT
       LAYER Metal1 ;
         RECT 4.240 0.550 4.400 1.400 ;
@@ -69,8 +69,8 @@ MACRO ox_saff_1
       LAYER Metal1 ;
         RECT 0.000 -0.220 18.720 0.220 ;
         RECT 1.300 0.220 1.460 0.820 ;
-        RECT 4.660 0.220 4.820 1.180 ;
-        RECT 9.900 0.220 10.060 0.820 ;
+        RECT 4.660 0.220 4.820 1.260 ;
+        RECT 9.900 0.220 10.060 1.100 ;
         RECT 12.280 0.220 12.440 1.100 ;
         RECT 14.800 0.220 14.960 1.260 ;
         RECT 17.320 0.220 17.480 1.100 ;
@@ -88,7 +88,7 @@ MACRO ox_saff_1
         RECT 6.340 3.020 6.500 3.560 ;
         RECT 8.120 1.650 8.280 3.560 ;
         RECT 8.050 1.350 8.350 1.650 ;
-        RECT 9.900 2.680 10.060 3.560 ;
+        RECT 9.900 2.580 10.060 3.560 ;
         RECT 12.280 2.230 12.440 3.560 ;
         RECT 14.800 3.020 14.960 3.560 ;
         RECT 17.320 2.230 17.480 3.560 ;
@@ -102,7 +102,7 @@ MACRO ox_saff_1
         RECT 1.795 2.695 2.005 2.985 ;
         RECT 3.475 2.695 3.685 2.985 ;
         RECT 0.435 0.445 0.645 0.735 ;
-        RECT 1.820 0.600 1.980 2.695 ;
+        RECT 1.820 0.660 1.980 2.695 ;
         RECT 2.240 2.125 2.400 2.450 ;
         RECT 2.635 2.265 2.845 2.555 ;
         RECT 3.500 2.330 3.660 2.695 ;
@@ -126,17 +126,18 @@ MACRO ox_saff_1
         RECT 6.315 0.875 6.525 1.165 ;
         RECT 5.895 0.445 6.105 0.735 ;
         RECT 6.340 0.660 6.500 0.875 ;
-        RECT 7.180 0.600 7.340 1.835 ;
+        RECT 7.180 0.660 7.340 1.835 ;
         RECT 7.700 0.500 7.860 2.265 ;
         RECT 8.515 0.875 8.725 1.165 ;
         RECT 8.540 0.500 8.700 0.875 ;
-        RECT 9.060 0.735 9.220 3.280 ;
+        RECT 9.060 0.735 9.220 3.180 ;
         RECT 9.455 2.695 9.665 2.985 ;
         RECT 9.480 1.850 9.640 2.695 ;
-        RECT 10.320 2.125 10.480 2.450 ;
+        RECT 10.320 2.125 10.480 2.320 ;
         RECT 10.295 1.835 10.505 2.125 ;
-        RECT 10.740 1.165 10.900 3.280 ;
+        RECT 10.740 1.165 10.900 3.180 ;
         RECT 11.835 2.695 12.045 2.985 ;
+        RECT 9.035 0.445 9.245 0.735 ;
         RECT 10.715 0.875 10.925 1.165 ;
         RECT 11.860 1.820 12.020 2.695 ;
         RECT 12.675 2.695 12.885 2.985 ;
@@ -148,8 +149,7 @@ MACRO ox_saff_1
         RECT 13.120 2.230 13.280 2.265 ;
         RECT 13.470 1.300 13.770 1.600 ;
         RECT 11.835 0.875 12.045 1.165 ;
-        RECT 9.035 0.445 9.245 0.735 ;
-        RECT 10.740 0.560 10.900 0.875 ;
+        RECT 10.740 0.500 10.900 0.875 ;
         RECT 13.960 0.660 14.120 2.265 ;
         RECT 15.990 2.260 16.290 2.560 ;
         RECT 14.380 1.165 14.540 2.000 ;

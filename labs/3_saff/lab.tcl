@@ -7,4 +7,4 @@ set lab(function)  "Q <= D on rising CLK; Q_N = !Q"
 set lab(latency)   {ox_saff_1 1}
 set lab(kit_peer)  sg13g2_dfrbp_1
 # layout width target in CoreSites (0.48 um): the kit's sg13g2_dfrbp_1 is 29, the lab-1 flop 21
-set lab(target_sites) {ox_saff_1 30}
+set lab(target_sites) {ox_saff_1 39}

@@ -2,7 +2,7 @@
 # the library views that are present (so a flop lands in the block as soon as its Liberty and LEF do).
 # usage: tclsh flow/block_rtl.tcl -data block/block.tcl -lib <tt.lib> -lef <lib.lef> -out <dir>
 # Writes into <dir>:
-#   <name>.v    the block: a gray-coded counter in clk_a (inferred registers), one ox_sync2_* per
+#   <name>.v    the block: a gray-coded counter in clk_a (inferred registers), one ox_sync* per
 #               bit (the sync cells taken in turn) into clk_b, gray->binary, then one pipeline stage
 #               per library flop (W instances of the cell each, +1 between stages, on the cell's
 #               clock edge from lab(edge)); dout = last stage; qn_ok = AND of Q^Q_N of every cell
@@ -31,7 +31,9 @@ foreach c [lib_kids $lib cell] {
 set fh [open $opt(-lef)]; set lef [read $fh]; close $fh
 set lefcells [lmap {- m} [regexp -all -inline -line {^MACRO (\S+)$} $lef] {set m}]
 
-# every cell of the labs: latency 1 -> a pipeline stage, 2 -> a synchroniser
+# every cell of the labs: latency 1 -> a pipeline stage, 2 or more -> a synchroniser (the gray bits
+# take the synchronisers in turn: bits may differ in latency by a cycle or so, harmless while the
+# count steps more slowly than that, as in block/tb_ox_block.v)
 set stages {}; set syncs {}; set sub {}; set missing {}
 foreach cfg [lsort [glob -nocomplain [file join [file dirname $here] labs * lab.tcl]]] {
     set L [ox_lab_config $cfg]
@@ -43,11 +45,13 @@ foreach cfg [lsort [glob -nocomplain [file join [file dirname $here] labs * lab.
         set pins [dict get $libcells $c]
         foreach p {D CLK Q} { if {$p ni $pins} { err "$c has no pin $p in $opt(-lib)" } }
         foreach p $pins { if {$p ni {D CLK Q Q_N}} { err "$c: pin $p is not one the block knows how to drive" } }
-        switch -- $lat {
-            1 { lappend stages [list $c $edge [expr {"Q_N" in $pins}]] }
-            2 { if {$edge ne "rise"} { err "$c: a falling-edge synchroniser" }; lappend syncs $c }
-            default { err "$c: latency $lat" }
-        }
+        if {$lat == 1} {
+            lappend stages [list $c $edge [expr {"Q_N" in $pins}]]
+        } elseif {$lat >= 2} {
+            if {$edge ne "rise"} { err "$c: a falling-edge synchroniser" }
+            if {"Q_N" in $pins} { err "$c: a synchroniser with Q_N" }
+            lappend syncs $c
+        } else { err "$c: latency $lat" }
     }
 }
 if {![llength $syncs]} { err "no synchroniser cell in the library views" }

@@ -1,7 +1,9 @@
 # flow/char_cell.tcl -- full datasheet characterisation of one netlist at one or more corners.
 #
 # usage: tclsh flow/char_cell.tcl -netlist <spice> -cell <cell> -out <dir> [-corners "tt ss"]
-#                                 [-j <processes>] [-quick 0|1] [-lab 1_dfftg]
+#                                 [-j <processes>] [-quick 0|1] [-lab <n_name>] [-edge rise|fall]
+# -lab: whose stimulus tables (tests/cases/<n_name>/char_*.txt); default the cell's lab when it
+# has them, else 1_dfftg (char::lab_of).  -edge: the DUT's active clock edge; default the cell's lab(edge) (labs/*/<cell>.sch), else rise.
 # The netlist may be the kit's sg13g2_stdcell.spice (then <cell> is a kit cell, e.g.
 # sg13g2_dfrbp_1, and its own Liberty is set beside the bench's figures).
 # Per corner, in parallel on all cores: the t_DQ sweep (flow/char_sweep.tcl, one child process per
@@ -15,9 +17,9 @@ source [file join $here char_cap.tcl]
 source [file join $here char_kit.tcl]
 
 proc fail {msg} { puts stderr "ERROR: char_cell: $msg"; exit 1 }
-array set opt {-corners {tt ss} -j 0 -quick 0 -lab 1_dfftg}
+array set opt {-corners {tt ss} -j 0 -quick 0 -lab "" -edge ""}
 foreach {k v} $argv {
-    if {$k ni {-netlist -cell -out -corners -j -quick -lab}} { fail "unknown option $k" }
+    if {$k ni {-netlist -cell -out -corners -j -quick -lab -edge}} { fail "unknown option $k" }
     set opt($k) $v
 }
 foreach k {-netlist -cell -out} { if {![info exists opt($k)]} { fail "missing $k" } }
@@ -28,7 +30,7 @@ proc elapsed {} { format %.1f [expr {([clock milliseconds] - $::T0)/1000.0}] }
 
 # ---- contexts (FO4 slew per corner)
 if {[catch {
-    foreach c $opt(-corners) { set ctx($c) [char::context $opt(-netlist) $opt(-cell) $c $out $opt(-lab)] }
+    foreach c $opt(-corners) { set ctx($c) [char::context $opt(-netlist) $opt(-cell) $c $out $opt(-lab) $opt(-edge)] }
 } msg]} { fail $msg }
 
 # ---- sweeps: one child per corner, progress relayed
@@ -49,7 +51,7 @@ proc kid_read {ch c} {
 }
 foreach c $opt(-corners) {
     set cmd [list [info nameofexecutable] [file join $here char_sweep.tcl] -netlist $opt(-netlist) -cell $opt(-cell) \
-                 -corner $c -out $out -quick $opt(-quick) -j $opt(-j) -lab $opt(-lab)]
+                 -corner $c -out $out -quick $opt(-quick) -j $opt(-j) -lab [dict get $ctx($c) lab] -edge [dict get $ctx($c) edge]]
     set ch [open "|$cmd 2>@1" r]
     fconfigure $ch -blocking 0 -buffering line
     set kidout($c) ""

@@ -13,7 +13,13 @@
 #   char::table <file>                   -> dict key -> value list (comments stripped)
 #   char::tget <tbl> <key> ?corner? ?quick?  -> key@corner, key_q (quick) or key
 #   char::corner <tt|ss|ff>              -> dict lib vdd temp
-#   char::context <netlist> <cell> <corner> <dir> ?lab?  -> ctx dict (DUT prepared, FO4 slew measured)
+#   char::context <netlist> <cell> <corner> <dir> ?lab? ?edge?  -> ctx dict (DUT prepared, FO4 slew
+#                                        measured; lab "" = char::lab_of <cell>; edge rise|fall,
+#                                        "" = the cell's lab(edge), else rise)
+#   char::lab_of <cell>, char::table_file <lab> <table>  -> whose stimulus tables (see below)
+#   char::edge_of <cell>                 -> rise|fall: lab(edge) of labs/*/<cell>.sch's lab.tcl (rise
+#                                        when the cell has none, e.g. a kit cell)
+#   char::cedge <ctx>                    -> rise|fall: the DUT's active clock edge (for meas)
 #   char::circuit <ctx> <clkwave> <dwave> ?dut?  -> netlist lines of the fixture (no analysis)
 #   char::run_jobs <jobs> <nproc> ?progress?  -> runs ngspice decks in parallel, returns outputs
 #   char::fmt <seconds>                  -> compact SPICE number
@@ -23,6 +29,7 @@ namespace eval char {
     variable run
 }
 source [file join $::char::dir spice_prep.tcl]
+source [file join $::char::dir util.tcl]
 
 proc char::fmt {x} { return [format %.6g $x] }
 
@@ -118,20 +125,52 @@ proc char::fo4_slew {ctx} {
     return $s
 }
 
+# The active clock edge of a cell: its lab's lab(edge) {<cell> rise|fall ...} (labs/*/<cell>.sch
+# beside the lab.tcl); rise when there is none.
+proc char::edge_of {cell} {
+    foreach sch [glob -nocomplain [file join $char::root labs * $cell.sch]] {
+        set cfg [ox_lab_config [file join [file dirname $sch] lab.tcl]]
+        if {[dict exists $cfg edge $cell]} { return [dict get $cfg edge $cell] }
+    }
+    return rise
+}
+proc char::cedge {ctx} { return [dict get $ctx edge] }
+
+# The stimulus tables of a cell: its lab folder's (tests/cases/<n>_<name>/char_sweep.txt, the
+# cell's labs/<n>_<name>/<cell>.sch) when that lab has them, else lab 1's (the METHOD.md fixture;
+# also for the kit's cells).  A lab may give only some tables: char::table_file falls back to lab
+# 1's for the others.
+proc char::lab_of {cell} {
+    foreach sch [glob -nocomplain [file join $char::root labs * $cell.sch]] {
+        set lab [file tail [file dirname $sch]]
+        if {[file isfile [file join $char::root tests cases $lab char_sweep.txt]]} { return $lab }
+    }
+    return 1_dfftg
+}
+proc char::table_file {lab name} {
+    set f [file join $char::root tests cases $lab $name.txt]
+    if {![file isfile $f]} { set f [file join $char::root tests cases 1_dfftg $name.txt] }
+    return $f
+}
+
 # Prepare the DUT and return the context of one netlist at one corner:
 #   netlist/cell/corner/dir, lib vdd temp, kit paths, load table, dutinc (file to include or ""
 #   for kit cells), ports, conn (DUT node list), pins, slew (FO4 20-80%), ramp (ideal 0-100% time).
 # Pins: D CLK Q VDD VSS required; RESET_B tied to the DUT's VDD; Q_N loaded like Q.
-proc char::context {netlist cell corner dir {lab 1_dfftg}} {
+proc char::context {netlist cell corner dir {lab ""} {edge ""}} {
     set kit [char::kit]
+    if {$edge eq ""} { set edge [char::edge_of $cell] }
+    if {$edge ni {rise fall}} { error "clock edge '$edge' (rise or fall)" }
     set dir [file normalize $dir]
     file mkdir $dir
-    set ctx [dict merge [char::corner $corner] [dict create netlist $netlist cell $cell corner $corner dir $dir kit $kit]]
+    set ctx [dict merge [char::corner $corner] [dict create netlist $netlist cell $cell corner $corner dir $dir kit $kit edge $edge]]
+    if {$lab eq ""} { set lab [char::lab_of $cell] }
     set cases [file join $char::root tests cases $lab]
     dict set ctx cases $cases
-    dict set ctx load [char::table [file join $cases char_load.txt]]
-    dict set ctx sweep [char::table [file join $cases char_sweep.txt]]
-    dict set ctx activity [char::table [file join $cases char_activity.txt]]
+    dict set ctx lab $lab
+    foreach {k t} {load char_load sweep char_sweep activity char_activity} {
+        dict set ctx $k [char::table [char::table_file $lab $t]]
+    }
     set netlist [file normalize $netlist]
     if {$netlist eq [file normalize [dict get $kit stdlib]]} {
         # a kit cell: its library is already included; read the port order only
@@ -168,6 +207,10 @@ proc char::context {netlist cell corner dir {lab 1_dfftg}} {
 
 # The fixture: supplies, ideal sources (clkwave, dwave: SPICE source values such as
 # "PWL(...)" or "PULSE(...)"), FO4 drivers, ammeters Vmclk/Vmd, the DUT, the Q (Q_N) loads.
+# Benches write clkwave for a rising active edge; for a falling-edge DUT (ctx edge fall) the ideal
+# clock is mirrored (VDD - v, an ideal VCVS): every ideal rising edge becomes a falling edge at the
+# same time with the same ramp, so the benches' timing is the same for both kinds of cell (and
+# "clock low" in a bench means the inactive phase, CLK high on a falling-edge cell).
 # dut: "" for the context's DUT, or {inv} for one sg13g2_inv_1 with an FO4 load (input-load unit).
 proc char::circuit {ctx clkwave dwave {dut ""}} {
     set vdd [dict get $ctx vdd]
@@ -175,7 +218,11 @@ proc char::circuit {ctx clkwave dwave {dut ""}} {
     set drv [char::tget $ld driver_cell]
     set l {}
     lappend l "Vdut vdd_dut 0 $vdd" "Vdrv vdrv 0 $vdd" "Vload vload 0 $vdd"
-    lappend l "Vclk clk_in 0 $clkwave" "Vd d_in 0 $dwave"
+    if {[dict get $ctx edge] eq "fall"} {
+        lappend l "Vclk clk_id 0 $clkwave" "Vcref clk_ref 0 $vdd" "Eclk clk_in clk_ref clk_id 0 -1" "Vd d_in 0 $dwave"
+    } else {
+        lappend l "Vclk clk_in 0 $clkwave" "Vd d_in 0 $dwave"
+    }
     foreach {in mid pin am} {clk_in clk_b clk_drv Vmclk d_in d_b d_drv Vmd} {
         lappend l "Xs_$in $mid $in vdrv 0 $drv" "Xd_$in $pin $mid vdrv 0 $drv"
         for {set i 1} {$i <= [char::tget $ld shaper_dummies]} {incr i} { lappend l "Xms${i}_$in dm_${in}_$i $mid vdrv 0 $drv" }

@@ -6,7 +6,7 @@
 #   spread::deck <ctx> <off_r> <off_f> -> jobs for the pattern bench (ideal offsets in ps)
 #   spread::parse <ctx> <outputs> -> dict spread_r_ps spread_f_ps spread_ps tdq_list
 #
-# Power bench: the fixture of flow/char_fixture.tcl; clock period T, rising CLK edges (ideal) at
+# Power bench: the fixture of flow/char_fixture.tcl; clock period T, active CLK edges (ideal) at
 # T/2 + kT, D takes bit k at kT - T/4 (a quarter period before edge k); the first `settle` cycles are
 # the pattern's own tail (the sequence is periodic), then the whole pattern is measured:
 # power = -VDD x mean(i(Vdut)) over whole cycles; energy per cycle = power / f.  Internal step capped at
@@ -108,7 +108,7 @@ proc spread::deck {ctx off_r off_f} {
         lassign $tr k dir run t te
         set e [expr {$dir eq "r" ? "rise" : "fall"}]
         lappend deck "let tc=-1" "let td=-1" "let tq=-1"
-        lappend deck "meas tran tc when v(clk_dut)=$vh rise=1 from=[$F $te]"
+        lappend deck "meas tran tc when v(clk_dut)=$vh [char::cedge $ctx]=1 from=[$F $te]"
         lappend deck "meas tran td when v(d_dut)=$vh cross=1 from=[$F [expr {$t - 1e-12}]]"
         lappend deck "meas tran tq when v(q)=$vh $e=1 from=[$F [expr {$t - 1e-12}]]"
         lappend deck "echo PAT $k $dir $run \$&tc \$&td \$&tq"

@@ -1,7 +1,9 @@
 # flow/char_sweep.tcl -- the t_DQ sweep of METHOD.md on one netlist at one corner.
 #
 # usage: tclsh flow/char_sweep.tcl -netlist <spice> -cell <cell> -corner tt|ss|ff -out <dir>
-#                                  [-quick 1] [-j <processes>] [-lab 1_dfftg]
+#                                  [-quick 1] [-j <processes>] [-lab <n_name>] [-edge rise|fall]
+# -lab: whose stimulus tables (tests/cases/<n_name>/char_*.txt); default the cell's lab when it
+# has them, else 1_dfftg (char::lab_of).  -edge: the DUT's active clock edge; default the cell's lab(edge) (labs/*/<cell>.sch), else rise.
 # Prints "RESULT <name> <value>" lines (times in ps) and writes them to <dir>/sweep_<corner>.txt,
 # the curves to <dir>/tdq_<corner>.txt ("r|f x t_DQ t_CQ" per captured point, x = t_D,clk).
 # Errors: one line "ERROR: char_sweep: <reason>", exit 1.
@@ -71,14 +73,20 @@ proc sweep::control {ctx p pt} {
     lappend l "alterparam d0=$d0" "alterparam d1=$d1" "alterparam tdd=[$F $tdd]" "alterparam tdb=[$F $tdb]" "reset"
     lappend l "tran [dict get $p tstep]p [$F $tstop]"
     foreach v {tc td tb tq qe c1 c2 d1 d2} { lappend l "let $v=-1" }
-    lappend l "meas tran tc when v(clk_dut)=$vh rise=2"
+    # the DUT's active clock edge (edge 2 of the ideal clock; mirrored for a falling-edge cell)
+    set ce [char::cedge $ctx]
+    lappend l "meas tran tc when v(clk_dut)=$vh $ce=2"
     lappend l "meas tran td when v(d_dut)=$vh cross=1"
     if {$mode eq "h"} { lappend l "meas tran tb when v(d_dut)=$vh cross=2" }
     lappend l "meas tran tq when v(q)=$vh $edge=last"
     lappend l "meas tran qe find v(q) at=[$F [expr {$tstop - 1e-12}]]"
     # 20-80 % slews at the DUT's pins (CLK edge 2, the D edge), for the kit-Liberty index
     set lo [expr {0.2*$vdd}]; set hi [expr {0.8*$vdd}]
-    lappend l "meas tran c1 when v(clk_dut)=$lo rise=2" "meas tran c2 when v(clk_dut)=$hi rise=2"
+    if {$ce eq "rise"} {
+        lappend l "meas tran c1 when v(clk_dut)=$lo rise=2" "meas tran c2 when v(clk_dut)=$hi rise=2"
+    } else {
+        lappend l "meas tran c1 when v(clk_dut)=$hi fall=2" "meas tran c2 when v(clk_dut)=$lo fall=2"
+    }
     if {$dir eq "r"} {
         lappend l "meas tran d1 when v(d_dut)=$lo rise=1" "meas tran d2 when v(d_dut)=$hi rise=1"
     } else {
@@ -298,7 +306,8 @@ proc sweep::sweep {ctx quick nproc {verbose 1}} {
     foreach k [dict keys $R] { dict set R2 ${k}_ps [dict get $R $k] }
     foreach k {flat_r flat_f hold_open_r hold_open_f} { dict unset R2 ${k}_ps; dict set R2 $k [dict get $R $k] }
     dict set R2 slew_fo4_ps [expr {[dict get $ctx slew]*1e12}]
-    # pin slews (20-80 %), median over the points: CLK rising (edge 2), D rising, D falling
+    dict set R2 clock_edge [dict get $ctx edge]
+    # pin slews (20-80 %), median over the points: CLK active edge (edge 2), D rising, D falling
     foreach {k a} {slew_clk_pin_ps clk slew_d_r_pin_ps r slew_d_f_pin_ps f} {
         set sl [lsort -real $SL($a)]; dict set R2 $k [lindex $sl [expr {[llength $sl]/2}]]
     }
@@ -326,17 +335,17 @@ proc sweep::write {ctx s} {
 # ---- command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     proc fail {msg} { puts stderr "ERROR: char_sweep: $msg"; exit 1 }
-    array set opt {-quick 0 -j 0 -lab 1_dfftg}
+    array set opt {-quick 0 -j 0 -lab "" -edge ""}
     if {[llength $argv] % 2} { fail "usage: tclsh flow/char_sweep.tcl -netlist <spice> -cell <cell> -corner tt|ss|ff -out <dir> \[-quick 1\] \[-j N\]" }
     foreach {k v} $argv {
-        if {$k ni {-netlist -cell -corner -out -quick -j -lab}} { fail "unknown option $k" }
+        if {$k ni {-netlist -cell -corner -out -quick -j -lab -edge}} { fail "unknown option $k" }
         set opt($k) $v
     }
     foreach k {-netlist -cell -corner -out} { if {![info exists opt($k)]} { fail "missing $k" } }
     if {$opt(-j) <= 0} { set opt(-j) [sweep::nproc] }
     set t0 [clock milliseconds]
     if {[catch {
-        set ctx [char::context $opt(-netlist) $opt(-cell) $opt(-corner) $opt(-out) $opt(-lab)]
+        set ctx [char::context $opt(-netlist) $opt(-cell) $opt(-corner) $opt(-out) $opt(-lab) $opt(-edge)]
         set s [sweep::sweep $ctx $opt(-quick) $opt(-j)]
         set lines [sweep::write $ctx $s]
     } msg]} { fail $msg }

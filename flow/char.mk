@@ -65,3 +65,28 @@ bench:: tools
 	 echo "$$cpu" | awk -v s=$$s -v e=$$e -v l0=$$l0 -v l1=$$l1 -v j=$(CHAR_J) -v n=$(NPROC) '{ \
 	   split($$1, u, /[ms]/); split($$2, y, /[ms]/); c = u[1]*60 + u[2] + y[1]*60 + y[2]; \
 	   printf "BENCH char $(BENCH_CELL) tt+ss: %.1f s wall, %.0f CPU s, %d processes (%d cores, load average %s -> %s); target < 120 s on 8 quiet cores\n", e-s, c, j, n, l0, l1 }'
+
+# Skew-absorption comparison (flow/skew_fig.tcl; the paper's Figs. 19.5.4-19.5.6 for our cells):
+#   make skew    t_DQ sweeps at SKEW_CORNERS of SKEW_CELLS (R+C extracted; kit cells from the kit's
+#                SPICE), all on lab SKEW_LAB's stimulus tables, where not yet run (SKEW_DIR), then
+#                $(SKEW_OUT) (committed source: table and plot data) and build/skew.pdf
+# SKEW_QUICK=1 uses the -quick sweep (4 ps steps).
+SKEW_LAB ?= 4_stffse
+SKEW_CELLS ?= ox_stffse_1 ox_stffse_2 ox_dfftg_1 ox_sdff_1 sg13g2_dfrbp_1
+SKEW_CORNERS ?= tt ss
+SKEW_QUICK ?= 0
+SKEW_DIR ?= $(BUILD)/char_skew
+SKEW_OUT ?= $(LIB)/skew_stffse.txt
+.PHONY: skew
+skew:
+	@set -e; subs=""; for c in $(SKEW_CELLS); do \
+	  case $$c in sg13g2_*) net=$(KIT_SPICE); sub=kit;; \
+	    *) net=$(BUILD)/$$c/$${c}_rc.spice; sub=rc; test -s $$net || $(MAKE) -s char-need CELL=$$c;; esac; \
+	  for k in $(SKEW_CORNERS); do test -s $(SKEW_DIR)/$$c/$$sub/tdq_$$k.txt || \
+	    tclsh flow/char_sweep.tcl -netlist $$net -cell $$c -corner $$k -out $(SKEW_DIR)/$$c/$$sub -lab $(SKEW_LAB) \
+	      -quick $(SKEW_QUICK) -j $(CHAR_J) | grep -E '^RESULT (clk_q|dq_min|absorbed)'; done; \
+	  subs="$$subs $$c/$$sub"; done; \
+	 tclsh flow/skew_fig.tcl -char $(SKEW_DIR) -cells "$$subs" -corners "$(SKEW_CORNERS)" -out $(SKEW_OUT) \
+	   -title "Skew absorption: lab $(SKEW_LAB) and the other flops" \
+	   -bench "Every cell on the same bench: METHOD.md fixture, t_DQ sweep window of tests/cases/$(SKEW_LAB)/char_sweep.txt$(if $(filter 1,$(SKEW_QUICK)), (quick steps: 4 ps)), R+C extracted netlists (kit cell: its SPICE), clock edge of each cell's lab." && \
+	 tclsh flow/datasheet.tcl fig -src $(SKEW_OUT) -out $(BUILD)/skew.pdf

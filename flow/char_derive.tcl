@@ -13,6 +13,7 @@
 #   derive::pushout_x <curve> <thr>       largest x at which t_CQ rises through thr (ps), "" if none
 #   derive::delta <curve> <W> ?h?         Delta(W): max t_DQ in the best-placed window - t_DQ,min
 #   derive::absorbed <curve> ?frac? ?h?   {W Delta(W)}: the largest W with Delta(W) <= frac*W
+#   derive::place <curve> <W> ?h?         {a b} the best-placed window of width W (its t_D,clk range)
 #   derive::eq_delay <dqmin> <delta> <W>  equivalent delay = t_DQ,min + Delta(W) - W
 #   derive::envelope <c1> <c2>            worst of two curves (max t_DQ) on their common x range
 #   derive::consistent <curve> ?tol?      max |tdq - (x + tcq)| over the curve
@@ -123,6 +124,21 @@ proc derive::absorbed {c {frac 0.2} {h 0.25}} {
         if {$D > $limit} break
     }
     return [list $bestW $bestD]
+}
+
+# Where the best-placed window of width W lies on the t_D,clk axis (the first of equal ones):
+# {a a+W}, "" when W is wider than the sampled range
+proc derive::place {c W {h 0.25}} {
+    lassign [derive::grid $c $h] x0 h v
+    set k [expr {int(round($W / $h))}]
+    set n [llength $v]
+    if {$k >= $n} { return "" }
+    set best ""; set at 0
+    for {set a 0} {$a + $k < $n} {incr a} {
+        set m [tcl::mathfunc::max {*}[lrange $v $a [expr {$a+$k}]]]
+        if {$best eq "" || $m < $best} { set best $m; set at $a }
+    }
+    return [list [expr {$x0 + $at * $h}] [expr {$x0 + ($at + $k) * $h}]]
 }
 
 proc derive::eq_delay {dqmin delta W} { return [expr {$dqmin + $delta - $W}] }

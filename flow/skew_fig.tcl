@@ -57,10 +57,10 @@ foreach cs [dict get $opt -cells] {
     foreach c [dict get $opt -corners] {
         set R [readres [file join $char $cell $sub sweep_$c.txt]]
         set C [readcurves [file join $char $cell $sub tdq_$c.txt]]
-        set env [derive::envelope [dict get $C r] [dict get $C f]]
-        set mn [derive::dq_min $env]
-        lassign [derive::absorbed $env 0.2 0.25] W D
-        set place [expr {$W > 0 ? [derive::place $env $W] : [list [lindex $mn 0] [lindex $mn 0]]}]
+        set envl [derive::envelope [dict get $C r] [dict get $C f]]
+        set mn [derive::dq_min $envl]
+        lassign [derive::absorbed $envl 0.2 0.25] W D
+        set place [expr {$W > 0 ? [derive::place $envl $W] : [list [lindex $mn 0] [lindex $mn 0]]}]
         set eq [derive::eq_delay [lindex $mn 1] $D $W]
         # the same figures as the sweep's own (one derivation); a mismatch means mixed files
         foreach {k v} [list absorbed_skew_ps $W dq_min_ps [lindex $mn 1]] {
@@ -71,11 +71,11 @@ foreach cs [dict get $opt -cells] {
                           [dict get $R tcq_min_ps] [dict get $R min_padding_ps] $W $D $eq $place]
         if {$c eq [dict get $opt -plot]} {
             set pts {}
-            foreach p $env { lappend pts [format %.2f [lindex $p 0]] [format %.2f [lindex $p 1]] }
+            foreach p $envl { lappend pts [format %.2f [lindex $p 0]] [format %.2f [lindex $p 1]] }
             lappend c4 "curve [list "$cell ($edge)"] $col $dash $pts"
             set pts {}
             for {set w 0} {$w <= 200} {incr w 5} {
-                set d [derive::delta $env $w]
+                set d [derive::delta $envl $w]
                 if {$d eq ""} break
                 lappend pts $w [format %.2f [expr {[lindex $mn 1] + $d}]]
             }

@@ -46,6 +46,21 @@ max_transition).
 Characterisation takes minutes per cell, so `make` (the sign-off) does not run it: run `make views`
 after a layout change (the suite's freshness checks say when a view is stale).
 
+## Characterisation and skew absorption (flow/char.mk)
+
+```
+make char CELL=<cell>            # t_DQ sweep, power, input load, patterns at tt and ss (C and R+C)
+make datasheet-src CELL=<cell>   # lib/<cell>/datasheet.txt + figures.txt (kit dfrbp_1 beside)
+make skew [SKEW_QUICK=1]         # lib/skew_stffse.txt + build/skew.pdf: the paper's Figs. 19.5.4-19.5.6
+```
+
+The benches take each cell's active clock edge from its lab (`lab(edge)`; a falling-edge cell gets
+the ideal clock mirrored, so every bench times the same for both kinds) and the stimulus tables of
+its lab (`tests/cases/<lab>/char_*.txt`, else lab 1's). `make skew` sweeps the lab-4 flops, ox_dfftg_1,
+ox_sdff_1 and the kit's sg13g2_dfrbp_1 on one bench (lab 4's window) and tabulates clk-Q, D-Q,
+setup, hold, minimum padding, absorbed skew (Delta(W) <= 0.2 W), equivalent delay and where the
+clock may fall, with t_DQ against t_D,clk and the worst t_DQ against clock skew.
+
 ## Tree
 
 | path | what |

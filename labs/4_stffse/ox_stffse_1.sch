@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {ox_stffse_1: single-ended skew-tolerant flip-flop (STFF-SE, Nedovic, Oklobdzija, Walker, ISSCC 2002, 19.5), falling edge, 37 devices.
-Nets are joined by labels at the device terminals (no wires).  L=0.13u except the delay inverters D1-D3 (L=0.20u).
+Nets are joined by labels at the device terminals (no wires).  L=0.13u except the delay inverters D1-D3 (L=0.30u).
 Clock: CLK -> clkb -> ck1 -> ck2 -> ck3 -> CKD (five inverters: CKD rises five gate delays after CLK falls; the window).
 Stage one: C_S = AOI21(CLK, CKD.S_b): high from the falling CLK edge until CKD rises, kept high while CLK=0 once S_b falls.
 S_b precharged by MP_PR (gate C_S), evaluated by MN_E1 (D) over MN_E2 (C_S); S = NOT S_b (MN_IS/MP_IS);
@@ -39,7 +39,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l_MP_CI_1 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 220 -30 0 0 {name=l_MP_CI_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 0 0 1 {name=l_MP_CI_3 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN_D1
-l=0.20u
+l=0.30u
 w=0.3u
 ng=1
 m=1
@@ -51,7 +51,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l_MN_D1_1 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 420 30 0 0 {name=l_MN_D1_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l_MN_D1_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP_D1
-l=0.20u
+l=0.30u
 w=0.42u
 ng=1
 m=1
@@ -63,7 +63,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l_MP_D1_1 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 620 -30 0 0 {name=l_MP_D1_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 0 0 1 {name=l_MP_D1_3 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN_D2
-l=0.20u
+l=0.30u
 w=0.3u
 ng=1
 m=1
@@ -75,7 +75,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l_MN_D2_1 sig_type=std_logic lab=ck1}
 C {lab_pin.sym} 820 30 0 0 {name=l_MN_D2_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l_MN_D2_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP_D2
-l=0.20u
+l=0.30u
 w=0.42u
 ng=1
 m=1
@@ -87,7 +87,7 @@ C {lab_pin.sym} 980 0 0 0 {name=l_MP_D2_1 sig_type=std_logic lab=ck1}
 C {lab_pin.sym} 1020 -30 0 0 {name=l_MP_D2_2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 0 0 1 {name=l_MP_D2_3 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN_D3
-l=0.20u
+l=0.30u
 w=0.3u
 ng=1
 m=1
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l_MN_D3_1 sig_type=std_logic lab=ck2}
 C {lab_pin.sym} 1220 30 0 0 {name=l_MN_D3_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l_MN_D3_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP_D3
-l=0.20u
+l=0.30u
 w=0.42u
 ng=1
 m=1

@@ -23,10 +23,13 @@
 # track with a Metal1 line over the gate.
 set Y(ckd) 0.59; set Y(lo) 1.02; set Y(clk) 1.45; set Y(cs) 1.98; set Y(hi) 2.41; set Y(top) 2.84
 # Device widths (um; gate length 0.13 um but LD for the first three delay inverters), as in the
-# schematic; sized on the C extraction for skew absorption.  A variable set before this file is
-# sourced wins (sizing experiments).
+# schematic; sized on the C extraction for skew absorption.  LD 0.30 (was 0.20): the longer CKD
+# delay keeps the evaluation window open after C_S is up, so late data still pass at the same
+# D-to-Q delay (the flat region): R+C, tt, quick sweep: absorbed skew 36.0 -> 110.5 ps, equivalent
+# delay 445.5 -> 340.3 ps, minimum D-Q 474.4 -> 428.8 ps, hold 400.2 -> 392.5 ps, same 45 sites.
+# A variable set before this file is sourced wins (sizing experiments).
 foreach {k v} [list \
-    WPI 0.64 WNI 0.42   LD 0.20 WPD 0.42 WND 0.30 WPD4 0.84 WND4 0.42 \
+    WPI 0.64 WNI 0.42   LD 0.30 WPD 0.42 WND 0.30 WPD4 0.84 WND4 0.42 \
     WA1P 1.2 WA1N 0.42 WA2P 1.2 WA2N 0.96 WA3P 0.42 WA3N 0.96   WE 0.96   WPR 0.42   WK 0.30 \
     WPS 0.84 WNS 0.42   WPX 1.2 WNX [expr {$drive == 1 ? 0.64 : 0.42}]   WPY 0.64 WNY 0.42 \
     WPO 1.12 WNO 0.96] {

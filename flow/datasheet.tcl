@@ -8,7 +8,9 @@
 #       size from <build>/<cell>.mag.
 #   tclsh flow/datasheet.tcl fig -src <figures source> -out <file.pdf>
 #       Renders a figure page (no layout picture; e.g. flow/skew_fig.tcl's comparison) in the same
-#       format: the blocks in their order, each plot drawing the curves given since the last plot.
+#       format: the blocks in their order, each plot drawing the curves given since the last plot
+#       ("plot <x label> | <y label> | <caption> | <x span> <y span>": the axes' spans in ps,
+#       default 450 300).
 #   tclsh flow/datasheet.tcl pdf -src <datasheet.txt> -picture <layout.ppm> -out <file.pdf>
 #       Renders the source on one A4 page (flow/pdf.tcl); the layout picture comes from
 #       flow/layout_picture.py (KLayout) on the cell's GDS.
@@ -267,9 +269,10 @@ proc render_fig {opt} {
             row      { dict lappend tab rows [lmap c [split $rest |] {string trim $c}] }
             curve    { lappend curves [list [lindex $rest 0] [split [lindex $rest 1] ,] [split [lindex $rest 2] ,] [lrange $rest 3 end]] }
             plot {
-                lassign [lmap x [split $rest |] {string trim $x}] xl yl2 cap
+                lassign [lmap x [split $rest |] {string trim $x}] xl yl2 cap span
                 set ph 200
-                set y [plot_draw $curves [expr {$L + 34}] [expr {$y - $ph - 4}] [expr {$R - $L - 34}] $ph $xl $yl2]
+                if {[llength $span] != 2} { set span {450 300} }
+                set y [plot_draw $curves [expr {$L + 34}] [expr {$y - $ph - 4}] [expr {$R - $L - 34}] $ph $xl $yl2 {*}$span]
                 pdf::font F1 7.5; pdf::color 0 0 0
                 foreach ln [wrap $cap 130] { pdf::text $L [expr {$y - 4}] $ln; set y [expr {$y - 9}] }
                 set y [expr {$y - 12}]; set curves {}
@@ -313,15 +316,15 @@ proc table_draw {t x y size} {
 }
 
 # t_DQ vs t_D,clk, all curves on one pair of axes; returns the y below the axis labels
-proc plot_draw {curves x0 y0 w h xl yl} {
+proc plot_draw {curves x0 y0 w h xl yl {xspan 450} {yspan 300}} {
     set xs {}; set ys {}
     foreach c $curves { foreach {a b} [lindex $c 3] { lappend xs $a; lappend ys $b } }
     set xmin [tcl::mathfunc::min {*}$xs]; set ymin [tcl::mathfunc::min {*}$ys]
     set xmin [expr {floor(($xmin - 10) / 50.0) * 50}]
-    set xmax [expr {min([tcl::mathfunc::max {*}$xs], $xmin + 450)}]
+    set xmax [expr {min([tcl::mathfunc::max {*}$xs], $xmin + $xspan)}]
     set xmax [expr {ceil($xmax / 50.0) * 50}]
     set ymin [expr {floor(($ymin - 10) / 50.0) * 50}]
-    set ymax [expr {$ymin + 300}]
+    set ymax [expr {$ymin + $yspan}]
     set sx [expr {$w / ($xmax - $xmin)}]; set sy [expr {$h / ($ymax - $ymin)}]
     pdf::color 0 0 0; pdf::width 0.6; pdf::dash 0 0
     pdf::rect $x0 $y0 $w $h

@@ -97,9 +97,9 @@ foreach r $rows {
 }
 lappend s "note All times ps. clk-Q: t_CQ plateau (data long before the clock); D-Q min and setup: the minimum of t_DQ and its t_D,clk; hold: 10% pushout; padding = hold - min t_CQ; W abs: absorbed skew (Delta(W) <= 0.2 W), Delta = Delta(W); eq.del = D-Q min + Delta - W; window: where the clock edge may fall (t_D,clk range) for W. Curves and figures: worse of D rising / D falling at each t_D,clk."
 lappend s {*}$c4
-lappend s "plot t_D,clk (ps, data before the clock > 0) | t_DQ (ps) | Fig. 19.5.4: t_DQ against t_D,clk at [dict get $opt -plot] (worse of D rising / falling); capture fails left of each curve."
+lappend s "plot t_D,clk (ps, data before the clock > 0) | t_DQ (ps) | Fig. 19.5.4: t_DQ against t_D,clk at [dict get $opt -plot] (worse of D rising / falling); capture fails left of each curve. | 700 350"
 lappend s {*}$c5
-lappend s "plot clock skew W (ps) | worst t_DQ (ps) | Fig. 19.5.5: worst t_DQ when the clock edge falls anywhere in a window W placed where it hurts least (t_DQ,min + Delta(W)), at [dict get $opt -plot]."
+lappend s "plot clock skew W (ps) | worst t_DQ (ps) | Fig. 19.5.5: worst t_DQ when the clock edge falls anywhere in a window W placed where it hurts least (t_DQ,min + Delta(W)), at [dict get $opt -plot]. | 250 300"
 file mkdir [file dirname [dict get $opt -out]]
 set f [open [dict get $opt -out] w]; puts $f [join $s \n]; close $f
 foreach r $rows {

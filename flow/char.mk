@@ -77,6 +77,7 @@ SKEW_CORNERS ?= tt ss
 SKEW_QUICK ?= 0
 SKEW_DIR ?= $(BUILD)/char_skew
 SKEW_OUT ?= $(LIB)/skew_stffse.txt
+SKEW_NOTE ?= Sensitivity: on the C-only extraction (no wire resistance) ox_stffse_1 absorbs 8.25 ps at tt and 12.5 ps at ss (lib/ox_stffse_1/figures.txt): there D falling fails first (about -292 ps at tt, S_b already discharging), cutting the flat D-rising curve off; on R+C the CKD window closes later than that. With the delay inverters at L 0.40 um (R+C, tt, quick) the absorbed skew is 0: the sizing sits near a narrow optimum.
 .PHONY: skew
 skew:
 	@set -e; subs=""; for c in $(SKEW_CELLS); do \
@@ -88,5 +89,5 @@ skew:
 	  subs="$$subs $$c/$$sub"; done; \
 	 tclsh flow/skew_fig.tcl -char $(SKEW_DIR) -cells "$$subs" -corners "$(SKEW_CORNERS)" -out $(SKEW_OUT) \
 	   -title "Skew absorption: lab $(SKEW_LAB) and the other flops" \
-	   -bench "Every cell on the same bench: METHOD.md fixture, t_DQ sweep window of tests/cases/$(SKEW_LAB)/char_sweep.txt$(if $(filter 1,$(SKEW_QUICK)), (quick steps: 4 ps)), R+C extracted netlists (kit cell: its SPICE), clock edge of each cell's lab." && \
+	   -note "$(SKEW_NOTE)" -bench "Every cell on the same bench: METHOD.md fixture, t_DQ sweep window of tests/cases/$(SKEW_LAB)/char_sweep.txt$(if $(filter 1,$(SKEW_QUICK)), (quick steps: 4 ps)), R+C extracted netlists (kit cell: its SPICE), clock edge of each cell's lab." && \
 	 tclsh flow/datasheet.tcl fig -src $(SKEW_OUT) -out $(BUILD)/skew.pdf

@@ -4,7 +4,7 @@
 # renders it to a PDF).
 #
 # usage: tclsh flow/skew_fig.tcl -char <dir> -cells {<cell>/<sub> ...} -out <file.txt>
-#                                [-corners {tt ss}] [-plot tt] [-title <text>] [-bench <text>]
+#                                [-corners {tt ss}] [-plot tt] [-title <text>] [-bench <text>] [-note <text>]
 #   <dir>/<cell>/<sub>/sweep_<corner>.txt and tdq_<corner>.txt: t_DQ sweeps (flow/char_sweep.tcl or
 #   flow/char_cell.tcl) of each cell, all on the same bench (same stimulus tables: -lab).
 # Figures by METHOD.md (flow/char_derive.tcl): the curve is the worse of D rising and D falling
@@ -17,10 +17,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here char_derive.tcl]
 proc fail {msg} { puts stderr "ERROR: skew_fig: $msg"; exit 1 }
 
-set opt [dict create -corners {tt ss} -plot tt -title "Skew absorption" -bench ""]
+set opt [dict create -corners {tt ss} -plot tt -title "Skew absorption" -bench "" -note ""]
 if {[llength $argv] % 2} { fail "options come in pairs" }
 foreach {k v} $argv {
-    if {$k ni {-char -cells -out -corners -plot -title -bench}} { fail "unknown option $k" }
+    if {$k ni {-char -cells -out -corners -plot -title -bench -note}} { fail "unknown option $k" }
     dict set opt $k $v
 }
 foreach k {-char -cells -out} { if {![dict exists $opt $k]} { fail "missing $k" } }
@@ -96,6 +96,7 @@ foreach r $rows {
     lappend s "row $cell | $c | $edge | [f1 $cq] | [f1 $dq] | [f1 $su] | [f1 $ho] | [f1 $tm] | [f1 $pad] | [f1 $W] | [f1 $D] | [f1 $eq] | [f1 [lindex $place 0]]..[f1 [lindex $place 1]]"
 }
 lappend s "note All times ps. clk-Q: t_CQ plateau (data long before the clock); D-Q min and setup: the minimum of t_DQ and its t_D,clk; hold: 10% pushout; padding = hold - min t_CQ; W abs: absorbed skew (Delta(W) <= 0.2 W), Delta = Delta(W); eq.del = D-Q min + Delta - W; window: where the clock edge may fall (t_D,clk range) for W. Curves and figures: worse of D rising / D falling at each t_D,clk."
+if {[dict get $opt -note] ne ""} { lappend s "note [dict get $opt -note]" }
 lappend s {*}$c4
 lappend s "plot t_D,clk (ps, data before the clock > 0) | t_DQ (ps) | Fig. 19.5.4: t_DQ against t_D,clk at [dict get $opt -plot] (worse of D rising / falling); capture fails left of each curve. | 700 350"
 lappend s {*}$c5

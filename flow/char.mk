@@ -38,14 +38,19 @@ char-kit:
 	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell $$k -out $(CHAR_DIR)/$$k/kit || exit 1; \
 	done
 
-# results are made when missing (make char / char-kit always re-run them)
+# results are made when missing (make char / char-kit always re-run them).  The kit's dfrbp_1 is
+# set beside a cell on the cell's own bench: a lab with its own stimulus tables (other than lab 1's)
+# gets its own copy of the kit's results, in <CHAR_DIR>/sg13g2_dfrbp_1/kit_<lab>.
+cell_lab = $(notdir $(call labdir,$(1)))
+KIT_LAB = $(if $(filter-out 1_dfftg,$(call cell_lab,$(CELL))),$(if $(wildcard tests/cases/$(call cell_lab,$(CELL))/char_sweep.txt),$(call cell_lab,$(CELL))))
+KIT_DIR = $(CHAR_DIR)/sg13g2_dfrbp_1/kit$(if $(KIT_LAB),_$(KIT_LAB))
 datasheet-src: char-need
 	@for ex in c rc; do test -s $(CHAR_DIR)/$(CELL)/$$ex/char_ss.txt || \
 	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex || exit 1; done
-	@test -s $(CHAR_DIR)/sg13g2_dfrbp_1/kit/char_ss.txt || \
-	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell sg13g2_dfrbp_1 -out $(CHAR_DIR)/sg13g2_dfrbp_1/kit
+	@test -s $(KIT_DIR)/char_ss.txt || \
+	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell sg13g2_dfrbp_1 $(if $(KIT_LAB),-lab $(KIT_LAB)) -out $(KIT_DIR)
 	@tclsh flow/datasheet.tcl src -cell $(CELL) -char $(CHAR_DIR) -build $(BUILD)/$(CELL) -out $(LIB)/$(CELL) \
-	   -lab $(call labdir,$(CELL))
+	   -lab $(call labdir,$(CELL)) -kitdir $(KIT_DIR)
 
 datasheet: char-need
 	@klayout -zz -r flow/layout_picture.py -rd gds=$(BUILD)/$(CELL)/$(CELL).gds -rd lyp=$(KIT_LYP) \
@@ -77,7 +82,7 @@ SKEW_CORNERS ?= tt ss
 SKEW_QUICK ?= 0
 SKEW_DIR ?= $(BUILD)/char_skew
 SKEW_OUT ?= $(LIB)/skew_stffse.txt
-SKEW_NOTE ?= Sensitivity: on the C-only extraction (no wire resistance) ox_stffse_1 absorbs 8.25 ps at tt and 12.5 ps at ss (lib/ox_stffse_1/figures.txt): there D falling fails first (about -292 ps at tt, S_b already discharging), cutting the flat D-rising curve off; on R+C the CKD window closes later than that. With the delay inverters at L 0.40 um (R+C, tt, quick) the absorbed skew is 0: the sizing sits near a narrow optimum.
+SKEW_NOTE ?= Sensitivity: on the C-only extraction (no wire resistance) ox_stffse_1 absorbs 8.25 ps at tt and 12.5 ps at ss, ox_stffse_2 7.0 and 14.5 ps (lib/ox_stffse_*/figures.txt): there D falling fails first (about -292 ps at tt, S_b already discharging), cutting the flat D-rising curve off; on R+C the CKD window closes later than that. With the delay inverters at L 0.40 um (R+C, tt, quick) the absorbed skew is 0: the sizing sits near a narrow optimum.
 .PHONY: skew
 skew:
 	@set -e; subs=""; for c in $(SKEW_CELLS); do \

@@ -42,16 +42,21 @@ char-kit:
 	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell $$k -out $(CHAR_DIR)/$$k/kit || exit 1; \
 	done
 
-# results are made when missing (make char / char-kit always re-run them)
+# results are made when missing (make char / char-kit always re-run them).  The kit's dfrbp_1 is
+# set beside a cell on the cell's own bench: a lab with its own stimulus tables (other than lab 1's)
+# gets its own copy of the kit's results, in <CHAR_DIR>/sg13g2_dfrbp_1/kit_<lab>.
+cell_lab = $(notdir $(call labdir,$(1)))
+KIT_LAB = $(if $(filter-out 1_dfftg,$(call cell_lab,$(CELL))),$(if $(wildcard tests/cases/$(call cell_lab,$(CELL))/char_sweep.txt),$(call cell_lab,$(CELL))))
+KIT_DIR = $(CHAR_DIR)/sg13g2_dfrbp_1/kit$(if $(KIT_LAB),_$(KIT_LAB))
 datasheet-src: char-need
 	@for ex in c rc; do test -s $(CHAR_DIR)/$(CELL)/$$ex/char_ss.txt || \
 	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex $(call CHAR_LAB,$(CELL)) || exit 1; done
 	@$(foreach p,$(DS_PEERS),$(MAKE) -s char-need CELL=$(p) && { test -s $(CHAR_DIR)/$(p)/rc/char_ss.txt || \
 	  $(CHAR_CELL) -netlist $(BUILD)/$(p)/$(p)_rc.spice -cell $(p) -out $(CHAR_DIR)/$(p)/rc $(call CHAR_LAB,$(p)); } || exit 1;) true
-	@test -s $(CHAR_DIR)/sg13g2_dfrbp_1/kit/char_ss.txt || \
-	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell sg13g2_dfrbp_1 -out $(CHAR_DIR)/sg13g2_dfrbp_1/kit
+	@test -s $(KIT_DIR)/char_ss.txt || \
+	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell sg13g2_dfrbp_1 $(if $(KIT_LAB),-lab $(KIT_LAB)) -out $(KIT_DIR)
 	@tclsh flow/datasheet.tcl src -cell $(CELL) -char $(CHAR_DIR) -build $(BUILD)/$(CELL) -out $(LIB)/$(CELL) \
-	   -lab $(call labdir,$(CELL))
+	   -lab $(call labdir,$(CELL)) -kitdir $(KIT_DIR)
 
 datasheet: char-need
 	@klayout -zz -r flow/layout_picture.py -rd gds=$(BUILD)/$(CELL)/$(CELL).gds -rd lyp=$(KIT_LYP) \
@@ -71,3 +76,29 @@ bench:: tools
 	 echo "$$cpu" | awk -v s=$$s -v e=$$e -v l0=$$l0 -v l1=$$l1 -v j=$(CHAR_J) -v n=$(NPROC) '{ \
 	   split($$1, u, /[ms]/); split($$2, y, /[ms]/); c = u[1]*60 + u[2] + y[1]*60 + y[2]; \
 	   printf "BENCH char $(BENCH_CELL) tt+ss: %.1f s wall, %.0f CPU s, %d processes (%d cores, load average %s -> %s); target < 120 s on 8 quiet cores\n", e-s, c, j, n, l0, l1 }'
+
+# Skew-absorption comparison (flow/skew_fig.tcl; the paper's Figs. 19.5.4-19.5.6 for our cells):
+#   make skew    t_DQ sweeps at SKEW_CORNERS of SKEW_CELLS (R+C extracted; kit cells from the kit's
+#                SPICE), all on lab SKEW_LAB's stimulus tables, where not yet run (SKEW_DIR), then
+#                $(SKEW_OUT) (committed source: table and plot data) and build/skew.pdf
+# SKEW_QUICK=1 uses the -quick sweep (4 ps steps).
+SKEW_LAB ?= 4_stffse
+SKEW_CELLS ?= ox_stffse_1 ox_stffse_2 ox_dfftg_1 ox_sdff_1 sg13g2_dfrbp_1
+SKEW_CORNERS ?= tt ss
+SKEW_QUICK ?= 0
+SKEW_DIR ?= $(BUILD)/char_skew
+SKEW_OUT ?= $(LIB)/skew_stffse.txt
+SKEW_NOTE ?= Sensitivity: on the C-only extraction (no wire resistance) ox_stffse_1 absorbs 8.25 ps at tt and 12.5 ps at ss, ox_stffse_2 7.0 and 14.5 ps (lib/ox_stffse_*/figures.txt): there D falling fails first (about -292 ps at tt, S_b already discharging), cutting the flat D-rising curve off; on R+C the CKD window closes later than that. With the delay inverters at L 0.40 um (R+C, tt, quick) the absorbed skew is 0: the sizing sits near a narrow optimum.
+.PHONY: skew
+skew:
+	@set -e; subs=""; for c in $(SKEW_CELLS); do \
+	  case $$c in sg13g2_*) net=$(KIT_SPICE); sub=kit;; \
+	    *) net=$(BUILD)/$$c/$${c}_rc.spice; sub=rc; test -s $$net || $(MAKE) -s char-need CELL=$$c;; esac; \
+	  for k in $(SKEW_CORNERS); do test -s $(SKEW_DIR)/$$c/$$sub/tdq_$$k.txt || \
+	    tclsh flow/char_sweep.tcl -netlist $$net -cell $$c -corner $$k -out $(SKEW_DIR)/$$c/$$sub -lab $(SKEW_LAB) \
+	      -quick $(SKEW_QUICK) -j $(CHAR_J) | grep -E '^RESULT (clk_q|dq_min|absorbed)'; done; \
+	  subs="$$subs $$c/$$sub"; done; \
+	 tclsh flow/skew_fig.tcl -char $(SKEW_DIR) -cells "$$subs" -corners "$(SKEW_CORNERS)" -out $(SKEW_OUT) \
+	   -title "Skew absorption: lab $(SKEW_LAB) and the other flops" \
+	   -note "$(SKEW_NOTE)" -bench "Every cell on the same bench: METHOD.md fixture, t_DQ sweep window of tests/cases/$(SKEW_LAB)/char_sweep.txt$(if $(filter 1,$(SKEW_QUICK)), (quick steps: 4 ps)), R+C extracted netlists (kit cell: its SPICE), clock edge of each cell's lab." && \
+	 tclsh flow/datasheet.tcl fig -src $(SKEW_OUT) -out $(BUILD)/skew.pdf

@@ -32,4 +32,4 @@ set lab(marks)     {DRC 20 LVS 20 function 20 timing 30 area 10}
 set lab(peers)     {ox_dfftg_1}
 # extra lines under the datasheet's figures
 set lab(notes)     {{Evaluation window: the cell's own CK-to-CKD delay (two inverters) is 126 / 202 / 79 ps at tt / ss / ff (C extraction); with an ideal CKD the dynamic node x fails to fall at CK-to-CKD <= 47 / 69 / 29 ps (flow/bench_window.tcl): margin 78 / 132 / 49 ps. The fall hold time is of the order of this delay.}}
-set lab(paper)     {name {paper SDFF*} note {Nedovic et al., ISSCC 2002 19.5, Klass's SDFF in 0.11 um CMOS, measured} setup_ps -30 hold_ps 82 clk_q_ps 105 dq_min_ps 99 sampling_window_ps 42 min_padding_ps 14 absorbed_skew_ps 30 eq_delay_ps 75 power_fixed_257_uW 20.2 edp_257_e24Js 62.4 cap_d_inv 3.7 cap_clk_inv 8.4 size_um2 57.6}
+set lab(paper)     {label {paper SDFF*} what SDFF note {Nedovic et al., ISSCC 2002 19.5, Klass's SDFF in 0.11 um CMOS, measured} setup_ps -30 hold_ps 82 clk_q_ps 105 dq_min_ps 99 sampling_window_ps 42 min_padding_ps 14 absorbed_skew_ps 30 eq_delay_ps 75 power_fixed_257_uW 20.2 edp_257_e24Js 62.4 cap_d_inv 3.7 cap_clk_inv 8.4 size 57.6}

@@ -100,10 +100,8 @@ clock may fall, with t_DQ against t_D,clk and the worst t_DQ against clock skew.
 |---|---|---|
 | ox_dfftg_1, ox_dfftg_2 | 1 | transmission-gate master-slave D flip-flop, x1 (21 sites) and x2 (23 sites), rising edge |
 | ox_sdff_1 | 2 | semi-dynamic flip-flop with conditional shutoff and keeper (26 sites), rising edge |
-| ox_saff_1 | 3 | improved sense-amplifier flip-flop, Q and Q_N (39 sites), rising edge |
 | ox_stffse_1, ox_stffse_2 | 4 | single-ended skew-tolerant flip-flop, Q and Q_N (45 / 49 sites), falling edge |
 | ox_sync2_1, ox_sync2_2 | 6 | two-flop synchroniser from the lab-1 flops (subcells), latency 2 |
-| ox_sync3_1, ox_sync3_2 | 6 | three-flop synchroniser from the lab-1 flops, latency 3 |
 
 Every cell: Magic DRC 0, kit DRC 0, kit LVS pass, netgen match, post-extraction function at tt and
 ss (C and R+C), abutment rows clean (the suite checks each again from scratch). See `lib/<cell>/signoff.txt` for the numbers.

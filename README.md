@@ -42,7 +42,7 @@ Every cell gets all views. A falling-edge cell (lab(edge) fall, the STFF-SE) is 
 clock pin driven by the complement of the bench clock and written as clocked_on "!CLK", falling_edge
 arcs, setup_falling/hold_falling, negedge in Verilog. A cell with Q_N gets the pin (function IQN) and
 its own clk->Q_N tables, measured with the swept load on Q_N and Q at 0.0234 pF (and the reverse for Q).
-The synchronisers (latency 2 or 3: lab(latency)) are chains of ff groups in Liberty (dont_use,
+The synchronisers (latency 2) are chains of ff groups in Liberty (dont_use,
 so synthesis never takes one for a plain flip-flop) and of registers in Verilog; their setup and hold
 are the first stage's capture limits (its pushout is absorbed by the clock period). The semi-dynamic
 flop stops capturing on slow clock edges: its tables end at its last working clock slew (CLK
@@ -88,6 +88,21 @@ and the area, and writes one line per item, `PASS|FAIL <measured> | band: <band>
 (empty folder, syntax error, endless loop, wrong cell name, no pins, not a layout) gives a reason
 line and a score, never a crash; the same input gives the same grade.txt.
 
+## Characterisation and skew absorption (flow/char.mk)
+
+```
+make char CELL=<cell>            # t_DQ sweep, power, input load, patterns at tt and ss (C and R+C)
+make datasheet-src CELL=<cell>   # lib/<cell>/datasheet.txt + figures.txt (kit dfrbp_1 beside)
+make skew [SKEW_QUICK=1]         # lib/skew_stffse.txt + build/skew.pdf: the paper's Figs. 19.5.4-19.5.6
+```
+
+The benches take each cell's active clock edge from its lab (`lab(edge)`; a falling-edge cell gets
+the ideal clock mirrored, so every bench times the same for both kinds) and the stimulus tables of
+its lab (`tests/cases/<lab>/char_*.txt`, else lab 1's). `make skew` sweeps the lab-4 flops, ox_dfftg_1,
+ox_sdff_1 and the kit's sg13g2_dfrbp_1 on one bench (lab 4's window) and tabulates clk-Q, D-Q,
+setup, hold, minimum padding, absorbed skew (Delta(W) <= 0.2 W), equivalent delay and where the
+clock may fall, with t_DQ against t_D,clk and the worst t_DQ against clock skew.
+
 ## Tree
 
 | path | what |
@@ -101,12 +116,15 @@ line and a score, never a crash; the same input gives the same grade.txt.
 
 ## Cells
 
-| cell | lab | status |
+| cell | lab | what |
 |---|---|---|
-| ox_dfftg_1 | 1, TG master-slave DFF x1 | kit DRC 0, kit LVS pass, netgen match, post-extraction function tt/ss, abutment clean |
-| ox_dfftg_2 | 1, TG master-slave DFF x2 | same |
+| ox_dfftg_1, ox_dfftg_2 | 1 | transmission-gate master-slave D flip-flop, x1 (21 sites) and x2 (23 sites), rising edge |
+| ox_sdff_1 | 2 | semi-dynamic flip-flop with conditional shutoff and keeper (26 sites), rising edge |
+| ox_stffse_1, ox_stffse_2 | 4 | single-ended skew-tolerant flip-flop, Q and Q_N (45 / 49 sites), falling edge |
+| ox_sync2_1, ox_sync2_2 | 6 | two-flop synchroniser from the lab-1 flops (subcells), latency 2 |
 
-See `lib/<cell>/signoff.txt` for the numbers.
+Every cell: Magic DRC 0, kit DRC 0, kit LVS pass, netgen match, post-extraction function at tt and
+ss (C and R+C), abutment rows clean (the suite checks each again from scratch). See `lib/<cell>/signoff.txt` for the numbers.
 
 ## Layout style (flow/template.tcl)
 

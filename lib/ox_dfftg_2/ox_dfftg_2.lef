@@ -119,6 +119,29 @@ MACRO ox_dfftg_2
         RECT 0.535 1.300 6.865 1.520 ;
         RECT 4.055 0.580 5.605 0.800 ;
         RECT 7.055 0.580 10.465 0.800 ;
+      LAYER Via1 ;
+        RECT 3.200 2.880 3.400 3.080 ;
+        RECT 1.840 2.270 2.040 2.470 ;
+        RECT 0.160 1.790 0.360 1.990 ;
+        RECT 0.580 1.310 0.780 1.510 ;
+        RECT 1.840 1.310 2.040 1.510 ;
+        RECT 2.780 1.790 2.980 1.990 ;
+        RECT 2.780 1.310 2.980 1.510 ;
+        RECT 4.940 2.880 5.140 3.080 ;
+        RECT 6.200 2.880 6.400 3.080 ;
+        RECT 3.620 2.270 3.820 2.470 ;
+        RECT 3.620 1.790 3.820 1.990 ;
+        RECT 5.780 2.270 5.980 2.470 ;
+        RECT 5.780 1.790 5.980 1.990 ;
+        RECT 4.100 0.590 4.300 0.790 ;
+        RECT 5.360 0.590 5.560 0.790 ;
+        RECT 7.940 2.880 8.140 3.080 ;
+        RECT 6.620 1.790 6.820 1.990 ;
+        RECT 8.960 2.880 9.160 3.080 ;
+        RECT 6.620 1.310 6.820 1.510 ;
+        RECT 7.100 0.590 7.300 0.790 ;
+        RECT 9.800 2.880 10.000 3.080 ;
+        RECT 10.220 0.590 10.420 0.790 ;
   END
 END ox_dfftg_2
 END LIBRARY

@@ -25,8 +25,14 @@ MACRO ox_sdff_1
     PORT
       LAYER Metal1 ;
         RECT 7.480 0.550 7.640 1.500 ;
-        RECT 7.480 1.500 7.640 1.930 ;
+        RECT 2.210 1.930 2.510 2.230 ;
         RECT 7.410 1.930 7.710 2.230 ;
+        RECT 7.480 1.500 7.640 1.930 ;
+        RECT 11.335 1.935 11.545 2.225 ;
+        RECT 11.360 1.700 11.520 1.935 ;
+        RECT 11.290 1.400 11.590 1.700 ;
+      LAYER Metal2 ;
+        RECT 2.215 1.970 11.585 2.190 ;
     END
   END CLK
   PIN Q
@@ -37,10 +43,15 @@ MACRO ox_sdff_1
     PORT
       LAYER Metal1 ;
         RECT 10.100 0.760 10.260 0.940 ;
+        RECT 8.815 2.835 9.025 3.125 ;
+        RECT 8.840 2.520 9.000 2.835 ;
+        RECT 10.100 3.125 10.260 3.210 ;
+        RECT 10.075 2.835 10.285 3.125 ;
+        RECT 8.770 2.220 9.070 2.520 ;
         RECT 10.100 0.940 10.260 2.835 ;
         RECT 10.100 0.550 10.260 0.760 ;
-        RECT 10.075 2.835 10.285 3.125 ;
-        RECT 10.100 3.125 10.260 3.210 ;
+      LAYER Metal2 ;
+        RECT 8.775 2.870 10.325 3.090 ;
     END
   END Q
   PIN VSS
@@ -82,7 +93,6 @@ MACRO ox_sdff_1
         RECT 4.020 2.680 4.180 2.835 ;
         RECT 5.700 3.125 5.860 3.280 ;
         RECT 5.675 2.835 5.885 3.125 ;
-        RECT 2.210 1.930 2.510 2.230 ;
         RECT 3.530 2.220 3.830 2.520 ;
         RECT 1.440 0.835 1.600 1.700 ;
         RECT 1.835 1.505 2.045 1.795 ;
@@ -102,25 +112,38 @@ MACRO ox_sdff_1
         RECT 6.195 0.545 6.405 0.835 ;
         RECT 7.900 0.560 8.060 2.835 ;
         RECT 8.420 0.835 8.580 3.280 ;
-        RECT 8.815 2.835 9.025 3.125 ;
-        RECT 8.840 2.520 9.000 2.835 ;
-        RECT 8.770 2.220 9.070 2.520 ;
         RECT 9.680 0.835 9.840 1.700 ;
-        RECT 11.335 1.935 11.545 2.225 ;
         RECT 10.450 1.500 10.750 1.800 ;
-        RECT 11.360 1.700 11.520 1.935 ;
-        RECT 11.290 1.400 11.590 1.700 ;
         RECT 8.395 0.545 8.605 0.835 ;
         RECT 9.655 0.545 9.865 0.835 ;
       LAYER Metal2 ;
         RECT 3.535 2.870 5.925 3.090 ;
         RECT 6.575 2.870 8.125 3.090 ;
-        RECT 8.775 2.870 10.325 3.090 ;
-        RECT 2.215 1.970 11.585 2.190 ;
         RECT 0.535 1.540 10.745 1.760 ;
         RECT 0.115 0.580 1.665 0.800 ;
         RECT 4.375 0.580 6.445 0.800 ;
         RECT 8.355 0.580 9.905 0.800 ;
+      LAYER Via1 ;
+        RECT 3.580 2.880 3.780 3.080 ;
+        RECT 4.000 2.880 4.200 3.080 ;
+        RECT 5.680 2.880 5.880 3.080 ;
+        RECT 2.260 1.980 2.460 2.180 ;
+        RECT 0.580 1.550 0.780 1.750 ;
+        RECT 1.840 1.550 2.040 1.750 ;
+        RECT 0.160 0.590 0.360 0.790 ;
+        RECT 1.420 0.590 1.620 0.790 ;
+        RECT 5.260 1.550 5.460 1.750 ;
+        RECT 4.420 0.590 4.620 0.790 ;
+        RECT 6.620 2.880 6.820 3.080 ;
+        RECT 7.880 2.880 8.080 3.080 ;
+        RECT 7.460 1.980 7.660 2.180 ;
+        RECT 6.200 0.590 6.400 0.790 ;
+        RECT 8.820 2.880 9.020 3.080 ;
+        RECT 10.080 2.880 10.280 3.080 ;
+        RECT 11.340 1.980 11.540 2.180 ;
+        RECT 10.500 1.550 10.700 1.750 ;
+        RECT 8.400 0.590 8.600 0.790 ;
+        RECT 9.660 0.590 9.860 0.790 ;
   END
 END ox_sdff_1
 END LIBRARY

@@ -8,6 +8,9 @@
 #                                (the committed source and figures table)
 #   make datasheet CELL=<cell>   build/<cell>/datasheet.pdf from the committed lib/<cell>/datasheet.txt
 #                                and a KLayout picture of build/<cell>/<cell>.gds
+#   make meta CELL=<cell> [META_CORNERS="tt ss"] [META_J=2]   metastability bench (flow/bench_meta.tcl)
+#                                on the R+C netlist, timing the lab's probe net (lab(probe): a
+#                                synchroniser's first stage) or Q -> build/char/<cell>/meta/meta_<corner>.txt
 #   make bench [CELL=<cell>]     wall time of the full datasheet characterisation of one cell (R+C
 #                                netlist) at tt and ss on all cores; target under 120 s on 8 cores
 # CHAR_CORNERS (default "tt ss"; ff works too), CHAR_J (processes, default: all cores).
@@ -20,7 +23,10 @@ CHAR_KIT_CELLS ?= sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 BENCH_CELL = $(or $(CELL),ox_dfftg_1)
 CHAR_CELL = tclsh flow/char_cell.tcl -corners "$(CHAR_CORNERS)" -j $(CHAR_J)
 
-.PHONY: char char-kit datasheet datasheet-src char-need
+.PHONY: char char-kit datasheet datasheet-src char-need meta
+META_CORNERS ?= tt ss
+META_J ?= 2
+cell_q = $(shell tclsh flow/views_cells.tcl $(1) $(CELL))
 
 # the extracted netlists (and layout) of one cell, made when missing
 char-need:
@@ -30,8 +36,20 @@ char-need:
 
 char: char-need
 	@for ex in c rc; do \
-	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex || exit 1; \
+	  $(CHAR_CELL) -latency $(call cell_q,latency) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex || exit 1; \
 	done
+	@$(if $(call cell_q,probe),$(MAKE) -s char-stage1 CELL=$(CELL),true)
+
+# a cell with a probe net (a synchroniser): the t_DQ sweep timing the first stage's output
+char-stage1: char-need
+	@set -o pipefail; for c in $(CHAR_CORNERS); do \
+	  tclsh flow/char_sweep.tcl -netlist $(BUILD)/$(CELL)/$(CELL)_rc.spice -cell $(CELL) -corner $$c -j $(CHAR_J) \
+	    -probe $(call cell_q,probe) -out $(CHAR_DIR)/$(CELL)/rc_stage1 | grep -E '^RESULT (clk_q|setup10|hold)_ps' || exit 1; \
+	done
+
+meta: char-need
+	@tclsh flow/bench_meta.tcl -netlist $(BUILD)/$(CELL)/$(CELL)_rc.spice -cell $(CELL) -corners "$(META_CORNERS)" \
+	   -j $(META_J) $(if $(call cell_q,probe),-probe $(call cell_q,probe)) -out $(CHAR_DIR)/$(CELL)/meta
 
 char-kit:
 	@for k in $(CHAR_KIT_CELLS); do \

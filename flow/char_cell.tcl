@@ -1,7 +1,9 @@
 # flow/char_cell.tcl -- full datasheet characterisation of one netlist at one or more corners.
 #
 # usage: tclsh flow/char_cell.tcl -netlist <spice> -cell <cell> -out <dir> [-corners "tt ss"]
-#                                 [-j <processes>] [-quick 0|1] [-lab 1_dfftg]
+#                                 [-j <processes>] [-quick 0|1] [-lab 1_dfftg] [-latency <edges>]
+# -latency L > 1 (a synchroniser): the sweep times Q from the L-th edge (flow/char_sweep.tcl); the
+# pattern-spread bench (latency-1 timing) is then not run (its figures are "-").
 # The netlist may be the kit's sg13g2_stdcell.spice (then <cell> is a kit cell, e.g.
 # sg13g2_dfrbp_1, and its own Liberty is set beside the bench's figures).
 # Per corner, in parallel on all cores: the t_DQ sweep (flow/char_sweep.tcl, one child process per
@@ -15,9 +17,9 @@ source [file join $here char_cap.tcl]
 source [file join $here char_kit.tcl]
 
 proc fail {msg} { puts stderr "ERROR: char_cell: $msg"; exit 1 }
-array set opt {-corners {tt ss} -j 0 -quick 0 -lab 1_dfftg}
+array set opt {-corners {tt ss} -j 0 -quick 0 -lab 1_dfftg -latency 1}
 foreach {k v} $argv {
-    if {$k ni {-netlist -cell -out -corners -j -quick -lab}} { fail "unknown option $k" }
+    if {$k ni {-netlist -cell -out -corners -j -quick -lab -latency}} { fail "unknown option $k" }
     set opt($k) $v
 }
 foreach k {-netlist -cell -out} { if {![info exists opt($k)]} { fail "missing $k" } }
@@ -28,7 +30,7 @@ proc elapsed {} { format %.1f [expr {([clock milliseconds] - $::T0)/1000.0}] }
 
 # ---- contexts (FO4 slew per corner)
 if {[catch {
-    foreach c $opt(-corners) { set ctx($c) [char::context $opt(-netlist) $opt(-cell) $c $out $opt(-lab)] }
+    foreach c $opt(-corners) { set ctx($c) [char::context $opt(-netlist) $opt(-cell) $c $out $opt(-lab) [dict create latency $opt(-latency)]] }
 } msg]} { fail $msg }
 
 # ---- sweeps: one child per corner, progress relayed
@@ -49,7 +51,7 @@ proc kid_read {ch c} {
 }
 foreach c $opt(-corners) {
     set cmd [list [info nameofexecutable] [file join $here char_sweep.tcl] -netlist $opt(-netlist) -cell $opt(-cell) \
-                 -corner $c -out $out -quick $opt(-quick) -j $opt(-j) -lab $opt(-lab)]
+                 -corner $c -out $out -quick $opt(-quick) -j $opt(-j) -lab $opt(-lab) -latency $opt(-latency)]
     set ch [open "|$cmd 2>@1" r]
     fconfigure $ch -blocking 0 -buffering line
     set kidout($c) ""
@@ -74,7 +76,7 @@ foreach c $opt(-corners) {
     foreach line [split $kidout($c) \n] {
         if {[regexp {^RESULT (\S+) (.*)$} $line -> k v]} { dict set F($c) $k $v }
     }
-    lappend jobs {*}[spread::deck $ctx($c) [dict get $F($c) opt_off_r_ps] [dict get $F($c) opt_off_f_ps]]
+    if {$opt(-latency) == 1} { lappend jobs {*}[spread::deck $ctx($c) [dict get $F($c) opt_off_r_ps] [dict get $F($c) opt_off_f_ps]] }
 }
 if {[catch {set sp [char::run_jobs $jobs $opt(-j) $out]} msg]} { fail $msg }
 
@@ -82,10 +84,11 @@ foreach c $opt(-corners) {
     if {[catch {
         set R $F($c)
         set R [dict merge $R [power::parse $ctx($c) $pc] [cap::parse $ctx($c) $pc]]
-        set s [spread::parse $ctx($c) $sp]
+        set s [expr {$opt(-latency) == 1 ? [spread::parse $ctx($c) $sp] : {spread_ps - spread_r_ps - spread_f_ps -}}]
         dict set R spread_ps [dict get $s spread_ps]
         dict set R spread_r_ps [dict get $s spread_r_ps]
         dict set R spread_f_ps [dict get $s spread_f_ps]
+        dict set R latency $opt(-latency)
         # EDP = energy per cycle (fixed 25 % pattern, 257 MHz) x minimum D-Q delay, in 1e-24 J s
         dict set R edp_257_e24Js [expr {[dict get $R energy_fixed_257_fJ] * [dict get $R dq_min_ps] / 1000.0}]
         dict set R load_fF [expr {[char::tget [dict get $ctx($c) load] load_count] * [dict get $R cap_inv1_fF]}]

@@ -122,11 +122,18 @@ proc char::fo4_slew {ctx} {
 #   netlist/cell/corner/dir, lib vdd temp, kit paths, load table, dutinc (file to include or ""
 #   for kit cells), ports, conn (DUT node list), pins, slew (FO4 20-80%), ramp (ideal 0-100% time).
 # Pins: D CLK Q VDD VSS required; RESET_B tied to the DUT's VDD; Q_N loaded like Q.
-proc char::context {netlist cell corner dir {lab 1_dfftg}} {
+# opts (dict, all optional): latency <clock edges from D to Q, default 1>;
+#   probe <internal net>: that net of the DUT (e.g. a synchroniser's first-stage output) is made a
+#   port and wired to node "probe" (no load); the sweep then times it instead of Q.
+proc char::context {netlist cell corner dir {lab 1_dfftg} {opts {}}} {
     set kit [char::kit]
     set dir [file normalize $dir]
     file mkdir $dir
     set ctx [dict merge [char::corner $corner] [dict create netlist $netlist cell $cell corner $corner dir $dir kit $kit]]
+    dict set ctx latency [expr {[dict exists $opts latency] ? [dict get $opts latency] : 1}]
+    dict set ctx probe [expr {[dict exists $opts probe] ? [dict get $opts probe] : ""}]
+    set expose [expr {[dict get $ctx probe] eq "" ? {} : [list [dict get $ctx probe]]}]
+    if {![string is integer -strict [dict get $ctx latency]] || [dict get $ctx latency] < 1} { error "latency must be a whole number >= 1" }
     set cases [file join $char::root tests cases $lab]
     dict set ctx cases $cases
     dict set ctx load [char::table [file join $cases char_load.txt]]
@@ -141,9 +148,9 @@ proc char::context {netlist cell corner dir {lab 1_dfftg}} {
         dict set ctx kitcell 1
     } else {
         # written aside and renamed (atomic): a parallel bench may be reading the current copy
-        set dst [file join $dir dut_$cell.spice]
+        set dst [file join $dir dut_$cell[expr {[llength $expose] ? "_probe" : ""}].spice]
         set tmp $dst.[pid]
-        set ports [ox_spice_prep $netlist $cell $tmp]
+        set ports [ox_spice_prep $netlist $cell $tmp $expose]
         set same 0
         if {[file isfile $dst]} {
             set f [open $dst]; set a [read $f]; close $f
@@ -158,6 +165,10 @@ proc char::context {netlist cell corner dir {lab 1_dfftg}} {
     set ld [dict get $ctx load]
     foreach p [char::tget $ld tie_high] { if {[lsearch -nocase $ports $p] >= 0} { dict set map [string toupper $p] vdd_dut } }
     foreach p [char::tget $ld load_also] { if {[lsearch -nocase $ports $p] >= 0} { dict set map [string toupper $p] [string tolower $p] } }
+    if {[llength $expose]} {
+        if {[dict get $ctx kitcell]} { error "probe: only on an extracted netlist, not on a kit cell" }
+        dict set map [string toupper [dict get $ctx probe]] probe
+    }
     dict set ctx ports $ports
     dict set ctx conn [ox_dut_conn $ports $cell $map]
     dict set ctx pins [dict keys $map]

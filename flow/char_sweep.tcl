@@ -2,6 +2,9 @@
 #
 # usage: tclsh flow/char_sweep.tcl -netlist <spice> -cell <cell> -corner tt|ss|ff -out <dir>
 #                                  [-quick 1] [-j <processes>] [-lab 1_dfftg]
+#                                  [-latency <edges>] [-probe <internal net>]
+# -latency L (a synchroniser): Q is timed from the L-th edge after the capturing one (see judge).
+# -probe <net>: time that internal net of the DUT instead of Q (a synchroniser's first stage).
 # Prints "RESULT <name> <value>" lines (times in ps) and writes them to <dir>/sweep_<corner>.txt,
 # the curves to <dir>/tdq_<corner>.txt ("r|f x t_DQ t_CQ" per captured point, x = t_D,clk).
 # Errors: one line "ERROR: char_sweep: <reason>", exit 1.
@@ -43,10 +46,22 @@ proc sweep::setup {ctx quick} {
     set vdd [dict get $ctx vdd]; set r [dict get $ctx ramp]
     set e1 [expr {[dict get $p t_edge1]*1e-12}]; set e2 [expr {[dict get $p t_edge2]*1e-12}]
     set hi [expr {[dict get $p clk_high]*1e-12}]
-    set tstop [expr {$e2 + [dict get $p t_after]*1e-12}]
+    # latency L > 1 (a synchroniser): L-1 more rising edges, one period (e2 - e1) apart, after
+    # the measured edge 2; Q is timed from the last one (the data was captured at edge 2)
+    set L [dict get $ctx latency]
+    set per [expr {$e2 - $e1}]
+    set el [expr {$e2 + ($L - 1)*$per}]
+    dict set p t_last [expr {$el*1e12}]
+    set tstop [expr {$el + [dict get $p t_after]*1e-12}]
     dict set p tstop $tstop
     set F char::fmt
-    set clk "PWL(0 0 [$F $e1] 0 [$F [expr {$e1+$r}]] $vdd [$F [expr {$e1+$hi}]] $vdd [$F [expr {$e1+$hi+$r}]] 0 [$F $e2] 0 [$F [expr {$e2+$r}]] $vdd)"
+    set clk "PWL(0 0 [$F $e1] 0 [$F [expr {$e1+$r}]] $vdd [$F [expr {$e1+$hi}]] $vdd [$F [expr {$e1+$hi+$r}]] 0"
+    for {set k 0} {$k < $L} {incr k} {
+        set e [expr {$e2 + $k*$per}]
+        append clk " [$F $e] 0 [$F [expr {$e+$r}]] $vdd"
+        if {$k < $L - 1} { append clk " [$F [expr {$e+$hi}]] $vdd [$F [expr {$e+$hi+$r}]] 0" }
+    }
+    append clk ")"
     set d "PWL(0 {d0} {tdd} {d0} {tdd+tr} {d1} {tdb} {d1} {tdb+tr} {d0})"
     set deck [char::header $ctx "t_DQ sweep fixture: [dict get $ctx cell] at [dict get $ctx corner]"]
     lappend deck ".param d0=0 d1=$vdd tdd=[$F [expr {$e2 - 300e-12}]] tdb=[$F [expr {$tstop + 1e-9}]] tr=[$F $r]"
@@ -70,12 +85,15 @@ proc sweep::control {ctx p pt} {
     set l {}
     lappend l "alterparam d0=$d0" "alterparam d1=$d1" "alterparam tdd=[$F $tdd]" "alterparam tdb=[$F $tdb]" "reset"
     lappend l "tran [dict get $p tstep]p [$F $tstop]"
-    foreach v {tc td tb tq qe c1 c2 d1 d2} { lappend l "let $v=-1" }
+    foreach v {tc td tb tq qe c1 c2 d1 d2 tl} { lappend l "let $v=-1" }
     lappend l "meas tran tc when v(clk_dut)=$vh rise=2"
     lappend l "meas tran td when v(d_dut)=$vh cross=1"
     if {$mode eq "h"} { lappend l "meas tran tb when v(d_dut)=$vh cross=2" }
-    lappend l "meas tran tq when v(q)=$vh $edge=last"
-    lappend l "meas tran qe find v(q) at=[$F [expr {$tstop - 1e-12}]]"
+    # the output timed: Q, or the probed internal net; from the last clock edge (latency)
+    set out [expr {[dict get $ctx probe] eq "" ? "q" : "probe"}]
+    lappend l "meas tran tl when v(clk_dut)=$vh rise=[expr {1 + [dict get $ctx latency]}]"
+    lappend l "meas tran tq when v($out)=$vh $edge=last"
+    lappend l "meas tran qe find v($out) at=[$F [expr {$tstop - 1e-12}]]"
     # 20-80 % slews at the DUT's pins (CLK edge 2, the D edge), for the kit-Liberty index
     set lo [expr {0.2*$vdd}]; set hi [expr {0.8*$vdd}]
     lappend l "meas tran c1 when v(clk_dut)=$lo rise=2" "meas tran c2 when v(clk_dut)=$hi rise=2"
@@ -84,7 +102,7 @@ proc sweep::control {ctx p pt} {
     } else {
         lappend l "meas tran d1 when v(d_dut)=$hi fall=1" "meas tran d2 when v(d_dut)=$lo fall=1"
     }
-    lappend l "echo PT $id \$&tc \$&td \$&tb \$&tq \$&qe \$&c1 \$&c2 \$&d1 \$&d2"
+    lappend l "echo PT $id \$&tc \$&td \$&tb \$&tq \$&qe \$&c1 \$&c2 \$&d1 \$&d2 \$&tl"
     lappend l "destroy all"
     return $l
 }
@@ -111,8 +129,8 @@ proc sweep::run {ctx p pts nproc tag progress} {
     set res [dict create]
     dict for {name txt} $out {
         foreach line [split $txt \n] {
-            if {[regexp {^PT (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $line -> id tc td tb tq qe c1 c2 d1 d2]} {
-                dict set res $id [list $tc $td $tb $tq $qe $c1 $c2 $d1 $d2]
+            if {[regexp {^PT (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $line -> id tc td tb tq qe c1 c2 d1 d2 tl]} {
+                dict set res $id [list $tc $td $tb $tq $qe $c1 $c2 $d1 $d2 $tl]
             }
         }
     }
@@ -127,19 +145,21 @@ proc sweep::run {ctx p pts nproc tag progress} {
 }
 
 # One point's figures from its measurements: dict ok x tdq tcq (ps) hb (measured D-back - CLK).
+# t_CQ is from the last clock edge (edge 2 unless latency > 1); t_DQ = t_D,clk + t_CQ, i.e. the
+# D-to-Q delay less the latency's whole clock periods (the same as t(Q) - t(D) for a flop).
 proc sweep::judge {ctx pt m} {
     lassign $pt id dir mode off hb
-    lassign $m tc td tb tq qe c1 c2 d1 d2
+    lassign $m tc td tb tq qe c1 c2 d1 d2 tl
     set vdd [dict get $ctx vdd]
     set good [expr {$dir eq "r" ? $qe > 0.8*$vdd : $qe < 0.2*$vdd}]
-    set ok [expr {$good && $tc > 0 && $td > 0 && $tq > $tc && $tq > $td}]
+    set ok [expr {$good && $tc > 0 && $td > 0 && $tl > 0 && $tq > $tl && $tq > $td}]
     set r [dict create ok $ok x "" tdq "" tcq "" hb "" sclk "" sd ""]
     if {$c1 > 0 && $c2 > 0} { dict set r sclk [expr {($c2 - $c1)*1e12}] }
     if {$d1 > 0 && $d2 > 0} { dict set r sd [expr {($d2 - $d1)*1e12}] }
     if {$tc > 0 && $td > 0} { dict set r x [expr {($tc - $td)*1e12}] }
     if {$ok} {
-        dict set r tdq [expr {($tq - $td)*1e12}]
-        dict set r tcq [expr {($tq - $tc)*1e12}]
+        dict set r tcq [expr {($tq - $tl)*1e12}]
+        dict set r tdq [expr {($tq - $tl + $tc - $td)*1e12}]
     }
     if {$mode eq "h" && $tb > 0 && $tc > 0} { dict set r hb [expr {($tb - $tc)*1e12}] }
     return $r
@@ -326,17 +346,18 @@ proc sweep::write {ctx s} {
 # ---- command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     proc fail {msg} { puts stderr "ERROR: char_sweep: $msg"; exit 1 }
-    array set opt {-quick 0 -j 0 -lab 1_dfftg}
+    array set opt {-quick 0 -j 0 -lab 1_dfftg -latency 1 -probe ""}
     if {[llength $argv] % 2} { fail "usage: tclsh flow/char_sweep.tcl -netlist <spice> -cell <cell> -corner tt|ss|ff -out <dir> \[-quick 1\] \[-j N\]" }
     foreach {k v} $argv {
-        if {$k ni {-netlist -cell -corner -out -quick -j -lab}} { fail "unknown option $k" }
+        if {$k ni {-netlist -cell -corner -out -quick -j -lab -latency -probe}} { fail "unknown option $k" }
         set opt($k) $v
     }
     foreach k {-netlist -cell -corner -out} { if {![info exists opt($k)]} { fail "missing $k" } }
     if {$opt(-j) <= 0} { set opt(-j) [sweep::nproc] }
     set t0 [clock milliseconds]
     if {[catch {
-        set ctx [char::context $opt(-netlist) $opt(-cell) $opt(-corner) $opt(-out) $opt(-lab)]
+        set ctx [char::context $opt(-netlist) $opt(-cell) $opt(-corner) $opt(-out) $opt(-lab) \
+                     [dict create latency $opt(-latency) probe $opt(-probe)]]
         set s [sweep::sweep $ctx $opt(-quick) $opt(-j)]
         set lines [sweep::write $ctx $s]
     } msg]} { fail $msg }

@@ -16,7 +16,9 @@
 #                    loaded machine, not a speed grade)
 #
 # Built on flow/signoff.tcl (layout, kit DRC, cdl + kit LVS + extraction + netgen + function at
-# tt/ss) and flow/char_sweep.tcl (t_DQ sweep at tt on the R+C extraction, -quick 1).  Each stage
+# tt/ss) and flow/char_sweep.tcl (t_DQ sweep at tt on the R+C extraction, -quick 1; a cell with a
+# latency, lab(latency), is timed from its last clock edge: clk_q of Q, dq_min = t_D,clk + t_CQ).
+# A cell built from subcells (lab(subcells)) has the staff layouts of those built for it.  Each stage
 # runs under `timeout`; the layout script also has its own time and command limit in the safe
 # interpreter.  The band: lab(band) in the lab's lab.tcl, applied to the reference figures in the
 # lab's reference.txt (flow/grade_ref.tcl).
@@ -183,6 +185,18 @@ done $t0 [expr {$entry eq "" ? "no layout" : "[file tail $entry] ([expr {$kind e
 set t0 [stage "layout"]
 set built 0
 set wdir $scratch/$cell
+# a cell built from other cells (lab(subcells): a synchroniser from lab-1 flops) gets the staff
+# layouts of those, built beside it (the layout step finds them in the folder above its own)
+if {$entry ne "" && [info exists lab(subcells)] && [dict exists $lab(subcells) $cell]} {
+    set sub [dict get $lab(subcells) $cell]
+    set ssch [lindex [glob -nocomplain [file join $root labs * $sub.sch]] 0]
+    if {$ssch eq ""} { usage_error "subcell $sub of $cell: no staff schematic labs/*/$sub.sch" }
+    lassign [limited $opt(-stage-seconds) tclsh [file join $flow signoff.tcl] -cell $sub -sch $ssch \
+                 -layout [file rootname $ssch].tcl -out $scratch/$sub -steps layout] st txt
+    if {$st ne "ok" || ![file isfile $scratch/$sub/$sub.gds]} {
+        usage_error "the staff subcell $sub did not build: [errline $txt]"
+    }
+}
 if {$entry ne ""} {
     set ::env(OX_SCRIPT_SECONDS) $opt(-script-seconds)
     lassign [limited [expr {$opt(-script-seconds) + 120}] {*}$signoff -layout $entry -out $wdir -steps layout] st txt
@@ -323,7 +337,8 @@ if {"timing" ni $want} {
 } elseif {!$func_ok} {
     item timing FAIL [expr {$built && $pins_ok ? "not measured: function fails" : $nores}] $tband 0
 } else {
-    lassign [limited $opt(-stage-seconds) tclsh $sweep -netlist $wdir/${cell}_rc.spice -cell $cell -corner tt -out $scratch/timing -quick 1 -j $opt(-j)] st txt
+    set lat [expr {[info exists lab(latency)] && [dict exists $lab(latency) $cell] ? [dict get $lab(latency) $cell] : 1}]
+    lassign [limited $opt(-stage-seconds) tclsh $sweep -netlist $wdir/${cell}_rc.spice -cell $cell -corner tt -out $scratch/timing -quick 1 -j $opt(-j) -latency $lat] st txt
     set T {}
     foreach l [split $txt \n] { if {[regexp {^RESULT (\S+) (\S+)} $l -> k v]} { dict set T $k $v } }
     if {$st eq "timeout"} {

@@ -9,7 +9,9 @@
 #  - xschem's commented "**.subckt"/"**.ends" (simulation-mode netlist) are uncommented,
 #  - Magic's trailing "**FLOATING" marks on capacitors are stripped (not a comment to ngspice),
 #  - ".end" is dropped, so the result can be .include'd.
-proc ox_spice_prep {netlist cell outfile} {
+#  - expose: internal nets of <cell> (as the netlist names them, e.g. ox_dfftg_1_1/D) appended to
+#    its .subckt port list, so a bench can probe them as ordinary nodes (nothing else changes).
+proc ox_spice_prep {netlist cell outfile {expose {}}} {
     if {![file isfile $netlist]} { error "netlist not found: $netlist" }
     set f [open $netlist]; set src [read $f]; close $f
     set out {}; set ports {}; set found 0; set inports 0
@@ -23,6 +25,11 @@ proc ox_spice_prep {netlist cell outfile} {
             set found 1
             foreach p $rest { if {[string first = $p] < 0} { lappend ports $p } }
             set inports 1
+            if {[llength $expose]} {
+                # the nets must exist inside the subcircuit (checked below), appended after the ports
+                set line "$line [join $expose { }]"
+                set exposeat [llength $out]
+            }
         } elseif {$inports && [regexp {^\+(.*)$} $t -> rest]} {
             # port list continued on "+" lines
             foreach p $rest { if {[string first = $p] < 0} { lappend ports $p } }
@@ -33,6 +40,24 @@ proc ox_spice_prep {netlist cell outfile} {
         lappend out $line
     }
     if {!$found} { error "no .subckt $cell in $netlist" }
+    if {[llength $expose]} {
+        # ports continued on "+" lines: move the exposed nets to the end of the port list
+        set i [expr {$exposeat + 1}]
+        while {$i < [llength $out] && [regexp {^\+} [string trim [lindex $out $i]]]} { incr i }
+        if {$i > $exposeat + 1} {
+            set hdr [lindex $out $exposeat]
+            set hdr [string range $hdr 0 end-[string length " [join $expose { }]"]]
+            lset out $exposeat $hdr
+            lset out [expr {$i - 1}] "[lindex $out [expr {$i - 1}]] [join $expose { }]"
+        }
+        set toks [string tolower [regexp -all -inline {\S+} [join [lrange $out $i end] " "]]]
+        foreach n $expose {
+            if {[lsearch -exact $toks [string tolower $n]] < 0} {
+                error "net $n to probe is not in .subckt $cell of $netlist"
+            }
+            lappend ports $n
+        }
+    }
     set f [open $outfile w]; puts $f [join $out \n]; close $f
     return $ports
 }

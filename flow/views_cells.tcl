@@ -4,24 +4,30 @@
 #             model (the synchronisers as a chain of flip-flops, dont_use for synthesis)
 #   latency <cell>: its D-to-Q latency in clock edges (lab.tcl's lab(latency), default 1)
 #   lab <cell>: its lab config file
+#   probe <cell>: the internal net benches time as its first stage's output (lab(probe)), or nothing
+#   subcell <cell>: the cell it is built from (lab(subcells)), or nothing
 set here [file dirname [file normalize [info script]]]
 source [file join $here util.tcl]
 set root [file dirname $here]
 set what [lindex $argv 0]
-proc usage {} { puts stderr "ERROR: views_cells: usage: tclsh flow/views_cells.tcl lef|lib|latency <cell>|lab <cell>"; exit 1 }
+proc usage {} { puts stderr "ERROR: views_cells: usage: tclsh flow/views_cells.tcl lef|lib|latency|lab|probe|subcell <cell>"; exit 1 }
 set cells {}
 foreach sch [lsort [glob -nocomplain [file join $root labs * ox_*.sch]]] {
     dict set cells [file rootname [file tail $sch]] [file join [file dirname $sch] lab.tcl]
 }
 switch -- $what {
     lef - lib { puts [join [dict keys $cells] { }] }
-    latency - lab {
+    latency - lab - probe - subcell {
         set c [lindex $argv 1]
         if {![dict exists $cells $c]} { puts stderr "ERROR: views_cells: no cell $c"; exit 1 }
         set lab [dict get $cells $c]
         if {$what eq "lab"} { puts [file join labs [file tail [file dirname $lab]] lab.tcl]; exit 0 }
         set cfg [ox_lab_config $lab]
-        puts [expr {[dict exists $cfg latency $c] ? [dict get $cfg latency $c] : 1}]
+        switch -- $what {
+            latency { puts [expr {[dict exists $cfg latency $c] ? [dict get $cfg latency $c] : 1}] }
+            probe   { puts [expr {[dict exists $cfg probe] && [dict exists [dict get $cfg probe] $c] ? [dict get $cfg probe $c] : ""}] }
+            subcell { puts [expr {[dict exists $cfg subcells] && [dict exists [dict get $cfg subcells] $c] ? [dict get $cfg subcells $c] : ""}] }
+        }
     }
     default usage
 }

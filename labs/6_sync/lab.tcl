@@ -8,3 +8,12 @@ set lab(latency)   {ox_sync2_1 2 ox_sync2_2 2}
 set lab(subcells)  {ox_sync2_1 ox_dfftg_1 ox_sync2_2 ox_dfftg_2}
 # width targets in CoreSites: two lab-1 flops side by side (two sg13g2_dfrbpq_1 are 54)
 set lab(target_sites) {ox_sync2_1 42 ox_sync2_2 46}
+# the first stage's output net in the staff extraction (Magic names it after the second stage's
+# D pin): the datasheet's first-stage figures and the metastability bench time it
+set lab(probe)     {ox_sync2_1 ox_dfftg_1_1/D ox_sync2_2 ox_dfftg_2_1/D}
+# grading (flow/grade.tcl): band on the reference figures in reference.txt beside this file.
+# Timing from the t_DQ sweep through both stages (latency 2): clk_q = CLK (the edge after the
+# capturing one) to Q, dq_min = the smallest t_D,clk + clk_q, i.e. the earliest data still
+# captured plus the output delay.  The lab-1 staff flops are provided as subcells.
+set lab(band)      {clk_q_ps 1.10 dq_min_ps 1.10 area_um2 1.15}
+set lab(marks)     {DRC 20 LVS 20 function 20 timing 30 area 10}

@@ -5,6 +5,7 @@
 #          [-probe <internal net>] [-corners "tt ss"] [-rounds <n>] [-j <processes>] [-lab 1_dfftg]
 #          [-fit "<excess_min_ps> <delta_min_s>"]
 #   -probe   the net timed (a synchroniser's first-stage output, lab(probe) in lab.tcl); Q if none
+#   -fit none  no fit (only the multisection: the suite's quick check of one real point)
 #   -rounds  multisection rounds (default 16: the bracket ends near 1e-4 fs with j = 2); each
 #            round runs j points inside the bracket
 # Writes <dir>/meta_<corner>.txt (RESULT lines) and <dir>/meta_points_<corner>.txt, prints the
@@ -152,12 +153,16 @@ proc meta::corner {ctx rounds nproc fitwin} {
         lassign $q o ok t
         if {$ok && $o > $os} { lappend cap [list [expr {($o - $os)*1e-12}] $t] }
     }
-    lassign $fitwin emin dmin
-    set F [meta::fit $cap $plat [expr {$emin*$s}] $dmin]
     set R [dict create plateau_ps $plat offset_star_ps $os bracket_ps [dict get $B bracket_ps] \
         tcq_max_ps [tcl::mathfunc::max {*}[lmap q $cap {lindex $q 1}]] points [llength [dict get $B points]] \
-        fit_excess_min_ps [expr {$emin*$s}] fit_delta_min_s $dmin]
-    set R [dict merge $R $F]
+        latest_tcq_ps [lindex [lsort -real -index 0 $cap] 0 1]]
+    if {$fitwin ne "none"} {
+        lassign $fitwin emin dmin
+        set F [meta::fit $cap $plat [expr {$emin*$s}] $dmin]
+        dict set R fit_excess_min_ps [expr {$emin*$s}]
+        dict set R fit_delta_min_s $dmin
+        set R [dict merge $R $F]
+    }
     return [dict create figures $R capture $cap points [dict get $B points]]
 }
 

@@ -57,10 +57,13 @@ char-kit:
 	done
 
 # results are made when missing (make char / char-kit always re-run them)
+# (a cell with a probe net also needs make char-stage1, and make meta for its metastability rows;
+#  the kit's dfrbp_1 is not run again where a committed figures.txt holds the same bench's figures)
 datasheet-src: char-need
 	@for ex in c rc; do test -s $(CHAR_DIR)/$(CELL)/$$ex/char_ss.txt || \
-	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex || exit 1; done
-	@test -s $(CHAR_DIR)/sg13g2_dfrbp_1/kit/char_ss.txt || \
+	  $(CHAR_CELL) -latency $(call cell_q,latency) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex || exit 1; done
+	@$(if $(call cell_q,probe),test -s $(CHAR_DIR)/$(CELL)/rc_stage1/sweep_ss.txt || $(MAKE) -s char-stage1 CELL=$(CELL),true)
+	@test -s $(CHAR_DIR)/sg13g2_dfrbp_1/kit/char_ss.txt || grep -qs "kit's sg13g2_dfrbp_1 " $(LIB)/*/figures.txt || \
 	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell sg13g2_dfrbp_1 -out $(CHAR_DIR)/sg13g2_dfrbp_1/kit
 	@tclsh flow/datasheet.tcl src -cell $(CELL) -char $(CHAR_DIR) -build $(BUILD)/$(CELL) -out $(LIB)/$(CELL) \
 	   -lab $(call labdir,$(CELL))

@@ -25,6 +25,9 @@ set o {}
 lappend o "# Reference figures of lab $labname for the grader (written by flow/grade_ref.tcl; do not edit: make reference LAB=$labno)"
 lappend o "# The staff reference layouts graded as hand-ins (flow/grade.tcl): area from the abutment box;"
 lappend o "# clk_q_ps and dq_min_ps from the t_DQ sweep at tt (flow/char_sweep.tcl -quick 1) on the R+C extraction."
+if {[info exists lab(latency)]} {
+    lappend o "# Latency (lab(latency)): the sweep times Q from the last of the cell's clock edges; dq_min = t_D,clk + clk_q."
+}
 lappend o "# The band (lab(band) in lab.tcl) multiplies these."
 foreach cell $lab(cells) {
     set m [file join $grades $cell measured.txt]

@@ -17,3 +17,4 @@ set lab(probe)     {ox_sync2_1 ox_dfftg_1_1/D ox_sync2_2 ox_dfftg_2_1/D}
 # captured plus the output delay.  The lab-1 staff flops are provided as subcells.
 set lab(band)      {clk_q_ps 1.10 dq_min_ps 1.10 area_um2 1.15}
 set lab(marks)     {DRC 20 LVS 20 function 20 timing 30 area 10}
+set lab(area_peer) {sg13g2_dfrbpq_1 2}

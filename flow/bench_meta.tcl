@@ -3,8 +3,9 @@
 #
 # usage: tclsh flow/bench_meta.tcl -netlist <spice> -cell <cell> -out <dir>
 #          [-probe <internal net>] [-corners "tt ss"] [-rounds <n>] [-j <processes>] [-lab 1_dfftg]
-#          [-fit "<excess_min_ps> <delta_min_s>"]
+#          [-fit "<excess_min_ps> <delta_min_s>"] [-refit 1]
 #   -probe   the net timed (a synchroniser's first-stage output, lab(probe) in lab.tcl); Q if none
+#   -refit 1   no simulation: the fit again on the points of an earlier run (meta_points_<corner>.txt)
 #   -fit none  no fit (only the multisection: the suite's quick check of one real point)
 #   -rounds  multisection rounds (default 16: the bracket ends near 1e-4 fs with j = 2); each
 #            round runs j points inside the bracket
@@ -21,8 +22,8 @@
 # ln(delta) over the points whose t_CQ exceeds the plateau (t_CQ with the data long before the
 # clock) by at least excess_min (default 100 ps at tt, scaled with the corner like the sweep's
 # window: closer to the plateau the curve still bends out of it) and whose delta is at least
-# delta_min (default 1e-14 s: below about 1e-15 s t_CQ stops growing monotonically here, the
-# simulator's own resolution).  The fit range is reported as the delta range and t_CQ range
+# delta_min (default 1e-15 s, both corners: ox_sync2_1 at tt follows the log law to 2.7e-15 s
+# (residual 3.6 ps) and leaves it by 100 ps at 3e-16 s, the simulator's own resolution).  The fit range is reported as the delta range and t_CQ range
 # actually used, with the number of points and the largest residual.
 # T0: the arrival window that leaves the output unresolved t_r after its normal clk-to-Q (the
 # plateau) is w(t_r) = 2 delta = T0 exp(-t_r/tau), so T0 = 2 exp((a - plateau)/tau) (two-sided: the
@@ -115,6 +116,18 @@ proc meta::points {ctx p offs nproc tag} {
     return $res
 }
 
+# Plateau, boundary and bracket from the points {off ok tcq x} of a multisection
+proc meta::bracket {pts} {
+    set hi ""; set lo ""; set top ""
+    foreach q $pts {
+        lassign $q o ok t
+        if {$top eq "" || $o > [lindex $top 0]} { set top $q }
+        if {$ok && ($hi eq "" || $o < $hi)} { set hi $o }
+    }
+    foreach q $pts { lassign $q o ok; if {!$ok && $o < $hi && ($lo eq "" || $o > $lo)} { set lo $o } }
+    return [dict create plateau_ps [lindex $top 2] offset_star_ps [expr {($hi + $lo)/2.0}] bracket_ps [expr {$hi - $lo}]]
+}
+
 # Multisection of the capture boundary.  Returns dict plateau_ps offset_star_ps bracket_ps points
 # (list of {off ok tcq x}, every point run).
 proc meta::bisect {ctx rounds nproc {verbose 1}} {
@@ -140,14 +153,19 @@ proc meta::bisect {ctx rounds nproc {verbose 1}} {
         }
         if {$hi - $lo <= 0} break
     }
-    return [dict create plateau_ps $plat offset_star_ps [expr {($hi + $lo)/2.0}] bracket_ps [expr {$hi - $lo}] points $all params $p]
+    return [dict merge [meta::bracket $all] [dict create points $all scale [dict get $p scale]]]
 }
 
 # The whole bench at one corner: bisection, fit.  Returns RESULT dict and the points.
-proc meta::corner {ctx rounds nproc fitwin} {
-    set B [meta::bisect $ctx $rounds $nproc]
+proc meta::corner {ctx rounds nproc fitwin {refit ""}} {
+    if {$refit eq ""} {
+        set B [meta::bisect $ctx $rounds $nproc]
+    } else {
+        set B [dict merge [meta::bracket $refit] [dict create points $refit scale [dict get [sweep::setup $ctx 0] scale]]]
+    }
+    meta::write_points $ctx [dict get $B points]
     set plat [dict get $B plateau_ps]; set os [dict get $B offset_star_ps]
-    set s [dict get $B params scale]
+    set s [dict get $B scale]
     set cap {}
     foreach q [dict get $B points] {
         lassign $q o ok t
@@ -166,13 +184,31 @@ proc meta::corner {ctx rounds nproc fitwin} {
     return [dict create figures $R capture $cap points [dict get $B points]]
 }
 
+proc meta::write_points {ctx pts} {
+    set c [dict get $ctx corner]
+    set f [open [file join [dict get $ctx dir] meta_points_$c.txt] w]
+    puts $f "# [dict get $ctx cell] $c: every point (offset ps ideal, captured, t_CQ ps of [expr {[dict get $ctx probe] eq "" ? "Q" : [dict get $ctx probe]}], t_D,clk ps)"
+    foreach q $pts { puts $f [join [lmap v $q {expr {$v eq "" ? "-" : $v}}] " "] }
+    close $f
+}
+proc meta::read_points {file} {
+    if {![file isfile $file]} { error "no earlier points: $file" }
+    set f [open $file]; set pts {}
+    foreach l [split [read $f] \n] {
+        if {[regexp {^#|^cap |^$} $l]} continue
+        lappend pts [lmap v $l {expr {$v eq "-" ? "" : $v}}]
+    }
+    close $f
+    return $pts
+}
+
 # ---- command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     proc fail {msg} { puts stderr "ERROR: bench_meta: $msg"; exit 1 }
-    array set opt {-corners {tt ss} -rounds 16 -j 2 -lab 1_dfftg -probe "" -fit {100 1e-14}}
+    array set opt {-corners {tt ss} -rounds 16 -j 2 -lab 1_dfftg -probe "" -fit {100 1e-15} -refit 0}
     if {[llength $argv] % 2} { fail "options come in pairs (see flow/bench_meta.tcl)" }
     foreach {k v} $argv {
-        if {$k ni {-netlist -cell -out -probe -corners -rounds -j -lab -fit}} { fail "unknown option $k" }
+        if {$k ni {-netlist -cell -out -probe -corners -rounds -j -lab -fit -refit}} { fail "unknown option $k" }
         set opt($k) $v
     }
     foreach k {-netlist -cell -out} { if {![info exists opt($k)]} { fail "missing $k" } }
@@ -180,12 +216,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach c $opt(-corners) {
         if {[catch {
             set ctx [char::context $opt(-netlist) $opt(-cell) $c $opt(-out) $opt(-lab) [dict create probe $opt(-probe)]]
-            set M [meta::corner $ctx $opt(-rounds) $opt(-j) $opt(-fit)]
+            set old [expr {$opt(-refit) ? [meta::read_points [file join [dict get $ctx dir] meta_points_$c.txt]] : ""}]
+            set M [meta::corner $ctx $opt(-rounds) $opt(-j) $opt(-fit) $old]
         } msg]} { fail "$c: $msg" }
         set dir [dict get $ctx dir]
-        set f [open [file join $dir meta_points_$c.txt] w]
-        puts $f "# $opt(-cell) $c: every point (offset ps ideal, captured, t_CQ ps of [expr {$opt(-probe) eq "" ? "Q" : $opt(-probe)}], t_D,clk ps)"
-        foreach q [dict get $M points] { puts $f [join [lmap v $q {expr {$v eq "" ? "-" : $v}}] " "] }
+        set f [open [file join $dir meta_points_$c.txt] a]
         puts $f "# capture side: delta (s) from offset* [dict get $M figures offset_star_ps] ps, t_CQ (ps)"
         foreach q [lsort -real -decreasing -index 0 [dict get $M capture]] { puts $f "cap [format %.6g [lindex $q 0]] [format %.3f [lindex $q 1]]" }
         close $f

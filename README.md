@@ -46,6 +46,21 @@ max_transition).
 Characterisation takes minutes per cell, so `make` (the sign-off) does not run it: run `make views`
 after a layout change (the suite's freshness checks say when a view is stale).
 
+## Synchronisers: CDC figures, metastability, grading (lab 6)
+
+```
+make char CELL=ox_sync2_1          # t_DQ sweep through both stages (latency 2) + first-stage sweep (char-stage1)
+make meta CELL=ox_sync2_1          # flow/bench_meta.tcl: tau and T0 at tt and ss (about 10-15 min per corner on 2 cores)
+make datasheet-src CELL=ox_sync2_1 # lib/ox_sync2_1/datasheet.txt, figures.txt with the clock-domain-crossing table
+make grade LAB=6 STUDENT=<dir> CELL=ox_sync2_1   # the lab-1 staff flops are built for the hand-in as subcells
+```
+
+The first stage is timed on its output net inside the extraction (lab(probe) in labs/6_sync/lab.tcl,
+made a port by flow/spice_prep.tcl). Resolution time = period - second stage setup (its lab-1 flop,
+10% pushout) - first-stage clk-to-Q. Metastability: the data arrival is multisected to the capture
+boundary, t_CQ of the first stage is fitted against ln(offset) on the capture side over a stated range
+(t_CQ >= plateau + 100 ps x corner scale, offset >= 1e-15 s); T0 is referred to the clk-to-Q plateau.
+
 ## Tree
 
 | path | what |

@@ -23,8 +23,9 @@
 # clock) by at least excess_min (default 100 ps at tt, scaled with the corner like the sweep's
 # window: closer to the plateau the curve still bends out of it) and whose delta is at least
 # delta_min (default 1e-15 s, both corners: ox_sync2_1 at tt follows the log law to 2.7e-15 s
-# (residual 3.6 ps) and leaves it by 100 ps at 3e-16 s, the simulator's own resolution).  The fit range is reported as the delta range and t_CQ range
-# actually used, with the number of points and the largest residual.
+# (residual 3.6 ps) and leaves it by 100 ps at 3e-16 s, the simulator's own resolution).  The
+# fit range is reported as the delta range and t_CQ range actually used, with the number of
+# points and the largest residual.
 # T0: the arrival window that leaves the output unresolved t_r after its normal clk-to-Q (the
 # plateau) is w(t_r) = 2 delta = T0 exp(-t_r/tau), so T0 = 2 exp((a - plateau)/tau) (two-sided: the
 # failing side is taken as the mirror of the capturing one, a stated assumption of this first

@@ -46,20 +46,26 @@ proc sweep::setup {ctx quick} {
     set vdd [dict get $ctx vdd]; set r [dict get $ctx ramp]
     set e1 [expr {[dict get $p t_edge1]*1e-12}]; set e2 [expr {[dict get $p t_edge2]*1e-12}]
     set hi [expr {[dict get $p clk_high]*1e-12}]
-    # latency L > 1 (a synchroniser): L-1 more rising edges, one period (e2 - e1) apart, after
-    # the measured edge 2; Q is timed from the last one (the data was captured at edge 2)
+    # latency L > 1 (a synchroniser): L edges load the old value into every stage, the next one
+    # (edge L+1) is the measured, capturing edge and L-1 more follow, one period apart;
+    # Q is timed from the last one.  t_edge2 becomes the capturing edge.
+    # With L > 1 the period is doubled and the clock high for half of it: the sweep's short first
+    # pulse barely reaches VDD at the DUT and does not load every stage (ox_sync2_2, C extraction).
     set L [dict get $ctx latency]
     set per [expr {$e2 - $e1}]
+    if {$L > 1} { set per [expr {2*$per}]; set hi [expr {$per/2.0}] }
+    set e2 [expr {$e1 + $L*$per}]
+    dict set p t_edge2 [expr {$e2*1e12}]
     set el [expr {$e2 + ($L - 1)*$per}]
     dict set p t_last [expr {$el*1e12}]
     set tstop [expr {$el + [dict get $p t_after]*1e-12}]
     dict set p tstop $tstop
     set F char::fmt
-    set clk "PWL(0 0 [$F $e1] 0 [$F [expr {$e1+$r}]] $vdd [$F [expr {$e1+$hi}]] $vdd [$F [expr {$e1+$hi+$r}]] 0"
-    for {set k 0} {$k < $L} {incr k} {
-        set e [expr {$e2 + $k*$per}]
+    set clk "PWL(0 0"
+    for {set k 0} {$k < 2*$L} {incr k} {
+        set e [expr {$e1 + $k*$per}]
         append clk " [$F $e] 0 [$F [expr {$e+$r}]] $vdd"
-        if {$k < $L - 1} { append clk " [$F [expr {$e+$hi}]] $vdd [$F [expr {$e+$hi+$r}]] 0" }
+        if {$k < 2*$L - 1} { append clk " [$F [expr {$e+$hi}]] $vdd [$F [expr {$e+$hi+$r}]] 0" }
     }
     append clk ")"
     set d "PWL(0 {d0} {tdd} {d0} {tdd+tr} {d1} {tdb} {d1} {tdb+tr} {d0})"
@@ -86,17 +92,18 @@ proc sweep::control {ctx p pt} {
     lappend l "alterparam d0=$d0" "alterparam d1=$d1" "alterparam tdd=[$F $tdd]" "alterparam tdb=[$F $tdb]" "reset"
     lappend l "tran [dict get $p tstep]p [$F $tstop]"
     foreach v {tc td tb tq qe c1 c2 d1 d2 tl} { lappend l "let $v=-1" }
-    lappend l "meas tran tc when v(clk_dut)=$vh rise=2"
+    set L [dict get $ctx latency]
+    lappend l "meas tran tc when v(clk_dut)=$vh rise=[expr {$L + 1}]"
     lappend l "meas tran td when v(d_dut)=$vh cross=1"
     if {$mode eq "h"} { lappend l "meas tran tb when v(d_dut)=$vh cross=2" }
     # the output timed: Q, or the probed internal net; from the last clock edge (latency)
     set out [expr {[dict get $ctx probe] eq "" ? "q" : "probe"}]
-    lappend l "meas tran tl when v(clk_dut)=$vh rise=[expr {1 + [dict get $ctx latency]}]"
+    lappend l "meas tran tl when v(clk_dut)=$vh rise=[expr {2*$L}]"
     lappend l "meas tran tq when v($out)=$vh $edge=last"
     lappend l "meas tran qe find v($out) at=[$F [expr {$tstop - 1e-12}]]"
     # 20-80 % slews at the DUT's pins (CLK edge 2, the D edge), for the kit-Liberty index
     set lo [expr {0.2*$vdd}]; set hi [expr {0.8*$vdd}]
-    lappend l "meas tran c1 when v(clk_dut)=$lo rise=2" "meas tran c2 when v(clk_dut)=$hi rise=2"
+    lappend l "meas tran c1 when v(clk_dut)=$lo rise=[expr {$L + 1}]" "meas tran c2 when v(clk_dut)=$hi rise=[expr {$L + 1}]"
     if {$dir eq "r"} {
         lappend l "meas tran d1 when v(d_dut)=$lo rise=1" "meas tran d2 when v(d_dut)=$hi rise=1"
     } else {

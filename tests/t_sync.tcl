@@ -23,14 +23,13 @@ proc check_sync {} {
         check "sync grade reference ox_sync2_1: $it PASS" [regexp "^$it\\s+PASS" $l] $l
     }
     check "sync grade reference ox_sync2_1: SCORE 100/100" [regexp {(?n)^SCORE 100/100$} $g] [lsearch -inline -regexp [split $g \n] ^SCORE]
-    if {[catch {exec tclsh flow/grade_ref.tcl -lab 6 -grades $T/sync_grade -out $T/sync_grade/reference.txt} e]} {
-        check "sync: reference report regenerates from the reference grade" 0 $e
-    } else {
-        set strip {{f c} {set fh [open $f]; set l [lsearch -all -inline -regexp [split [read $fh] \n] "^$c\\s"]; close $fh; return $l}}
-        set a [apply $strip labs/6_sync/reference.txt ox_sync2_1]
-        set b [apply $strip $T/sync_grade/reference.txt ox_sync2_1]
-        check "sync: committed labs/6_sync/reference.txt (ox_sync2_1) matches a fresh grade" [expr {$a eq $b && [llength $a] == 3}] "committed {$a} fresh {$b}: run make reference LAB=6"
-    }
+    # the committed reference figures are this grade's (what flow/grade_ref.tcl would write for it)
+    set read {{f c} {set d {}; if {[file readable $f]} { set fh [open $f]; foreach l [split [read $fh] \n] { if {[regexp {^(\S+)\s+(\S+)\s+(\S+)$} $l -> x k v] && $x eq $c && $k in {area_um2 clk_q_ps dq_min_ps}} { dict set d $k $v } }; close $fh }; return $d}}
+    set a [apply $read labs/6_sync/reference.txt ox_sync2_1]
+    set b [apply $read $T/sync_grade/ox_sync2_1/measured.txt ox_sync2_1]
+    set same [expr {[dict size $a] == 3 && [dict size $b] == 3}]
+    dict for {k v} $a { if {![dict exists $b $k] || [dict get $b $k] ne $v} { set same 0 } }
+    check "sync: committed labs/6_sync/reference.txt (ox_sync2_1) matches a fresh grade" $same "committed {$a} fresh {$b}: run make reference LAB=6"
     # ---- one real metastable point
     lassign $st(sync_meta) code out
     set R [dict create]

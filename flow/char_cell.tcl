@@ -1,7 +1,10 @@
 # flow/char_cell.tcl -- full datasheet characterisation of one netlist at one or more corners.
 #
 # usage: tclsh flow/char_cell.tcl -netlist <spice> -cell <cell> -out <dir> [-corners "tt ss"]
-#                                 [-j <processes>] [-quick 0|1] [-lab 1_dfftg] [-latency <edges>]
+#                                 [-j <processes>] [-quick 0|1] [-lab <n_name>] [-edge rise|fall]
+#                                 [-latency <edges>]
+# -lab: whose stimulus tables (tests/cases/<n_name>/char_*.txt); default the cell's lab when it
+# has them, else 1_dfftg (char::lab_of).  -edge: the DUT's active clock edge; default the cell's lab(edge) (labs/*/<cell>.sch), else rise.
 # -latency L > 1 (a synchroniser): the sweep times Q from the L-th edge (flow/char_sweep.tcl); the
 # pattern-spread bench (latency-1 timing) is then not run (its figures are "-").
 # The netlist may be the kit's sg13g2_stdcell.spice (then <cell> is a kit cell, e.g.
@@ -17,9 +20,9 @@ source [file join $here char_cap.tcl]
 source [file join $here char_kit.tcl]
 
 proc fail {msg} { puts stderr "ERROR: char_cell: $msg"; exit 1 }
-array set opt {-corners {tt ss} -j 0 -quick 0 -lab 1_dfftg -latency 1}
+array set opt {-corners {tt ss} -j 0 -quick 0 -lab "" -edge "" -latency 1}
 foreach {k v} $argv {
-    if {$k ni {-netlist -cell -out -corners -j -quick -lab -latency}} { fail "unknown option $k" }
+    if {$k ni {-netlist -cell -out -corners -j -quick -lab -edge -latency}} { fail "unknown option $k" }
     set opt($k) $v
 }
 foreach k {-netlist -cell -out} { if {![info exists opt($k)]} { fail "missing $k" } }
@@ -30,7 +33,7 @@ proc elapsed {} { format %.1f [expr {([clock milliseconds] - $::T0)/1000.0}] }
 
 # ---- contexts (FO4 slew per corner)
 if {[catch {
-    foreach c $opt(-corners) { set ctx($c) [char::context $opt(-netlist) $opt(-cell) $c $out $opt(-lab) [dict create latency $opt(-latency)]] }
+    foreach c $opt(-corners) { set ctx($c) [char::context $opt(-netlist) $opt(-cell) $c $out $opt(-lab) [dict create edge $opt(-edge) latency $opt(-latency)]] }
 } msg]} { fail $msg }
 
 # ---- sweeps: one child per corner, progress relayed
@@ -51,7 +54,7 @@ proc kid_read {ch c} {
 }
 foreach c $opt(-corners) {
     set cmd [list [info nameofexecutable] [file join $here char_sweep.tcl] -netlist $opt(-netlist) -cell $opt(-cell) \
-                 -corner $c -out $out -quick $opt(-quick) -j $opt(-j) -lab $opt(-lab) -latency $opt(-latency)]
+                 -corner $c -out $out -quick $opt(-quick) -j $opt(-j) -lab [dict get $ctx($c) lab] -edge [dict get $ctx($c) edge] -latency $opt(-latency)]
     set ch [open "|$cmd 2>@1" r]
     fconfigure $ch -blocking 0 -buffering line
     set kidout($c) ""

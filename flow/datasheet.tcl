@@ -1,18 +1,25 @@
 # flow/datasheet.tcl -- one-page datasheet of a cell: committed text source -> PDF.
 #
 #   tclsh flow/datasheet.tcl src -cell <cell> -char <dir> -build <dir> -out <lib/cell> [-kit sg13g2_dfrbp_1] [-lab <labdir>]
+#                                [-kitdir <dir>]   (the kit cell's results; default <char>/<kit>/kit)
 #       Writes <out>/datasheet.txt (the datasheet's source: text, tables and plot data) and
 #       <out>/figures.txt (every figure of the C and R+C extracted netlists and of the kit's
 #       flops, tt and ss, with the kit's Liberty) from the characterisation results in
 #       <char>/<cell>/{c,rc}/ and <char>/<kit cell>/kit/ (flow/char_cell.tcl), and the cell's
 #       size from <build>/<cell>.mag.
-#       The kit column comes from <char>/<kit cell>/kit/ or, where that was not run, from the
-#       kit_tt/kit_ss columns of a committed lib/*/figures.txt of the same bench (the note says which).
+#       The kit column comes from -kitdir (default <char>/<kit cell>/kit/) or, where that was not
+#       run, from the kit_tt/kit_ss columns of a committed lib/*/figures.txt of the same bench (a
+#       cell on the same stimulus tables; the note says which).
 #       A cell with a latency (lab(latency), a synchroniser) is described as such; with a probe
 #       net (lab(probe)) and its results in <char>/<cell>/rc_stage1/ (make char-stage1) and
 #       <char>/<cell>/meta/ (make meta), a clock-domain-crossing table follows: first-stage
 #       clk-to-Q, setup and hold, resolution time, tau, T0, MTBF; lab(area_peer) {<kit cell> <n>}
 #       sets the kit cells the size is set beside.
+#   tclsh flow/datasheet.tcl fig -src <figures source> -out <file.pdf>
+#       Renders a figure page (no layout picture; e.g. flow/skew_fig.tcl's comparison) in the same
+#       format: the blocks in their order, each plot drawing the curves given since the last plot
+#       ("plot <x label> | <y label> | <caption> | <x span> <y span>": the axes' spans in ps,
+#       default 450 300).
 #   tclsh flow/datasheet.tcl pdf -src <datasheet.txt> -picture <layout.ppm> -out <file.pdf>
 #       Renders the source on one A4 page (flow/pdf.tcl); the layout picture comes from
 #       flow/layout_picture.py (KLayout) on the cell's GDS.
@@ -58,12 +65,28 @@ proc readfigcol {file col} {
     close $f
     return $d
 }
+# whose stimulus tables a cell is characterised on (as char::lab_of in flow/char_fixture.tcl):
+# its lab's when tests/cases/<lab>/char_sweep.txt exists, else lab 1's
+proc tablelab {cell} {
+    set root [file dirname $::here]
+    foreach sch [glob -nocomplain [file join $root labs * $cell.sch]] {
+        set lab [file tail [file dirname $sch]]
+        if {[file isfile [file join $root tests cases $lab char_sweep.txt]]} { return $lab }
+    }
+    return 1_dfftg
+}
 # a kit cell's size from the kit LEF (um2)
 proc kitarea {cell} {
     set lef [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
     set f [open $lef]; set t [read $f]; close $f
     if {![regexp "MACRO $cell\\s.*?SIZE (\\S+) BY (\\S+)" $t -> w h]} { fail "no MACRO $cell in $lef" }
     return [expr {$w * $h}]
+}
+proc magarea {mag} {
+    if {![file isfile $mag]} { return - }
+    set fh [open $mag]; set m [read $fh]; close $fh
+    if {![regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $m -> x1 y1 x2 y2]} { return - }
+    return [format %.2f [expr {($x2 - $x1) * 0.005 * ($y2 - $y1) * 0.005}]]
 }
 proc v {d k {fmt %.1f}} {
     if {![dict exists $d $k]} { return "-" }
@@ -76,15 +99,20 @@ proc v {d k {fmt %.1f}} {
 proc gen_src {opt} {
     set cell [dict get $opt -cell]; set char [dict get $opt -char]; set kit [dict get $opt -kit]
     foreach ex {c rc} { foreach c {tt ss} { set R($ex,$c) [readres [file join $char $cell $ex char_$c.txt]] } }
+    # the kit cell's results: -kitdir, default <char>/<kit>/kit
+    set kd [expr {[dict exists $opt -kitdir] ? [dict get $opt -kitdir] : [file join $char $kit kit]}]
     set kitsrc "its SPICE"
     foreach c {tt ss} {
-        set kf [file join $char $kit kit char_$c.txt]
+        set kf [file join $kd char_$c.txt]
         if {[file isfile $kf]} { set K($c) [readres $kf]; continue }
-        # the same bench on the kit cell, committed beside another of our cells
+        # the same bench (same stimulus tables) on the kit cell, committed beside another of our cells
         set K($c) ""
+        set tl [tablelab $cell]
         foreach fig [lsort [glob -nocomplain [file join [file dirname [dict get $opt -out]] * figures.txt]]] {
+            set fc [file tail [file dirname $fig]]
+            if {$fc eq $cell || [tablelab $fc] ne $tl} continue
             set fh [open $fig]; set head [gets $fh]; close $fh
-            if {[string match "*kit's $kit *" $head]} { set K($c) [readfigcol $fig kit_$c]; set kitsrc "the same bench's figures committed in [file join [file tail [file dirname [file dirname $fig]]] [file tail [file dirname $fig]] figures.txt]"; break }
+            if {[string match "*kit's $kit *" $head]} { set K($c) [readfigcol $fig kit_$c]; set kitsrc "the same bench's figures committed in [file join [file tail [file dirname [file dirname $fig]]] $fc figures.txt]"; break }
         }
         if {$K($c) eq ""} { readres $kf }
     }
@@ -97,24 +125,37 @@ proc gen_src {opt} {
     set area [expr {$w * $h}]
     # lab data: pins and function
     set labtcl [file join [dict get $opt -lab] lab.tcl]
-    array set lab {function "Q <= D on rising CLK" pins {} name ""}
+    array set lab {function "Q <= D on rising CLK" pins {} name "" edge {} paper {} datasheet_note "" peers {}}
     if {[file isfile $labtcl]} { source $labtcl }
     set lat [expr {[info exists lab(latency)] && [dict exists $lab(latency) $cell] ? [dict get $lab(latency) $cell] : 1}]
+    # active clock edge (lab(edge)), outputs, and the paper's column to set beside ours
+    # (lab(paper): label, what, note and figure -> value; default the paper's master-slave latch)
+    set edge [expr {[dict exists $lab(edge) $cell] ? [dict get $lab(edge) $cell] : "rise"}]
+    set kind [expr {$edge eq "fall" ? "negative-edge (falling CLK)" : "positive-edge"}]
+    set outs [expr {[lsearch -exact $lab(pins) Q_N] >= 0 ? "Outputs Q and Q_N (complement), no reset" : "Single output Q, no reset"}]
+    set paper [dict merge {label {paper MS*} setup_ps 55 hold_ps 23 clk_q_ps 113 dq_min_ps 168 sampling_window_ps 78
+        min_padding_ps -47.4 absorbed_skew_ps N/A eq_delay_ps 168 power_fixed_257_uW 10.6 edp_257_e24Js 55.2
+        cap_d_inv 8.7 cap_clk_inv 6.9 size 46.08 what {master-slave latch}} $lab(paper)]
+    # our other flops drawn and tabulated beside this one (their R+C results in <char>/<peer>/rc/)
+    foreach p $lab(peers) { foreach c {tt ss} { set PR($p,$c) [readres [file join $char $p rc char_$c.txt]] } }
     set ours $R(rc,tt)
     set s {}
-    lappend s "# Datasheet source of $cell: generated by flow/datasheet.tcl src from build/char (make datasheet-src CELL=$cell);"
+    lappend s "# Datasheet source of $cell: generated by flow/datasheet.tcl src from [dict get $opt -char] (make datasheet-src CELL=$cell);"
     lappend s "# committed; the PDF is built from it by make datasheet CELL=$cell (flow/datasheet.tcl pdf)."
     lappend s "title $cell"
-    set kind [expr {$lat > 1 ? "$lat-flop synchroniser" : "$lab(name), positive-edge D flip-flop"}]
-    lappend s "subtitle $kind -- IHP SG13G2 (sg13_lv devices, 1.2 V) -- oxbow-flop-labs"
+    if {$lat > 1} {
+        lappend s "subtitle $lat-flop synchroniser -- IHP SG13G2 (sg13_lv devices, 1.2 V) -- oxbow-flop-labs"
+    } else {
+        lappend s "subtitle $lab(name), $kind D flip-flop -- IHP SG13G2 (sg13_lv devices, 1.2 V) -- oxbow-flop-labs"
+    }
     lappend s "section Function"
     set latnote [expr {$lat > 1 ? " Pin figures through all $lat stages: clk-Q from the clock edge that moves Q ([expr {$lat - 1}] edge[expr {$lat > 2 ? "s" : ""}] after the capturing one), t_DQ = t_D,clk + clk-Q (D-to-Q delay less [expr {$lat - 1}] period[expr {$lat > 2 ? "s" : ""}]); setup/hold are the first stage's capture limits." : ""}]
-    lappend s "para $lab(function). Single output Q, no reset. Figures: post-layout R+C extracted netlist (Magic), ngspice, METHOD.md fixture: FO4 drivers on CLK and D, Q loads 14 x sg13g2_inv_1 ([format %.1f [dict get $ours load_fF]] fF at tt by charge).$latnote"
+    lappend s "para $lab(function). $outs. Figures: post-layout R+C extracted netlist (Magic), ngspice, METHOD.md fixture: FO4 drivers on CLK and D, Q loads 14 x sg13g2_inv_1 ([format %.1f [dict get $ours load_fF]] fF at tt by charge).$latnote"
     lappend s "section Pins"
     lappend s "table pins 5 7 30"
     lappend s "row pin | dir | capacitance (tt)"
     set pd [dict create D "[v $ours cap_d_fF %.2f] fF = [v $ours cap_d_inv %.2f] inv_1" CLK "[v $ours cap_clk_fF %.2f] fF = [v $ours cap_clk_inv %.2f] inv_1" \
-            Q "drives 14 inv_1 in the bench" VDD "supply 1.2 V" VSS ground]
+            Q "drives 14 inv_1 in the bench" Q_N "drives 14 inv_1 in the bench" VDD "supply 1.2 V" VSS ground]
     foreach {p d} $lab(pins) { lappend s "row $p | $d | [expr {[dict exists $pd $p] ? [dict get $pd $p] : ""}]" }
     lappend s "section Size"
     set peer "kit sg13g2_dfrbp_1 (with reset, Q_N): [v $K(tt) lib_area_um2 %.2f] um2"
@@ -128,7 +169,8 @@ proc gen_src {opt} {
     # plot: tt curves of ours (R+C) and the kit's dfrbp_1
     set cv [list "$cell tt, D rising" [dict get [readcurve [file join $char $cell rc tdq_tt.txt]] r] 0,0.25,0.75 0,0 \
                  "$cell tt, D falling" [dict get [readcurve [file join $char $cell rc tdq_tt.txt]] f] 0,0.25,0.75 4,2]
-    set kc [file join $char $kit kit tdq_tt.txt]
+    # the kit's curves where its results were run (not from a committed figures.txt)
+    set kc [file join $kd tdq_tt.txt]
     if {[file isfile $kc]} {
         lappend cv "$kit tt, D rising" [dict get [readcurve $kc] r] 0.8,0.1,0.1 0,0 \
                    "$kit tt, D falling" [dict get [readcurve $kc] f] 0.8,0.1,0.1 4,2
@@ -136,42 +178,63 @@ proc gen_src {opt} {
     foreach {lab2 d col dash} $cv {
         lappend s "curve [list $lab2] $col $dash [lmap x $d {format %.2f $x}]"
     }
-    set both [expr {[file isfile $kc] ? ", same bench for both cells" : ""}]
+    set pcols {{0.1 0.55 0.2} {0.55 0.35 0.75} {0.75 0.5 0.1}}
+    foreach p $lab(peers) col $pcols {
+        if {$p eq ""} break
+        set pc [readcurve [file join $char $p rc tdq_tt.txt]]
+        foreach dir {r f} dn {rising falling} dash {0,0 4,2} {
+            lappend s "curve [list "$p tt, D $dn"] [join $col ,] $dash [lmap x [dict get $pc $dir] {format %.2f $x}]"
+        }
+    }
+    set ncells [expr {1 + [file isfile $kc] + [llength $lab(peers)]}]
+    set both [expr {$ncells > 2 ? ", same bench for every cell" : ($ncells == 2 ? ", same bench for both cells" : "")}]
     set lt [expr {$lat > 1 ? " (t_DQ = t_D,clk + clk-Q from the edge that moves Q)" : ""}]
     lappend s "plot t_D,clk (ps, data before the clock > 0) | t_DQ (ps) | t_DQ against t_D,clk at tt$lt$both; capture fails left of each curve."
     lappend s "section Figures"
-    lappend s "table figures 42 10 10 10 10 12"
-    lappend s "row figure (R+C extracted; kit: its SPICE) | ours tt | kit tt | ours ss | kit ss | paper MS*"
+    set np [llength $lab(peers)]
+    lappend s "table figures 42 [string repeat {10 } [expr {4 + 2*$np}]]12"
+    set hdr "row figure (R+C extracted; kit: its SPICE) | ours tt"
+    foreach p $lab(peers) { append hdr " | [string map {ox_ {}} $p] tt" }
+    append hdr " | kit tt | ours ss"
+    foreach p $lab(peers) { append hdr " | [string map {ox_ {}} $p] ss" }
+    append hdr " | kit ss | [dict get $paper label]"
+    lappend s $hdr
     set rows {
-        {Setup time, t_DQ minimum [ps]} setup_ps 55
+        {Setup time, t_DQ minimum [ps]} setup_ps @
         {Setup time, 10% pushout [ps]} setup10_ps -
-        {Hold time, 10% pushout [ps]} hold_ps 23
-        {Clk-Q delay, t_su -> inf [ps]} clk_q_ps 113
+        {Hold time, 10% pushout [ps]} hold_ps @
+        {Clk-Q delay, t_su -> inf [ps]} clk_q_ps @
         {  Clk-Q rise / fall [ps]} clk_q_rf -
-        {D-Q delay, minimum [ps]} dq_min_ps 168
+        {D-Q delay, minimum [ps]} dq_min_ps @
         {Failure point t_D,clk [ps]} fail_ps -
-        {Sampling window [ps]} sampling_window_ps 78
-        {Minimum padding [ps]} min_padding_ps -47.4
-        {Absorbed skew [ps]} absorbed_skew_ps N/A
-        {Equivalent delay [ps]} eq_delay_ps 168
-        {Power 25%, 257 MHz [uW]} power_fixed_257_uW 10.6
+        {Sampling window [ps]} sampling_window_ps @
+        {Minimum padding [ps]} min_padding_ps @
+        {Absorbed skew [ps]} absorbed_skew_ps @
+        {Equivalent delay [ps]} eq_delay_ps @
+        {Power 25%, 257 MHz [uW]} power_fixed_257_uW @
         {Power 25% pseudo-random, 257 MHz [uW]} power_random_257_uW -
         {Power 25%, 100 MHz [uW]} power_fixed_100_uW -
-        {Energy/cycle x D-Q min, 257 MHz [1e-24 Js]} edp_257_e24Js 55.2
-        {Input load D [inv_1]} cap_d_inv 8.7
-        {Input load CLK [inv_1]} cap_clk_inv 6.9
+        {Energy/cycle x D-Q min, 257 MHz [1e-24 Js]} edp_257_e24Js @
+        {Input load D [inv_1]} cap_d_inv @
+        {Input load CLK [inv_1]} cap_clk_inv @
         {Input load D / CLK [fF]} cap_fF -
         {Clk-Q rise/fall mismatch [ps]} clkq_mismatch_ps -
         {t_DQ spread over data patterns [ps]} spread_ps -
         {FO4 slew of the corner, 20-80% [ps]} slew_fo4_ps -
     }
-    foreach {label key paper} $rows {
+    foreach {label key pp} $rows {
         # rows with nothing of ours are left out; a synchroniser's skew-absorption rows too (its
         # t_DQ curve is flat up to failure: the paper's skew figures say nothing about it)
         if {$key ni {clk_q_rf cap_fF} && [v $R(rc,tt) $key] eq "-" && [v $R(rc,ss) $key] eq "-"} continue
         if {$lat > 1 && $key in {absorbed_skew_ps eq_delay_ps min_padding_ps}} continue
+        set pv [expr {$pp eq "@" && [dict exists $paper $key] ? [dict get $paper $key] : "-"}]
         set row "row $label"
-        foreach d [list $R(rc,tt) $K(tt) $R(rc,ss) $K(ss)] {
+        set cols [list $R(rc,tt)]
+        foreach p $lab(peers) { lappend cols $PR($p,tt) }
+        lappend cols $K(tt) $R(rc,ss)
+        foreach p $lab(peers) { lappend cols $PR($p,ss) }
+        lappend cols $K(ss)
+        foreach d $cols {
             switch -- $key {
                 clk_q_rf { set x "[v $d clk_q_r_ps %.0f]/[v $d clk_q_f_ps %.0f]" }
                 cap_fF   { set x "[v $d cap_d_fF %.2f]/[v $d cap_clk_fF %.2f]" }
@@ -180,17 +243,32 @@ proc gen_src {opt} {
             }
             append row " | $x"
         }
-        append row " | $paper"
+        append row " | $pv"
         lappend s $row
     }
-    set row "row Size \[um2\] | [format %.2f $area] | [v $K(tt) lib_area_um2 %.2f] | [format %.2f $area] | [v $K(ss) lib_area_um2 %.2f] | 46.08"
-    lappend s $row
-    set row "row Kit Liberty clk-Q rise/fall \[ps\] | - | [v $K(tt) lib_clk_q_r_ps %.0f]/[v $K(tt) lib_clk_q_f_ps %.0f] | - | [v $K(ss) lib_clk_q_r_ps %.0f]/[v $K(ss) lib_clk_q_f_ps %.0f] | -"
-    lappend s $row
-    set row "row Kit Liberty setup rise/fall \[ps\] | - | [v $K(tt) lib_setup_r_ps %.0f]/[v $K(tt) lib_setup_f_ps %.0f] | - | [v $K(ss) lib_setup_r_ps %.0f]/[v $K(ss) lib_setup_f_ps %.0f] | -"
-    lappend s $row
-    lappend s "note * Paper column: Nedovic et al., ISSCC 2002 19.5, master-slave latch in 0.11 um CMOS, measured: context only, never a pass band."
+    # rows without per-cell results: ours | peers | kit (tt), the same at ss, paper
+    set pa [lmap p $lab(peers) { magarea [file join [file dirname [dict get $opt -build]] $p $p.mag] }]
+    set dash [lrepeat [llength $lab(peers)] -]
+    set pvs [dict get $paper size]
+    foreach {label t k} [list {Size [um2]} [list [format %.2f $area] {*}$pa] [list [v $K(tt) lib_area_um2 %.2f] [v $K(ss) lib_area_um2 %.2f]] \
+        {Kit Liberty clk-Q rise/fall [ps]} [list - {*}$dash] [list "[v $K(tt) lib_clk_q_r_ps %.0f]/[v $K(tt) lib_clk_q_f_ps %.0f]" "[v $K(ss) lib_clk_q_r_ps %.0f]/[v $K(ss) lib_clk_q_f_ps %.0f]"] \
+        {Kit Liberty setup rise/fall [ps]} [list - {*}$dash] [list "[v $K(tt) lib_setup_r_ps %.0f]/[v $K(tt) lib_setup_f_ps %.0f]" "[v $K(ss) lib_setup_r_ps %.0f]/[v $K(ss) lib_setup_f_ps %.0f]"]] {
+        lappend s "row $label | [join [concat $t [lindex $k 0] $t [lindex $k 1] [list [expr {[string match Size* $label] ? $pvs : "-"}]]] { | }]"
+    }
+    set pnote [expr {[dict exists $paper note] ? [dict get $paper note] : "Nedovic et al., ISSCC 2002 19.5, [dict get $paper what] in 0.11 um CMOS, measured"}]
+    lappend s "note * Paper column: $pnote: context only, never a pass band."
+    if {$lab(datasheet_note) ne ""} { lappend s "note $lab(datasheet_note)" }
+    # a cell that captures data arriving after the clock edge (negative setup) or whose hold
+    # outlasts its fastest clk-Q (positive padding) gets the consequence spelt out (a flop: a
+    # synchroniser's padding is not tabulated, see above)
+    foreach c [expr {$lat > 1 ? {} : {tt ss}}] {
+        set st [v $R(rc,$c) setup_ps]; set ho [v $R(rc,$c) hold_ps]; set pd [v $R(rc,$c) min_padding_ps]; set cq [v $R(rc,$c) tcq_min_ps]
+        if {[string is double -strict $st] && [string is double -strict $pd] && ($st < 0 || $pd > 0)} {
+            lappend s "note Timing at $c: setup $st ps[expr {$st < 0 ? " (negative: D may arrive up to [format %.1f [expr {-$st}]] ps after the CLK edge and still give the minimum D-Q delay)" : ""}], hold $ho ps; minimum padding = hold - fastest clk-Q ($cq ps) = $pd ps[expr {$pd > 0 ? ": every path into D needs at least $pd ps of contamination delay beyond the clock skew" : ": no padding needed"}]."
+        }
+    }
     lappend s [regsub -all {(\d+\.\d)\d{4,}} "note Corners tt 1.20 V 25 C, ss 1.08 V 125 C (kit models mos_tt/mos_ss). [expr {[dict exists $K(tt) lib_clk_q_index] ? "Kit Liberty at the nearest index: [v $K(tt) lib_clk_q_index] (clk-Q), [v $K(tt) lib_setup_index] (setup); " : ""}]our bench: CLK pin slew [v $K(tt) slew_clk_pin_ps] ps, Q load [v $K(tt) lib_load_fF] fF (14 x Liberty inv_1 A)." {\1}]
+    foreach n [expr {[info exists lab(notes)] ? $lab(notes) : {}}] { lappend s "note $n" }
     lappend s "note Setup: t_D,clk at the t_DQ minimum (paper's definition); 10% pushout: t_CQ = 1.1 x plateau (Liberty-style). Worse of D rising/falling. EDP = energy per cycle x min D-Q."
     if {$kitsrc ne "its SPICE"} { lappend s "note Kit column: $kitsrc." }
     # ---- clock-domain crossing (a cell with a probe net: the first stage of a synchroniser)
@@ -367,6 +445,47 @@ proc render {opt} {
     puts "datasheet: [dict get $opt -out]"
 }
 
+proc render_fig {opt} {
+    source [file join $::here pdf.tcl]
+    set src [dict get $opt -src]
+    if {![file isfile $src]} { fail "source missing: $src" }
+    set f [open $src]; set lines [split [read $f] \n]; close $f
+    pdf::begin
+    set L 36; set R 559; set y 800; set curves {}; set tab ""
+    foreach l $lines {
+        if {[regexp {^\s*(#|$)} $l]} continue
+        set kw [lindex [split $l] 0]; set rest [string trim [string range $l [string length $kw] end]]
+        if {$kw ne "row" && $tab ne ""} { set y [expr {[table_draw $tab $L $y 6.6] - 4}]; set tab "" }
+        switch -- $kw {
+            title    { pdf::color 0 0 0; pdf::font F2 16; pdf::text $L $y $rest; set y [expr {$y - 13}] }
+            subtitle { pdf::font F1 8.5; pdf::text $L $y $rest; set y [expr {$y - 6}]
+                       pdf::width 0.8; pdf::line $L $y $R $y; set y [expr {$y - 14}] }
+            section  { pdf::font F2 10; pdf::text $L $y $rest; set y [expr {$y - 12}] }
+            para - note {
+                pdf::font F1 [expr {$kw eq "para" ? 8 : 6.5}]
+                foreach ln [wrap $rest [expr {$kw eq "para" ? 120 : 150}]] { pdf::text $L $y $ln; set y [expr {$y - 9}] }
+                set y [expr {$y - 4}]
+            }
+            table    { set tab [dict create widths [lrange $rest 1 end] rows {}] }
+            row      { dict lappend tab rows [lmap c [split $rest |] {string trim $c}] }
+            curve    { lappend curves [list [lindex $rest 0] [split [lindex $rest 1] ,] [split [lindex $rest 2] ,] [lrange $rest 3 end]] }
+            plot {
+                lassign [lmap x [split $rest |] {string trim $x}] xl yl2 cap span
+                set ph 200
+                if {[llength $span] != 2} { set span {450 300} }
+                set y [plot_draw $curves [expr {$L + 34}] [expr {$y - $ph - 4}] [expr {$R - $L - 34}] $ph $xl $yl2 {*}$span]
+                pdf::font F1 7.5; pdf::color 0 0 0
+                foreach ln [wrap $cap 130] { pdf::text $L [expr {$y - 4}] $ln; set y [expr {$y - 9}] }
+                set y [expr {$y - 12}]; set curves {}
+            }
+        }
+    }
+    if {$tab ne ""} { set y [table_draw $tab $L $y 6.6] }
+    if {$y < 20} { fail "content does not fit on one page (ends at y=$y)" }
+    pdf::write [dict get $opt -out]
+    puts "figure page: [dict get $opt -out]"
+}
+
 proc wrap {s n} {
     set out {}; set line ""
     foreach w [split $s] {
@@ -398,15 +517,15 @@ proc table_draw {t x y size} {
 }
 
 # t_DQ vs t_D,clk, all curves on one pair of axes; returns the y below the axis labels
-proc plot_draw {curves x0 y0 w h xl yl} {
+proc plot_draw {curves x0 y0 w h xl yl {xspan 450} {yspan 300}} {
     set xs {}; set ys {}
     foreach c $curves { foreach {a b} [lindex $c 3] { lappend xs $a; lappend ys $b } }
     set xmin [tcl::mathfunc::min {*}$xs]; set ymin [tcl::mathfunc::min {*}$ys]
     set xmin [expr {floor(($xmin - 10) / 50.0) * 50}]
-    set xmax [expr {min([tcl::mathfunc::max {*}$xs], $xmin + 450)}]
+    set xmax [expr {min([tcl::mathfunc::max {*}$xs], $xmin + $xspan)}]
     set xmax [expr {ceil($xmax / 50.0) * 50}]
     set ymin [expr {floor(($ymin - 10) / 50.0) * 50}]
-    set ymax [expr {$ymin + 300}]
+    set ymax [expr {$ymin + $yspan}]
     set sx [expr {$w / ($xmax - $xmin)}]; set sy [expr {$h / ($ymax - $ymin)}]
     pdf::color 0 0 0; pdf::width 0.6; pdf::dash 0 0
     pdf::rect $x0 $y0 $w $h
@@ -458,5 +577,9 @@ switch -- $mode {
         foreach k {-src -picture -out} { if {![dict exists $opt $k]} { fail "missing $k" } }
         render $opt
     }
-    default { fail "usage: tclsh flow/datasheet.tcl src|pdf ..." }
+    fig {
+        foreach k {-src -out} { if {![dict exists $opt $k]} { fail "missing $k" } }
+        render_fig $opt
+    }
+    default { fail "usage: tclsh flow/datasheet.tcl src|pdf|fig ..." }
 }

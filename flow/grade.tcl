@@ -16,8 +16,9 @@
 #                    loaded machine, not a speed grade)
 #
 # Built on flow/signoff.tcl (layout, kit DRC, cdl + kit LVS + extraction + netgen + function at
-# tt/ss) and flow/char_sweep.tcl (t_DQ sweep at tt on the R+C extraction, -quick 1; a cell with a
-# latency, lab(latency), is timed from its last clock edge: clk_q of Q, dq_min = t_D,clk + t_CQ).
+# tt/ss) and flow/char_sweep.tcl (t_DQ sweep at tt on the R+C extraction, -quick 1, with the lab's
+# stimulus tables in tests/cases/<lab>/; a cell with a latency, lab(latency), is timed from its last
+# clock edge: clk_q of Q, dq_min = t_D,clk + t_CQ).
 # A cell built from subcells (lab(subcells)) has the staff layouts of those built for it.  Each stage
 # runs under `timeout`; the layout script also has its own time and command limit in the safe
 # interpreter.  The band: lab(band) in the lab's lab.tcl, applied to the reference figures in the
@@ -338,7 +339,7 @@ if {"timing" ni $want} {
     item timing FAIL [expr {$built && $pins_ok ? "not measured: function fails" : $nores}] $tband 0
 } else {
     set lat [expr {[info exists lab(latency)] && [dict exists $lab(latency) $cell] ? [dict get $lab(latency) $cell] : 1}]
-    lassign [limited $opt(-stage-seconds) tclsh $sweep -netlist $wdir/${cell}_rc.spice -cell $cell -corner tt -out $scratch/timing -quick 1 -j $opt(-j) -latency $lat] st txt
+    lassign [limited $opt(-stage-seconds) tclsh $sweep -netlist $wdir/${cell}_rc.spice -cell $cell -corner tt -out $scratch/timing -quick 1 -j $opt(-j) -lab $labname -latency $lat] st txt
     set T {}
     foreach l [split $txt \n] { if {[regexp {^RESULT (\S+) (\S+)} $l -> k v]} { dict set T $k $v } }
     if {$st eq "timeout"} {

@@ -8,6 +8,9 @@
 #                                (the committed source and figures table)
 #   make datasheet CELL=<cell>   build/<cell>/datasheet.pdf from the committed lib/<cell>/datasheet.txt
 #                                and a KLayout picture of build/<cell>/<cell>.gds
+#   make meta CELL=<cell> [META_CORNERS="tt ss"] [META_J=2]   metastability bench (flow/bench_meta.tcl)
+#                                on the R+C netlist, timing the lab's probe net (lab(probe): a
+#                                synchroniser's first stage) or Q -> build/char/<cell>/meta/meta_<corner>.txt
 #   make bench [CELL=<cell>]     wall time of the full datasheet characterisation of one cell (R+C
 #                                netlist) at tt and ss on all cores; target under 120 s on 8 cores
 # CHAR_CORNERS (default "tt ss"; ff works too), CHAR_J (processes, default: all cores).
@@ -24,7 +27,10 @@ CHAR_LAB = -lab $(notdir $(call labdir,$(1)))
 # our other cells drawn beside this one in its datasheet (lab(peers) in its lab.tcl)
 DS_PEERS = $(shell sed -n 's/^set lab(peers) *{\(.*\)}.*/\1/p' $(call labdir,$(CELL))/lab.tcl 2>/dev/null)
 
-.PHONY: char char-kit datasheet datasheet-src char-need
+.PHONY: char char-kit datasheet datasheet-src char-need meta
+META_CORNERS ?= tt ss
+META_J ?= 2
+cell_q = $(shell tclsh flow/views_cells.tcl $(1) $(CELL))
 
 # the extracted netlists (and layout) of one cell, made when missing
 char-need:
@@ -34,8 +40,20 @@ char-need:
 
 char: char-need
 	@for ex in c rc; do \
-	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex $(call CHAR_LAB,$(CELL)) || exit 1; \
+	  $(CHAR_CELL) -latency $(call cell_q,latency) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex $(call CHAR_LAB,$(CELL)) || exit 1; \
 	done
+	@$(if $(call cell_q,probe),$(MAKE) -s char-stage1 CELL=$(CELL),true)
+
+# a cell with a probe net (a synchroniser): the t_DQ sweep timing the first stage's output
+char-stage1: char-need
+	@set -o pipefail; for c in $(CHAR_CORNERS); do \
+	  tclsh flow/char_sweep.tcl -netlist $(BUILD)/$(CELL)/$(CELL)_rc.spice -cell $(CELL) -corner $$c -j $(CHAR_J) \
+	    -probe $(call cell_q,probe) $(call CHAR_LAB,$(CELL)) -out $(CHAR_DIR)/$(CELL)/rc_stage1 | grep -E '^RESULT (clk_q|setup10|hold)_ps' || exit 1; \
+	done
+
+meta: char-need
+	@tclsh flow/bench_meta.tcl -netlist $(BUILD)/$(CELL)/$(CELL)_rc.spice -cell $(CELL) -corners "$(META_CORNERS)" \
+	   -j $(META_J) $(if $(call cell_q,probe),-probe $(call cell_q,probe)) -out $(CHAR_DIR)/$(CELL)/meta
 
 char-kit:
 	@for k in $(CHAR_KIT_CELLS); do \
@@ -45,15 +63,21 @@ char-kit:
 # results are made when missing (make char / char-kit always re-run them).  The kit's dfrbp_1 is
 # set beside a cell on the cell's own bench: a lab with its own stimulus tables (other than lab 1's)
 # gets its own copy of the kit's results, in <CHAR_DIR>/sg13g2_dfrbp_1/kit_<lab>.
+# (a cell with a probe net also needs make char-stage1, and make meta for its metastability rows;
+#  the kit's dfrbp_1 is not run again where a committed figures.txt holds the same bench's figures:
+#  a cell of the same stimulus tables, see flow/datasheet.tcl)
 cell_lab = $(notdir $(call labdir,$(1)))
 KIT_LAB = $(if $(filter-out 1_dfftg,$(call cell_lab,$(CELL))),$(if $(wildcard tests/cases/$(call cell_lab,$(CELL))/char_sweep.txt),$(call cell_lab,$(CELL))))
 KIT_DIR = $(CHAR_DIR)/sg13g2_dfrbp_1/kit$(if $(KIT_LAB),_$(KIT_LAB))
+# committed figures of the kit on the same bench: a lab-1-tables cell (no own tables) finds lab 1's
+KIT_FIGS = $(if $(KIT_LAB),,$(LIB)/*/figures.txt)
 datasheet-src: char-need
 	@for ex in c rc; do test -s $(CHAR_DIR)/$(CELL)/$$ex/char_ss.txt || \
-	  $(CHAR_CELL) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex $(call CHAR_LAB,$(CELL)) || exit 1; done
+	  $(CHAR_CELL) -latency $(call cell_q,latency) -netlist $(BUILD)/$(CELL)/$(CELL)_$$ex.spice -cell $(CELL) -out $(CHAR_DIR)/$(CELL)/$$ex $(call CHAR_LAB,$(CELL)) || exit 1; done
+	@$(if $(call cell_q,probe),test -s $(CHAR_DIR)/$(CELL)/rc_stage1/sweep_ss.txt || $(MAKE) -s char-stage1 CELL=$(CELL),true)
 	@$(foreach p,$(DS_PEERS),$(MAKE) -s char-need CELL=$(p) && { test -s $(CHAR_DIR)/$(p)/rc/char_ss.txt || \
 	  $(CHAR_CELL) -netlist $(BUILD)/$(p)/$(p)_rc.spice -cell $(p) -out $(CHAR_DIR)/$(p)/rc $(call CHAR_LAB,$(p)); } || exit 1;) true
-	@test -s $(KIT_DIR)/char_ss.txt || \
+	@test -s $(KIT_DIR)/char_ss.txt || $(if $(KIT_FIGS),grep -qs "kit's sg13g2_dfrbp_1 " $(KIT_FIGS) ||) \
 	  $(CHAR_CELL) -netlist $(KIT_SPICE) -cell sg13g2_dfrbp_1 $(if $(KIT_LAB),-lab $(KIT_LAB)) -out $(KIT_DIR)
 	@tclsh flow/datasheet.tcl src -cell $(CELL) -char $(CHAR_DIR) -build $(BUILD)/$(CELL) -out $(LIB)/$(CELL) \
 	   -lab $(call labdir,$(CELL)) -kitdir $(KIT_DIR)

@@ -13,9 +13,9 @@
 #   char::table <file>                   -> dict key -> value list (comments stripped)
 #   char::tget <tbl> <key> ?corner? ?quick?  -> key@corner, key_q (quick) or key
 #   char::corner <tt|ss|ff>              -> dict lib vdd temp
-#   char::context <netlist> <cell> <corner> <dir> ?lab? ?edge?  -> ctx dict (DUT prepared, FO4 slew
-#                                        measured; lab "" = char::lab_of <cell>; edge rise|fall,
-#                                        "" = the cell's lab(edge), else rise)
+#   char::context <netlist> <cell> <corner> <dir> ?lab? ?opts?  -> ctx dict (DUT prepared, FO4 slew
+#                                        measured; lab "" = char::lab_of <cell>; opts: edge rise|fall
+#                                        ("" = the cell's lab(edge), else rise), latency, probe)
 #   char::lab_of <cell>, char::table_file <lab> <table>  -> whose stimulus tables (see below)
 #   char::edge_of <cell>                 -> rise|fall: lab(edge) of labs/*/<cell>.sch's lab.tcl (rise
 #                                        when the cell has none, e.g. a kit cell)
@@ -157,7 +157,12 @@ proc char::table_file {lab name} {
 #   netlist/cell/corner/dir, lib vdd temp, kit paths, load table, dutinc (file to include or ""
 #   for kit cells), ports, conn (DUT node list), pins, slew (FO4 20-80%), ramp (ideal 0-100% time).
 # Pins: D CLK Q VDD VSS required; RESET_B tied to the DUT's VDD; Q_N loaded like Q.
-proc char::context {netlist cell corner dir {lab ""} {edge ""}} {
+# opts (dict, all optional): edge <rise|fall, default "" = the cell's lab(edge), else rise>;
+#   latency <clock edges from D to Q, default 1>;
+#   probe <internal net>: that net of the DUT (e.g. a synchroniser's first-stage output) is made a
+#   port and wired to node "probe" (no load); the sweep then times it instead of Q.
+proc char::context {netlist cell corner dir {lab ""} {opts {}}} {
+    set edge [expr {[dict exists $opts edge] ? [dict get $opts edge] : ""}]
     set kit [char::kit]
     if {$edge eq ""} { set edge [char::edge_of $cell] }
     if {$edge ni {rise fall}} { error "clock edge '$edge' (rise or fall)" }
@@ -165,6 +170,10 @@ proc char::context {netlist cell corner dir {lab ""} {edge ""}} {
     file mkdir $dir
     set ctx [dict merge [char::corner $corner] [dict create netlist $netlist cell $cell corner $corner dir $dir kit $kit edge $edge]]
     if {$lab eq ""} { set lab [char::lab_of $cell] }
+    dict set ctx latency [expr {[dict exists $opts latency] ? [dict get $opts latency] : 1}]
+    dict set ctx probe [expr {[dict exists $opts probe] ? [dict get $opts probe] : ""}]
+    set expose [expr {[dict get $ctx probe] eq "" ? {} : [list [dict get $ctx probe]]}]
+    if {![string is integer -strict [dict get $ctx latency]] || [dict get $ctx latency] < 1} { error "latency must be a whole number >= 1" }
     set cases [file join $char::root tests cases $lab]
     dict set ctx cases $cases
     dict set ctx lab $lab
@@ -180,9 +189,9 @@ proc char::context {netlist cell corner dir {lab ""} {edge ""}} {
         dict set ctx kitcell 1
     } else {
         # written aside and renamed (atomic): a parallel bench may be reading the current copy
-        set dst [file join $dir dut_$cell.spice]
+        set dst [file join $dir dut_$cell[expr {[llength $expose] ? "_probe" : ""}].spice]
         set tmp $dst.[pid]
-        set ports [ox_spice_prep $netlist $cell $tmp]
+        set ports [ox_spice_prep $netlist $cell $tmp $expose]
         set same 0
         if {[file isfile $dst]} {
             set f [open $dst]; set a [read $f]; close $f
@@ -197,6 +206,10 @@ proc char::context {netlist cell corner dir {lab ""} {edge ""}} {
     set ld [dict get $ctx load]
     foreach p [char::tget $ld tie_high] { if {[lsearch -nocase $ports $p] >= 0} { dict set map [string toupper $p] vdd_dut } }
     foreach p [char::tget $ld load_also] { if {[lsearch -nocase $ports $p] >= 0} { dict set map [string toupper $p] [string tolower $p] } }
+    if {[llength $expose]} {
+        if {[dict get $ctx kitcell]} { error "probe: only on an extracted netlist, not on a kit cell" }
+        dict set map [string toupper [dict get $ctx probe]] probe
+    }
     dict set ctx ports $ports
     dict set ctx conn [ox_dut_conn $ports $cell $map]
     dict set ctx pins [dict keys $map]

@@ -7,6 +7,14 @@
 #       flops, tt and ss, with the kit's Liberty) from the characterisation results in
 #       <char>/<cell>/{c,rc}/ and <char>/<kit cell>/kit/ (flow/char_cell.tcl), and the cell's
 #       size from <build>/<cell>.mag.
+#       The kit column comes from -kitdir (default <char>/<kit cell>/kit/) or, where that was not
+#       run, from the kit_tt/kit_ss columns of a committed lib/*/figures.txt of the same bench (a
+#       cell on the same stimulus tables; the note says which).
+#       A cell with a latency (lab(latency), a synchroniser) is described as such; with a probe
+#       net (lab(probe)) and its results in <char>/<cell>/rc_stage1/ (make char-stage1) and
+#       <char>/<cell>/meta/ (make meta), a clock-domain-crossing table follows: first-stage
+#       clk-to-Q, setup and hold, resolution time, tau, T0, MTBF; lab(area_peer) {<kit cell> <n>}
+#       sets the kit cells the size is set beside.
 #   tclsh flow/datasheet.tcl fig -src <figures source> -out <file.pdf>
 #       Renders a figure page (no layout picture; e.g. flow/skew_fig.tcl's comparison) in the same
 #       format: the blocks in their order, each plot drawing the curves given since the last plot
@@ -43,6 +51,37 @@ proc readcurve {file {step 1}} {
     close $f
     return $c
 }
+# RESULT lines of a file, or an empty dict when it is absent (optional results)
+proc readopt {file} { expr {[file isfile $file] ? [readres $file] : [dict create]} }
+# one column of a committed figures.txt (as a RESULT dict)
+proc readfigcol {file col} {
+    set d [dict create]; set f [open $file]; set cols {}
+    foreach l [split [read $f] \n] {
+        if {[string match "#*" $l] || $l eq ""} continue
+        if {[lindex $l 0] eq "figure"} { set cols $l; continue }
+        set i [lsearch -exact $cols $col]
+        if {$i > 0 && [lindex $l $i] ne "-"} { dict set d [lindex $l 0] [lindex $l $i] }
+    }
+    close $f
+    return $d
+}
+# whose stimulus tables a cell is characterised on (as char::lab_of in flow/char_fixture.tcl):
+# its lab's when tests/cases/<lab>/char_sweep.txt exists, else lab 1's
+proc tablelab {cell} {
+    set root [file dirname $::here]
+    foreach sch [glob -nocomplain [file join $root labs * $cell.sch]] {
+        set lab [file tail [file dirname $sch]]
+        if {[file isfile [file join $root tests cases $lab char_sweep.txt]]} { return $lab }
+    }
+    return 1_dfftg
+}
+# a kit cell's size from the kit LEF (um2)
+proc kitarea {cell} {
+    set lef [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    set f [open $lef]; set t [read $f]; close $f
+    if {![regexp "MACRO $cell\\s.*?SIZE (\\S+) BY (\\S+)" $t -> w h]} { fail "no MACRO $cell in $lef" }
+    return [expr {$w * $h}]
+}
 proc magarea {mag} {
     if {![file isfile $mag]} { return - }
     set fh [open $mag]; set m [read $fh]; close $fh
@@ -52,6 +91,7 @@ proc magarea {mag} {
 proc v {d k {fmt %.1f}} {
     if {![dict exists $d $k]} { return "-" }
     set x [dict get $d $k]
+    if {$x eq ""} { return "-" }
     if {![string is double -strict $x]} { return $x }
     return [format $fmt $x]
 }
@@ -61,7 +101,21 @@ proc gen_src {opt} {
     foreach ex {c rc} { foreach c {tt ss} { set R($ex,$c) [readres [file join $char $cell $ex char_$c.txt]] } }
     # the kit cell's results: -kitdir, default <char>/<kit>/kit
     set kd [expr {[dict exists $opt -kitdir] ? [dict get $opt -kitdir] : [file join $char $kit kit]}]
-    foreach c {tt ss} { set K($c) [readres [file join $kd char_$c.txt]] }
+    set kitsrc "its SPICE"
+    foreach c {tt ss} {
+        set kf [file join $kd char_$c.txt]
+        if {[file isfile $kf]} { set K($c) [readres $kf]; continue }
+        # the same bench (same stimulus tables) on the kit cell, committed beside another of our cells
+        set K($c) ""
+        set tl [tablelab $cell]
+        foreach fig [lsort [glob -nocomplain [file join [file dirname [dict get $opt -out]] * figures.txt]]] {
+            set fc [file tail [file dirname $fig]]
+            if {$fc eq $cell || [tablelab $fc] ne $tl} continue
+            set fh [open $fig]; set head [gets $fh]; close $fh
+            if {[string match "*kit's $kit *" $head]} { set K($c) [readfigcol $fig kit_$c]; set kitsrc "the same bench's figures committed in [file join [file tail [file dirname [file dirname $fig]]] $fc figures.txt]"; break }
+        }
+        if {$K($c) eq ""} { readres $kf }
+    }
     # size from the layout (the abutment box)
     set mag [file join [dict get $opt -build] $cell.mag]
     if {![file isfile $mag]} { fail "layout missing: $mag (run make extract CELL=$cell)" }
@@ -73,6 +127,7 @@ proc gen_src {opt} {
     set labtcl [file join [dict get $opt -lab] lab.tcl]
     array set lab {function "Q <= D on rising CLK" pins {} name "" edge {} paper {} datasheet_note "" peers {}}
     if {[file isfile $labtcl]} { source $labtcl }
+    set lat [expr {[info exists lab(latency)] && [dict exists $lab(latency) $cell] ? [dict get $lab(latency) $cell] : 1}]
     # active clock edge (lab(edge)), outputs, and the paper's column to set beside ours
     # (lab(paper): label, what, note and figure -> value; default the paper's master-slave latch)
     set edge [expr {[dict exists $lab(edge) $cell] ? [dict get $lab(edge) $cell] : "rise"}]
@@ -88,9 +143,14 @@ proc gen_src {opt} {
     lappend s "# Datasheet source of $cell: generated by flow/datasheet.tcl src from [dict get $opt -char] (make datasheet-src CELL=$cell);"
     lappend s "# committed; the PDF is built from it by make datasheet CELL=$cell (flow/datasheet.tcl pdf)."
     lappend s "title $cell"
-    lappend s "subtitle $lab(name), $kind D flip-flop -- IHP SG13G2 (sg13_lv devices, 1.2 V) -- oxbow-flop-labs"
+    if {$lat > 1} {
+        lappend s "subtitle $lat-flop synchroniser -- IHP SG13G2 (sg13_lv devices, 1.2 V) -- oxbow-flop-labs"
+    } else {
+        lappend s "subtitle $lab(name), $kind D flip-flop -- IHP SG13G2 (sg13_lv devices, 1.2 V) -- oxbow-flop-labs"
+    }
     lappend s "section Function"
-    lappend s "para $lab(function). $outs. Figures: post-layout R+C extracted netlist (Magic), ngspice, METHOD.md fixture: FO4 drivers on CLK and D, Q loads 14 x sg13g2_inv_1 ([format %.1f [dict get $ours load_fF]] fF at tt by charge)."
+    set latnote [expr {$lat > 1 ? " Pin figures through all $lat stages: clk-Q from the clock edge that moves Q ([expr {$lat - 1}] edge[expr {$lat > 2 ? "s" : ""}] after the capturing one), t_DQ = t_D,clk + clk-Q (D-to-Q delay less [expr {$lat - 1}] period[expr {$lat > 2 ? "s" : ""}]); setup/hold are the first stage's capture limits." : ""}]
+    lappend s "para $lab(function). $outs. Figures: post-layout R+C extracted netlist (Magic), ngspice, METHOD.md fixture: FO4 drivers on CLK and D, Q loads 14 x sg13g2_inv_1 ([format %.1f [dict get $ours load_fF]] fF at tt by charge).$latnote"
     lappend s "section Pins"
     lappend s "table pins 5 7 30"
     lappend s "row pin | dir | capacitance (tt)"
@@ -98,13 +158,24 @@ proc gen_src {opt} {
             Q "drives 14 inv_1 in the bench" Q_N "drives 14 inv_1 in the bench" VDD "supply 1.2 V" VSS ground]
     foreach {p d} $lab(pins) { lappend s "row $p | $d | [expr {[dict exists $pd $p] ? [dict get $pd $p] : ""}]" }
     lappend s "section Size"
-    lappend s "para [format %.2f $w] um x [format %.2f $h] um = [format %.2f $area] um2 ([expr {round($w/0.48)}] CoreSites); kit sg13g2_dfrbp_1 (with reset, Q_N): [v $K(tt) lib_area_um2 %.2f] um2."
+    set peer "kit sg13g2_dfrbp_1 (with reset, Q_N): [v $K(tt) lib_area_um2 %.2f] um2"
+    if {[info exists lab(area_peer)]} {
+        lassign $lab(area_peer) pc pn
+        set pa [expr {$pn * [kitarea $pc]}]
+        set peer "$pn x kit $pc: [format %.2f $pa] um2 (ours [format %.0f [expr {100.0*$area/$pa}]]%)"
+    }
+    lappend s "para [format %.2f $w] um x [format %.2f $h] um = [format %.2f $area] um2 ([expr {round($w/0.48)}] CoreSites); $peer."
     lappend s "picture Layout (kit layer colours)"
     # plot: tt curves of ours (R+C) and the kit's dfrbp_1
-    foreach {lab2 d col dash} [list "$cell tt, D rising" [dict get [readcurve [file join $char $cell rc tdq_tt.txt]] r] 0,0.25,0.75 0,0 \
-                                   "$cell tt, D falling" [dict get [readcurve [file join $char $cell rc tdq_tt.txt]] f] 0,0.25,0.75 4,2 \
-                                   "$kit tt, D rising" [dict get [readcurve [file join $kd tdq_tt.txt]] r] 0.8,0.1,0.1 0,0 \
-                                   "$kit tt, D falling" [dict get [readcurve [file join $kd tdq_tt.txt]] f] 0.8,0.1,0.1 4,2] {
+    set cv [list "$cell tt, D rising" [dict get [readcurve [file join $char $cell rc tdq_tt.txt]] r] 0,0.25,0.75 0,0 \
+                 "$cell tt, D falling" [dict get [readcurve [file join $char $cell rc tdq_tt.txt]] f] 0,0.25,0.75 4,2]
+    # the kit's curves where its results were run (not from a committed figures.txt)
+    set kc [file join $kd tdq_tt.txt]
+    if {[file isfile $kc]} {
+        lappend cv "$kit tt, D rising" [dict get [readcurve $kc] r] 0.8,0.1,0.1 0,0 \
+                   "$kit tt, D falling" [dict get [readcurve $kc] f] 0.8,0.1,0.1 4,2
+    }
+    foreach {lab2 d col dash} $cv {
         lappend s "curve [list $lab2] $col $dash [lmap x $d {format %.2f $x}]"
     }
     set pcols {{0.1 0.55 0.2} {0.55 0.35 0.75} {0.75 0.5 0.1}}
@@ -115,7 +186,10 @@ proc gen_src {opt} {
             lappend s "curve [list "$p tt, D $dn"] [join $col ,] $dash [lmap x [dict get $pc $dir] {format %.2f $x}]"
         }
     }
-    lappend s "plot t_D,clk (ps, data before the clock > 0) | t_DQ (ps) | t_DQ against t_D,clk at tt, same bench for [expr {[llength $lab(peers)] ? "every cell" : "both cells"}]; capture fails left of each curve."
+    set ncells [expr {1 + [file isfile $kc] + [llength $lab(peers)]}]
+    set both [expr {$ncells > 2 ? ", same bench for every cell" : ($ncells == 2 ? ", same bench for both cells" : "")}]
+    set lt [expr {$lat > 1 ? " (t_DQ = t_D,clk + clk-Q from the edge that moves Q)" : ""}]
+    lappend s "plot t_D,clk (ps, data before the clock > 0) | t_DQ (ps) | t_DQ against t_D,clk at tt$lt$both; capture fails left of each curve."
     lappend s "section Figures"
     set np [llength $lab(peers)]
     lappend s "table figures 42 [string repeat {10 } [expr {4 + 2*$np}]]12"
@@ -149,6 +223,10 @@ proc gen_src {opt} {
         {FO4 slew of the corner, 20-80% [ps]} slew_fo4_ps -
     }
     foreach {label key pp} $rows {
+        # rows with nothing of ours are left out; a synchroniser's skew-absorption rows too (its
+        # t_DQ curve is flat up to failure: the paper's skew figures say nothing about it)
+        if {$key ni {clk_q_rf cap_fF} && [v $R(rc,tt) $key] eq "-" && [v $R(rc,ss) $key] eq "-"} continue
+        if {$lat > 1 && $key in {absorbed_skew_ps eq_delay_ps min_padding_ps}} continue
         set pv [expr {$pp eq "@" && [dict exists $paper $key] ? [dict get $paper $key] : "-"}]
         set row "row $label"
         set cols [list $R(rc,tt)]
@@ -181,16 +259,70 @@ proc gen_src {opt} {
     lappend s "note * Paper column: $pnote: context only, never a pass band."
     if {$lab(datasheet_note) ne ""} { lappend s "note $lab(datasheet_note)" }
     # a cell that captures data arriving after the clock edge (negative setup) or whose hold
-    # outlasts its fastest clk-Q (positive padding) gets the consequence spelt out
-    foreach c {tt ss} {
+    # outlasts its fastest clk-Q (positive padding) gets the consequence spelt out (a flop: a
+    # synchroniser's padding is not tabulated, see above)
+    foreach c [expr {$lat > 1 ? {} : {tt ss}}] {
         set st [v $R(rc,$c) setup_ps]; set ho [v $R(rc,$c) hold_ps]; set pd [v $R(rc,$c) min_padding_ps]; set cq [v $R(rc,$c) tcq_min_ps]
         if {[string is double -strict $st] && [string is double -strict $pd] && ($st < 0 || $pd > 0)} {
             lappend s "note Timing at $c: setup $st ps[expr {$st < 0 ? " (negative: D may arrive up to [format %.1f [expr {-$st}]] ps after the CLK edge and still give the minimum D-Q delay)" : ""}], hold $ho ps; minimum padding = hold - fastest clk-Q ($cq ps) = $pd ps[expr {$pd > 0 ? ": every path into D needs at least $pd ps of contamination delay beyond the clock skew" : ": no padding needed"}]."
         }
     }
-    lappend s [regsub -all {(\d+\.\d)\d{4,}} "note Corners tt 1.20 V 25 C, ss 1.08 V 125 C (kit models mos_tt/mos_ss). Kit Liberty at the nearest index: [v $K(tt) lib_clk_q_index] (clk-Q), [v $K(tt) lib_setup_index] (setup); our bench: CLK pin slew [v $K(tt) slew_clk_pin_ps] ps, Q load [v $K(tt) lib_load_fF] fF (14 x Liberty inv_1 A)." {\1}]
+    lappend s [regsub -all {(\d+\.\d)\d{4,}} "note Corners tt 1.20 V 25 C, ss 1.08 V 125 C (kit models mos_tt/mos_ss). [expr {[dict exists $K(tt) lib_clk_q_index] ? "Kit Liberty at the nearest index: [v $K(tt) lib_clk_q_index] (clk-Q), [v $K(tt) lib_setup_index] (setup); " : ""}]our bench: CLK pin slew [v $K(tt) slew_clk_pin_ps] ps, Q load [v $K(tt) lib_load_fF] fF (14 x Liberty inv_1 A)." {\1}]
     foreach n [expr {[info exists lab(notes)] ? $lab(notes) : {}}] { lappend s "note $n" }
     lappend s "note Setup: t_D,clk at the t_DQ minimum (paper's definition); 10% pushout: t_CQ = 1.1 x plateau (Liberty-style). Worse of D rising/falling. EDP = energy per cycle x min D-Q."
+    if {$kitsrc ne "its SPICE"} { lappend s "note Kit column: $kitsrc." }
+    # ---- clock-domain crossing (a cell with a probe net: the first stage of a synchroniser)
+    foreach c {tt ss} {
+        set S1($c) [readopt [file join $char $cell rc_stage1 sweep_$c.txt]]
+        set MT($c) [readopt [file join $char $cell meta meta_$c.txt]]
+    }
+    if {[dict size $S1(tt)] && [dict size $S1(ss)]} {
+        # the second stage's setup: the subcell's committed figures (same bench), 10% pushout
+        set sub [expr {[info exists lab(subcells)] && [dict exists $lab(subcells) $cell] ? [dict get $lab(subcells) $cell] : ""}]
+        set subfig [file join [file dirname [dict get $opt -out]] $sub figures.txt]
+        if {$sub eq "" || ![file isfile $subfig]} { fail "first-stage results but no subcell figures ($subfig): the second stage's setup" }
+        foreach c {tt ss} { set SB($c) [readfigcol $subfig rc_$c] }
+        lappend s "section Clock-domain crossing"
+        lappend s "table cdc 58 16 16"
+        lappend s "row figure (R+C extracted) | tt | ss"
+        foreach c {tt ss} {
+            foreach k {clk_q_ps setup10_ps setup_ps hold_ps} {
+                if {![string is double -strict [dict get $S1($c) $k]]} { fail "first stage $k at $c not measured" }
+            }
+        }
+        set r1 "row First stage clk-Q, t_su -> inf, to the 2nd stage D \[ps\]"
+        set r2 "row First stage setup, 10% pushout / t_DQ minimum \[ps\]"
+        set r3 "row First stage hold, 10% pushout \[ps\]"
+        set r4 "row Second stage setup, 10% pushout ($sub) \[ps\]"
+        foreach c {tt ss} {
+            append r1 " | [format %.1f [dict get $S1($c) clk_q_ps]]"
+            append r2 " | [format {%.1f / %.1f} [dict get $S1($c) setup10_ps] [dict get $S1($c) setup_ps]]"
+            append r3 " | [format %.1f [dict get $S1($c) hold_ps]]"
+            append r4 " | [format %.1f [dict get $SB($c) setup10_ps]]"
+        }
+        lappend s $r1 $r2 $r3 $r4
+        foreach f {100 250 500} {
+            foreach c {tt ss} { set TR($f,$c) [expr {1e6/$f - [dict get $SB($c) setup10_ps] - [dict get $S1($c) clk_q_ps]}] }
+            lappend s "row Resolution time at $f MHz = T - setup2 - clk-Q1 \[ps\] | [format %.0f $TR($f,tt)] | [format %.0f $TR($f,ss)]"
+        }
+        if {[dict size $MT(tt)] && [dict size $MT(ss)]} {
+            lappend s "row tau, resolution time constant \[ps\] | [v $MT(tt) tau_ps] | [v $MT(ss) tau_ps]"
+            lappend s "row T0, window at t_r = 0 past clk-Q1 \[ps\] | [v $MT(tt) t0_ps] | [v $MT(ss) t0_ps]"
+            lappend s "row   fit: delta = t_D,clk - t_D,clk* \[s\] | [v $MT(tt) delta_lo_s %.1e]..[v $MT(tt) delta_hi_s %.1e] | [v $MT(ss) delta_lo_s %.1e]..[v $MT(ss) delta_hi_s %.1e]"
+            lappend s "row   fit: t_CQ1 range \[ps\], points, max residual \[ps\] | [v $MT(tt) tcq_lo_ps %.0f]..[v $MT(tt) tcq_hi_ps %.0f], [v $MT(tt) n %.0f], [v $MT(tt) maxres_ps] | [v $MT(ss) tcq_lo_ps %.0f]..[v $MT(ss) tcq_hi_ps %.0f], [v $MT(ss) n %.0f], [v $MT(ss) maxres_ps]"
+            foreach f {100 250 500} {
+                set r "row MTBF at $f MHz, data $f/4 MHz \[s\]"
+                foreach c {tt ss} {
+                    set x [expr {$TR($f,$c) / [dict get $MT($c) tau_ps]}]
+                    set lg [expr {$x / log(10) - log10([dict get $MT($c) t0_ps]*1e-12 * $f*1e6 * $f*1e6/4.0)}]
+                    if {$lg > 300} { append r " | > 1e300" } else { append r " | [format %.1e [expr {10.0**$lg}]]" }
+                }
+                lappend s $r
+            }
+            lappend s "note Metastability (flow/bench_meta.tcl, make meta): rising D multisected to the capture boundary t_D,clk* (ngspice, reltol 1e-6, 1 ps step); t_CQ1 fitted against ln(delta) on the capture side over the range above (t_CQ1 >= plateau + [v $MT(tt) fit_excess_min_ps %.0f]/[v $MT(ss) fit_excess_min_ps %.0f] ps, delta >= [v $MT(tt) fit_delta_min_s %.0e] s: smaller offsets meet the simulator's resolution). T0 = 2 exp((a - clk-Q1)/tau), failing side taken as the mirror of the capturing one; MTBF = exp(t_r/tau) / (T0 f_clk f_data). For scale: a kit flop at 130 nm, tau 60-90 ps typical, 110-160 ps slow (public measurement)."
+        }
+        lappend s "note Resolution time t_r: period - second stage setup (its flop's 10% pushout figure, lib/$sub) - first-stage clk-Q plateau to the second stage's D (sweep timing that net: make char-stage1)."
+    }
     file mkdir [dict get $opt -out]
     set f [open [file join [dict get $opt -out] datasheet.txt] w]; puts $f [join $s \n]; close $f
     # every figure, for the record
@@ -205,6 +337,16 @@ proc gen_src {opt} {
         set row [format "%-26s" $k]
         foreach d [list $R(c,tt) $R(rc,tt) $K(tt) $R(c,ss) $R(rc,ss) $K(ss)] { append row [format " %14s" [v $d $k %.2f]] }
         puts $f $row
+    }
+    # first stage (probe) and metastability figures where measured: R+C columns only
+    foreach {pre A} {stage1_ S1 meta_ MT} {
+        if {![info exists ${A}(tt)] || ![dict size [set ${A}(tt)]]} continue
+        foreach k [dict keys [set ${A}(tt)]] {
+            if {$k in {corner probe wall_s sweep_s}} continue
+            set row [format "%-26s" $pre$k]
+            foreach d [list {} [set ${A}(tt)] {} {} [set ${A}(ss)] {}] { append row [format " %14s" [v $d $k [expr {$pre eq "meta_" ? "%.4g" : "%.2f"}]]] }
+            puts $f $row
+        }
     }
     close $f
     puts "datasheet source: [file join [dict get $opt -out] datasheet.txt]"
@@ -236,6 +378,12 @@ proc render {opt} {
         if {$kw eq "subtitle"} { pdf::font F1 8.5; pdf::text $L $y $rest; set y [expr {$y - 6}] }
     }
     pdf::width 0.8; pdf::line $L $y $R $y; set y [expr {$y - 14}]
+    # sections holding tables other than pins and figures are drawn below the figures
+    set extrasec {}; set sec ""
+    foreach b $blocks {
+        if {[lindex $b 0] eq "section"} { set sec [lindex $b 1] }
+        if {[lindex $b 0] eq "table" && [lindex $b 1] ni {pins figures}} { lappend extrasec $sec }
+    }
     # left column: function, pins, size; right column: layout picture
     set colW 250; set yl $y
     set pic [dict get $opt -picture]
@@ -243,7 +391,7 @@ proc render {opt} {
         lassign $b kw rest
         switch -- $kw {
             section {
-                if {$rest eq "Figures"} continue
+                if {$rest eq "Figures" || $rest in $extrasec} continue
                 pdf::font F2 10; pdf::text $L $yl $rest; set yl [expr {$yl - 12}]
             }
             para {
@@ -271,12 +419,22 @@ proc render {opt} {
     # plot
     foreach b $blocks { if {[lindex $b 0] eq "plot"} { set plot [lindex $b 1] } }
     lassign [lmap x [split $plot |] {string trim $x}] xl yl2 cap
-    set ph 215
+    # more tables (a synchroniser's clock-domain-crossing table) leave less room for the plot
+    set extra [lmap b $blocks { expr {[lindex $b 0] eq "table" && [lindex $b 1] ni {pins figures} ? [lindex $b 1] : [continue]} }]
+    set ph [expr {[llength $extra] ? 90 : 215}]
     set y [plot_draw $curves [expr {$L + 34}] [expr {$y - $ph}] [expr {$R - $L - 34}] $ph $xl $yl2]
     pdf::font F1 7.5; pdf::color 0 0 0; pdf::text $L [expr {$y - 4}] $cap
     set y [expr {$y - 18}]
     pdf::font F2 10; pdf::text $L $y "Figures"; set y [expr {$y - 10}]
     set y [table_draw [dict get $tables figures] $L $y 6.6]
+    set sec ""
+    foreach b $blocks {
+        if {[lindex $b 0] eq "section"} { set sec [lindex $b 1] }
+        if {[lindex $b 0] ne "table" || [lindex $b 1] ni $extra} continue
+        set y [expr {$y - 8}]
+        pdf::font F2 10; pdf::text $L $y $sec; set y [expr {$y - 10}]
+        set y [table_draw [dict get $tables [lindex $b 1]] $L $y 6.6]
+    }
     pdf::font F1 6.5
     foreach b $blocks {
         if {[lindex $b 0] ne "note"} continue

@@ -103,6 +103,21 @@ ox_sdff_1 and the kit's sg13g2_dfrbp_1 on one bench (lab 4's window) and tabulat
 setup, hold, minimum padding, absorbed skew (Delta(W) <= 0.2 W), equivalent delay and where the
 clock may fall, with t_DQ against t_D,clk and the worst t_DQ against clock skew.
 
+## Synchronisers: CDC figures, metastability, grading (lab 6)
+
+```
+make char CELL=ox_sync2_1          # t_DQ sweep through both stages (latency 2) + first-stage sweep (char-stage1)
+make meta CELL=ox_sync2_1          # flow/bench_meta.tcl: tau and T0 at tt and ss (about 10-15 min per corner on 2 cores)
+make datasheet-src CELL=ox_sync2_1 # lib/ox_sync2_1/datasheet.txt, figures.txt with the clock-domain-crossing table
+make grade LAB=6 STUDENT=<dir> CELL=ox_sync2_1   # the lab-1 staff flops are built for the hand-in as subcells
+```
+
+The first stage is timed on its output net inside the extraction (lab(probe) in labs/6_sync/lab.tcl,
+made a port by flow/spice_prep.tcl). Resolution time = period - second stage setup (its lab-1 flop,
+10% pushout) - first-stage clk-to-Q. Metastability: the data arrival is multisected to the capture
+boundary, t_CQ of the first stage is fitted against ln(offset) on the capture side over a stated range
+(t_CQ >= plateau + 100 ps x corner scale, offset >= 1e-15 s); T0 is referred to the clk-to-Q plateau.
+
 ## Tree
 
 | path | what |

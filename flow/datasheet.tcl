@@ -31,15 +31,12 @@
 #   plot <x label> | <y label> | <caption>
 #   note <text>
 set here [file dirname [file normalize [info script]]]
+source [file join $here util.tcl]
 proc fail {msg} { puts stderr "ERROR: datasheet: $msg"; exit 1 }
 
 # ---------------------------------------------------------------- source generation
 proc readres {file} {
-    if {![file isfile $file]} { fail "characterisation result missing: $file (run make char / make char-kit)" }
-    set d [dict create]
-    set f [open $file]
-    foreach l [split [read $f] \n] { if {[regexp {^RESULT (\S+) ?(.*)$} $l -> k v]} { dict set d $k $v } }
-    close $f
+    if {[catch {ox_results $file} d]} { fail "characterisation result missing: $file (run make char / make char-kit)" }
     return $d
 }
 proc readcurve {file {step 1}} {

@@ -14,6 +14,7 @@
 # clock edge may fall anywhere in a window of width W placed where it hurts least,
 # t_DQ,min + Delta(W), against W.
 set here [file dirname [file normalize [info script]]]
+source [file join $here util.tcl]
 source [file join $here char_derive.tcl]
 proc fail {msg} { puts stderr "ERROR: skew_fig: $msg"; exit 1 }
 
@@ -26,11 +27,7 @@ foreach {k v} $argv {
 foreach k {-char -cells -out} { if {![dict exists $opt $k]} { fail "missing $k" } }
 
 proc readres {file} {
-    if {![file isfile $file]} { fail "sweep result missing: $file" }
-    set d [dict create]
-    set f [open $file]
-    foreach l [split [read $f] \n] { if {[regexp {^RESULT (\S+) ?(.*)$} $l -> k v]} { dict set d $k $v } }
-    close $f
+    if {[catch {ox_results $file} d]} { fail "sweep result missing: $file" }
     return $d
 }
 proc readcurves {file} {

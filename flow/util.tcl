@@ -34,3 +34,14 @@ proc ox_nproc {} {
     if {![catch {exec nproc} n] && [string is integer -strict $n]} { return $n }
     return 2
 }
+
+# "RESULT <key> <value>" lines of a result file (a sweep's char_<corner>.txt, a step's
+# results.txt) as a dict; an error when the file is missing.
+proc ox_results {file} {
+    if {![file isfile $file]} { error "missing: $file" }
+    set d [dict create]
+    set f [open $file]
+    foreach l [split [read $f] \n] { if {[regexp {^RESULT (\S+) ?(.*)$} $l -> k v]} { dict set d $k $v } }
+    close $f
+    return $d
+}

@@ -34,12 +34,15 @@ module ox_dfftg_1 (Q, CLK, D);
   endspecify
 `ifdef __ICARUS__
   // the checks above, in behavioural code (Icarus does not run timing checks)
-  realtime t_ck_r, t_ck_f, t_d;
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d;
   reg d_rose;
-  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
   always @(posedge CLK) begin
-    // D changed less than the setup limit before this edge
+    // D changed less than the setup limit before this (active) edge
     if ($realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
     if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
     t_ck_r = $realtime;
   end
@@ -48,8 +51,8 @@ module ox_dfftg_1 (Q, CLK, D);
     t_ck_f = $realtime;
   end
   always @(D) begin
-    // D changes inside (edge - setup, edge + hold) of the last rising edge (covers negative setup)
-    if ($realtime - t_ck_r < (D ? tH_r : tH_f) && $realtime - t_ck_r > -(D ? tSU_r : tSU_f))
+    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)
+    if ($realtime - t_ck_a < (D ? tH_r : tH_f) && $realtime - t_ck_a > -(D ? tSU_r : tSU_f))
       notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
     t_d = $realtime; d_rose = D;
   end
@@ -85,12 +88,15 @@ module ox_dfftg_2 (Q, CLK, D);
   endspecify
 `ifdef __ICARUS__
   // the checks above, in behavioural code (Icarus does not run timing checks)
-  realtime t_ck_r, t_ck_f, t_d;
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d;
   reg d_rose;
-  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
   always @(posedge CLK) begin
-    // D changed less than the setup limit before this edge
+    // D changed less than the setup limit before this (active) edge
     if ($realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
     if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
     t_ck_r = $realtime;
   end
@@ -99,8 +105,8 @@ module ox_dfftg_2 (Q, CLK, D);
     t_ck_f = $realtime;
   end
   always @(D) begin
-    // D changes inside (edge - setup, edge + hold) of the last rising edge (covers negative setup)
-    if ($realtime - t_ck_r < (D ? tH_r : tH_f) && $realtime - t_ck_r > -(D ? tSU_r : tSU_f))
+    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)
+    if ($realtime - t_ck_a < (D ? tH_r : tH_f) && $realtime - t_ck_a > -(D ? tSU_r : tSU_f))
       notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
     t_d = $realtime; d_rose = D;
   end
@@ -136,12 +142,15 @@ module ox_sdff_1 (Q, CLK, D);
   endspecify
 `ifdef __ICARUS__
   // the checks above, in behavioural code (Icarus does not run timing checks)
-  realtime t_ck_r, t_ck_f, t_d;
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d;
   reg d_rose;
-  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
   always @(posedge CLK) begin
-    // D changed less than the setup limit before this edge
+    // D changed less than the setup limit before this (active) edge
     if ($realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
     if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
     t_ck_r = $realtime;
   end
@@ -150,8 +159,8 @@ module ox_sdff_1 (Q, CLK, D);
     t_ck_f = $realtime;
   end
   always @(D) begin
-    // D changes inside (edge - setup, edge + hold) of the last rising edge (covers negative setup)
-    if ($realtime - t_ck_r < (D ? tH_r : tH_f) && $realtime - t_ck_r > -(D ? tSU_r : tSU_f))
+    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)
+    if ($realtime - t_ck_a < (D ? tH_r : tH_f) && $realtime - t_ck_a > -(D ? tSU_r : tSU_f))
       notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
     t_d = $realtime; d_rose = D;
   end
@@ -164,7 +173,7 @@ endmodule
 module ox_sync2_1 (Q, CLK, D);
   output Q;
   input CLK, D;
-  // a synchroniser: 2 flip-flops in a chain, Q = D 2 rising edges later
+  // a synchroniser: 2 flip-flops in a chain, Q = D 2 active edges later
   reg s1, q_r;
 `ifdef VERILATOR
   // plain flip-flops here (specify blocks and timing checks are ignored by this simulator)
@@ -188,12 +197,15 @@ module ox_sync2_1 (Q, CLK, D);
   endspecify
 `ifdef __ICARUS__
   // the checks above, in behavioural code (Icarus does not run timing checks)
-  realtime t_ck_r, t_ck_f, t_d;
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d;
   reg d_rose;
-  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
   always @(posedge CLK) begin
-    // D changed less than the setup limit before this edge
+    // D changed less than the setup limit before this (active) edge
     if ($realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
     if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
     t_ck_r = $realtime;
   end
@@ -202,8 +214,8 @@ module ox_sync2_1 (Q, CLK, D);
     t_ck_f = $realtime;
   end
   always @(D) begin
-    // D changes inside (edge - setup, edge + hold) of the last rising edge (covers negative setup)
-    if ($realtime - t_ck_r < (D ? tH_r : tH_f) && $realtime - t_ck_r > -(D ? tSU_r : tSU_f))
+    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)
+    if ($realtime - t_ck_a < (D ? tH_r : tH_f) && $realtime - t_ck_a > -(D ? tSU_r : tSU_f))
       notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
     t_d = $realtime; d_rose = D;
   end
@@ -216,7 +228,7 @@ endmodule
 module ox_sync2_2 (Q, CLK, D);
   output Q;
   input CLK, D;
-  // a synchroniser: 2 flip-flops in a chain, Q = D 2 rising edges later
+  // a synchroniser: 2 flip-flops in a chain, Q = D 2 active edges later
   reg s1, q_r;
 `ifdef VERILATOR
   // plain flip-flops here (specify blocks and timing checks are ignored by this simulator)
@@ -240,12 +252,15 @@ module ox_sync2_2 (Q, CLK, D);
   endspecify
 `ifdef __ICARUS__
   // the checks above, in behavioural code (Icarus does not run timing checks)
-  realtime t_ck_r, t_ck_f, t_d;
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d;
   reg d_rose;
-  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
   always @(posedge CLK) begin
-    // D changed less than the setup limit before this edge
+    // D changed less than the setup limit before this (active) edge
     if ($realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
     if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
     t_ck_r = $realtime;
   end
@@ -254,8 +269,8 @@ module ox_sync2_2 (Q, CLK, D);
     t_ck_f = $realtime;
   end
   always @(D) begin
-    // D changes inside (edge - setup, edge + hold) of the last rising edge (covers negative setup)
-    if ($realtime - t_ck_r < (D ? tH_r : tH_f) && $realtime - t_ck_r > -(D ? tSU_r : tSU_f))
+    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)
+    if ($realtime - t_ck_a < (D ? tH_r : tH_f) && $realtime - t_ck_a > -(D ? tSU_r : tSU_f))
       notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
     t_d = $realtime; d_rose = D;
   end

@@ -93,7 +93,7 @@ line and a score, never a crash; the same input gives the same grade.txt.
 ```
 make char CELL=<cell>            # t_DQ sweep, power, input load, patterns at tt and ss (C and R+C)
 make datasheet-src CELL=<cell>   # lib/<cell>/datasheet.txt + figures.txt (kit dfrbp_1 beside)
-make skew [SKEW_QUICK=1]         # lib/skew_stffse.txt + build/skew.pdf: the paper's Figs. 19.5.4-19.5.6
+make skew [SKEW_QUICK=1]         # lib/skew_stffse.txt + build/skew.pdf: the paper's Figs. 19.5.4-19.5.6 (needs lab 4, held back from this landing: see git log)
 ```
 
 The benches take each cell's active clock edge from its lab (`lab(edge)`; a falling-edge cell gets

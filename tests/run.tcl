@@ -71,7 +71,6 @@ proc run_read {ch name} {
 set signoff "tclsh flow/signoff.tcl"
 set jl {}
 set jl2 {}   ;# cells built from other cells (lab(subcells)): a second wave
-set jl3 {}   ;# jobs that read a second-wave cell's sign-off build: a third wave
 foreach sch [lsort [glob labs/*/ox_*.sch]] {
     set cell [file rootname [file tail $sch]]
     set lab [file dirname $sch]
@@ -89,7 +88,7 @@ lappend jl bad_topname "$signoff $S1 -layout $cases/bad_topname.tcl -out $T/bad_
 lappend jl bad_nosch   "$signoff -cell ox_dfftg_1 -sch $cases/no_such.sch -layout labs/1_dfftg/ox_dfftg_1.tcl -out $T/bad_nosch -steps {cdl}"
 lappend jl bad_make    "make -s signoff CELL=ox_dfftg_1 LAYOUT=$cases/bad_syntax.tcl BUILD=$T/bad_make LIB=$T/bad_make_lib"
 
-# More tests live in tests/t_*.tcl: each may add jobs to $jl (or $jl2, $jl3: later waves) and register a
+# More tests live in tests/t_*.tcl: each may add jobs to $jl (name, command) and register a
 # checker proc in $checkers, called after every job has run (with st() holding {code output}).
 set checkers {}
 foreach t [lsort [glob -nocomplain tests/t_*.tcl]] { source $t }
@@ -97,7 +96,6 @@ foreach t [lsort [glob -nocomplain tests/t_*.tcl]] { source $t }
 set t0 [clock seconds]
 array set st [run_all $jl]
 array set st [run_all $jl2]
-array set st [run_all $jl3]
 puts "  (jobs took [expr {[clock seconds]-$t0}] s)"
 
 # ---- reference cells: full sign-off

@@ -9,7 +9,7 @@
 #   tau fit:    meta::fit on synthetic t_CQ = a - tau ln(delta) (+ a plateau it must leave out and
 #               points below delta_min it must leave out) recovers tau and T0; a flat curve is refused.
 lappend jl2 sync_grade "tclsh flow/grade.tcl -lab 6 -student labs/6_sync -cell ox_sync2_1 -out $T/sync_grade/ox_sync2_1 -j 2"
-lappend jl3 sync_meta "tclsh flow/bench_meta.tcl -netlist $T/ox_sync2_1/ox_sync2_1_c.spice -cell ox_sync2_1 -probe ox_dfftg_1_1/D -corners tt -rounds 8 -j 1 -fit none -out $T/sync_meta"
+lappend jl2 sync_meta "tclsh flow/bench_meta.tcl -netlist $T/ox_sync2_1/ox_sync2_1_c.spice -cell ox_sync2_1 -probe ox_dfftg_1_1/D -corners tt -rounds 8 -j 1 -fit none -out $T/sync_meta"
 
 proc check_sync {} {
     upvar #0 st st T T

@@ -277,18 +277,18 @@ proc ox::columns {x0 items} {
                         set yp [lindex $it 4]; set yn [lindex $it 5]
                         rect poly [expr {$x-$hl}] [expr {$yp-0.15}] [expr {$x+$hl}] [expr {$ptop+$endcap}]
                         rect poly [expr {$x-$hl}] [expr {$nbot-$endcap}] [expr {$x+$hl}] [expr {$yn+0.15}]
-                        pcontact $x $yp
-                        pcontact $x $yn
+                        pcontact $x $yp [dict get $o thin]
+                        pcontact $x $yn [dict get $o thin]
                     }
                     gp {
                         set y [lindex $it 3]
                         rect poly [expr {$x-$hl}] [expr {$y-0.15}] [expr {$x+$hl}] [expr {$ptop+$endcap}]
-                        pcontact $x $y
+                        pcontact $x $y [dict get $o thin]
                     }
                     gn {
                         set y [lindex $it 3]
                         rect poly [expr {$x-$hl}] [expr {$nbot-$endcap}] [expr {$x+$hl}] [expr {$y+0.15}]
-                        pcontact $x $y
+                        pcontact $x $y [dict get $o thin]
                     }
                 }
             }
@@ -297,16 +297,18 @@ proc ox::columns {x0 items} {
     }
 }
 
-# Options after a gate item's fixed fields: "narrow" (see pcontact), "l <length>" (gate
-# length, default the minimum; a longer gate makes a weak keeper device).
+# Options after a gate item's fixed fields: "narrow" (see pcontact; a full gate g only), "thin"
+# (the narrow pad on any gate kind: s, gp and gn too), "l <length>" (gate length, default the
+# minimum; a longer gate makes a weak keeper device).
 proc ox::gopts {it} {
     set nfixed [dict get {g 5 s 6 gp 4 gn 4} [lindex $it 0]]
-    set o [dict create narrow 0 l $ox::lgate]
+    set o [dict create narrow 0 thin 0 l $ox::lgate]
     set rest [lrange $it $nfixed end]
     while {[llength $rest]} {
         set rest [lassign $rest k]
         switch -- $k {
             narrow { dict set o narrow 1 }
+            thin { dict set o narrow 1; dict set o thin 1 }
             l { set rest [lassign $rest v]; dict set o l $v }
             default { fail "unknown gate option '$k' in {$it}" }
         }

@@ -17,8 +17,27 @@ if {![regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $mag -> x1 y1 x2 y2]} {
 }
 set w [expr {($x2-$x1)*0.005}]; set h [expr {($y2-$y1)*0.005}]
 set fh [open [need $dir/$cell.cdl]]; set cdl [read $fh]; close $fh
-set nmos [regexp -all -line {^M\S*\s.*sg13_lv_nmos} $cdl]
-set pmos [regexp -all -line {^M\S*\s.*sg13_lv_pmos} $cdl]
+# transistors of the cell, through its subcircuit instances (a synchroniser's flops): per
+# .subckt its own M cards and the subcircuits its X cards call (last token without "=")
+array set SUB {}; set cur ""
+foreach l [split $cdl \n] {
+    if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> cur]} { set SUB($cur) {0 0 {}}; continue }
+    if {[regexp -nocase {^\.ends} $l]} { set cur ""; continue }
+    if {$cur eq ""} continue
+    lassign $SUB($cur) n p calls
+    if {[regexp {^M\S*\s.*sg13_lv_nmos} $l]} { incr n }
+    if {[regexp {^M\S*\s.*sg13_lv_pmos} $l]} { incr p }
+    if {[regexp -nocase {^X} $l]} { lappend calls [lindex [lsearch -all -inline -not [lrange $l 1 end] *=*] end] }
+    set SUB($cur) [list $n $p $calls]
+}
+proc devices {c {depth 0}} {
+    upvar #0 SUB SUB
+    if {![info exists SUB($c)] || $depth > 20} { return {0 0} }
+    lassign $SUB($c) n p calls
+    foreach s $calls { lassign [devices $s [expr {$depth+1}]] sn sp; incr n $sn; incr p $sp }
+    return [list $n $p]
+}
+lassign [devices $cell] nmos pmos
 proc v {k} { upvar R R; expr {[info exists R($k)] ? $R($k) : "not run"} }
 set o {}
 lappend o "# Sign-off report: $cell (written by flow/report.tcl from build/$cell; do not edit)"

@@ -1,3 +1,4 @@
-# ox_sync2_1: lab-6 reference layout at drive x1 (the geometry is in sync2_layout.tcl).
+# ox_sync2_1: lab-6 reference layout, 2 flops at drive x1 (the geometry is in sync_layout.tcl).
+set stages 2
 set drive 1
-source [file join [file dirname [info script]] sync2_layout.tcl]
+source [file join [file dirname [info script]] sync_layout.tcl]

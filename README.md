@@ -42,7 +42,7 @@ Every cell gets all views. A falling-edge cell (lab(edge) fall, the STFF-SE) is 
 clock pin driven by the complement of the bench clock and written as clocked_on "!CLK", falling_edge
 arcs, setup_falling/hold_falling, negedge in Verilog. A cell with Q_N gets the pin (function IQN) and
 its own clk->Q_N tables, measured with the swept load on Q_N and Q at 0.0234 pF (and the reverse for Q).
-The synchronisers (latency 2) are chains of ff groups in Liberty (dont_use,
+The synchronisers (latency 2 or 3: lab(latency)) are chains of ff groups in Liberty (dont_use,
 so synthesis never takes one for a plain flip-flop) and of registers in Verilog; their setup and hold
 are the first stage's capture limits (its pushout is absorbed by the clock period). The semi-dynamic
 flop stops capturing on slow clock edges: its tables end at its last working clock slew (CLK

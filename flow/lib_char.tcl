@@ -287,7 +287,9 @@ proc task_nldm {corner i loads {o q}} {
         set cl [lindex $LOADS $j]
         # settling after each event (Q through this load, scaled by corner) and the step cap:
         # a tenth of the expected Q transition (measurements interpolate between time points)
-        set S [expr {(0.6e-9 + 12e-9 * $cl / 1e-12) * $k}]
+        # (the load-free part at least twice the cell's own clk->Q at the constraint load, from
+        # the probe: a slow cell, e.g. the skew-tolerant flop's 0.67 ns, is not cut off)
+        set S [expr {max(0.6e-9 * $k, 2 * $::TCQ($corner)) + 12e-9 * $cl / 1e-12 * $k}]
         set tmax [expr {min(50e-12, max(2e-12, (25e-12 + 3.5e-9 * $cl / 1e-12) * $k / 10))}]
         set step [expr {$r + $S}]
         foreach e $names { set T($e) [expr {$t0 + $idx($e) * $step}] }
@@ -504,13 +506,19 @@ proc task_cons {corner kind dir id ic} {
     set rc [expr {$sc / 0.6}]; set rd [expr {$sd / 0.6}]
     # bracket: hi passes, lo fails (checked, widened if needed)
     switch -- $kind {
-        setup { set hi $xref; set lo [expr {-($rc / 2 + $rd / 2 + 0.2e-9 * $k)}] }
+        setup { set hi $xref; set lo [expr {-($rc / 2 + $rd / 2 + 0.2e-9 * $k)}]; set wide 1 }
         hold  { set hi [expr {$rc / 2 + $rd / 2 + 1.2e-9 * $k}]; set lo [expr {-($rc / 2 + $rd / 2 + 0.8e-9 * $k)}] }
         mpwh - mpwl { set hi $xref; set lo [expr {0.02e-9}] }
     }
     set okf cons_ok
     set tag "$id$ic"
     if {![{*}$okf $corner $kind $dir $sd $sc $hi $tag $lim]} { error "$kind $dir $id,$ic: passing end [fmt $hi] fails" }
+    # a cell that takes data after its clock edge (negative setup, e.g. the skew-tolerant flops):
+    # move the failing end later in steps of 0.2 ns x corner scale, at most 10
+    if {[info exists wide]} {
+        set w 0
+        while {$w < 10 && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { set hi $lo; set lo [expr {$lo - 0.2e-9 * $k}]; incr w }
+    }
     if {$kind ni {mpwh mpwl} && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { error "$kind $dir $id,$ic: failing end [fmt $lo] passes" }
     if {$kind in {mpwh mpwl} && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { set hi $lo }
     set n 0
@@ -616,13 +624,13 @@ proc task_probe {corner i} {
     global SLEWS P
     set ok 1
     foreach dir {rise fall} {
-        lassign [cons_run $corner setup $dir [lindex $SLEWS 0] [lindex $SLEWS $i] ref p$i] c
-        if {!$c} { set ok 0 }
+        lassign [cons_run $corner setup $dir [lindex $SLEWS 0] [lindex $SLEWS $i] ref p$i] c tcq
+        if {!$c} { set ok 0 } elseif {$i == 0} { set P($corner,tcq_$dir) $tcq }
     }
     set P($corner,$i) $ok
 }
 set t0 [clock milliseconds]
-set probe [lsort -integer -unique [concat $opt(-slews) [expr {[llength [lsearch -all -inline -regexp $opt(-only) {^(cons|mpw)$}]] ? {0 1 2 3 4 5 6} : {}}]]]
+set probe [lsort -integer -unique [concat 0 $opt(-slews) [expr {[llength [lsearch -all -inline -regexp $opt(-only) {^(cons|mpw)$}]] ? {0 1 2 3 4 5 6} : {}}]]]
 array set P {}
 foreach corner $opt(-corners) { foreach i $probe { spawn task_probe $corner $i } }
 if {$ntasks > 0} { vwait ::alldone }
@@ -636,6 +644,8 @@ foreach i $probe {
 }
 if {$m < 0} { err "$cell does not capture at a CLK slew of [fmt [lindex $SLEWS [lindex $probe 0]]] s at every corner" }
 set maxslew [lindex $SLEWS $m]
+# the slowest reference clk->Q per corner (fastest CLK slew, CONS_LOAD): sets the NLDM settling
+foreach corner $opt(-corners) { set TCQ($corner) [expr {max($P($corner,tcq_rise), $P($corner,tcq_fall))}] }
 set dropped [lmap i $opt(-slews) {if {$i <= $m} continue; set i}]
 set opt(-slews) [lmap i $opt(-slews) {if {$i > $m} continue; set i}]
 if {[llength $dropped]} { puts "lib_char: $cell fails to capture at CLK slew index $dropped (some corner): tables stop at [fmt $maxslew] s" }

@@ -44,7 +44,11 @@ proc run_all {jobs_list} {
             set pending [lassign $pending name cmd]
             puts "  running $name ([expr {[clock seconds]-$t0}] s)"
             flush stdout
-            set ch [open "|$cmd 2>@1" r]
+            # CPU time of each job and its children (/usr/bin/time, where there is one): the
+            # suite's budget is CPU on a 2-core machine, and the summary names the costly jobs
+            set tcmd $cmd
+            if {[file executable /usr/bin/time]} { set tcmd [concat [list /usr/bin/time -f "%U %S %e" -o $T/$name.time] $cmd] }
+            set ch [open "|$tcmd 2>@1" r]
             fconfigure $ch -blocking 0
             set pool(out,$name) ""
             fileevent $ch readable [list run_read $ch $name]
@@ -155,6 +159,21 @@ lassign $st(bad_make) code out
 check "bad_make: make fails and writes no report in lib" [expr {$code != 0 && ![file exists $T/bad_make_lib/ox_dfftg_1/signoff.txt]}] $code
 
 foreach c $checkers { $c }
+
+# CPU cost per job (user + system, children included), largest first
+set cpu {}
+foreach f [glob -nocomplain $T/*.time] {
+    set fh [open $f]; set l [lindex [split [string trim [read $fh]] \n] end]; close $fh
+    if {[llength $l] == 3 && [string is double -strict [lindex $l 0]]} {
+        lappend cpu [list [file rootname [file tail $f]] [expr {[lindex $l 0] + [lindex $l 1]}] [lindex $l 2]]
+    }
+}
+if {[llength $cpu]} {
+    set cpu [lsort -real -decreasing -index 1 $cpu]
+    set tot 0; foreach c $cpu { set tot [expr {$tot + [lindex $c 1]}] }
+    puts [format "  jobs' CPU: %.0f s in all (%.1f min on 2 cores if evenly shared); largest:" $tot [expr {$tot / 120.0}]]
+    foreach c [lrange $cpu 0 11] { puts [format "    %-22s %7.1f s CPU %7.1f s wall" {*}$c] }
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

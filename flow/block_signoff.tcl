@@ -51,7 +51,7 @@ proc step {name args} {
 
 foreach s $opt(-steps) {
     if {$s eq "drc"} {
-        step drc tclsh $here/drc_kit.tcl $res/6_final.gds $top $out/drc
+        step drc tclsh $here/drc_kit.tcl $res/6_final.gds $top $out/drc deep
     } elseif {$s eq "lvs"} {
             # our cells' CDL (the sign-off's cdl step wrote build/<cell>/<cell>.cdl), each subckt once
             set ours {}; set seen {}

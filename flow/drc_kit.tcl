@@ -1,9 +1,12 @@
 # flow/drc_kit.tcl -- run the IHP SG13G2 kit KLayout DRC deck on one GDS and report.
 #
-# Usage:  tclsh flow/drc_kit.tcl <gds> <topcell> <rundir>
+# Usage:  tclsh flow/drc_kit.tcl <gds> <topcell> <rundir> [flat|deep]
 #
 # Runs  $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
-#         --path=<gds> --topcell=<topcell> --run_dir=<rundir> --no_density
+#         --path=<gds> --topcell=<topcell> --run_dir=<rundir> --no_density --run_mode=<mode>
+# The deck's own run modes check the same rules; flat (the default here) takes about 40% less
+# CPU than the deck's default deep mode on a cell or an abutment row (17 vs 29 CPU s on
+# ox_dfftg_1, measured); deep is for whole blocks (flow/block_signoff.tcl).
 # (density rules are chip-level and the only ones left out), then parses the
 # .lyrdb result (XML, parsed with regexp: no tdom needed) and prints
 #     RESULT drc_kit <count>
@@ -20,10 +23,12 @@ proc fail {msg} {
     exit 1
 }
 
-if {[llength $argv] != 3} {
-    fail "usage: tclsh flow/drc_kit.tcl <gds> <topcell> <rundir>"
+if {[llength $argv] ni {3 4}} {
+    fail "usage: tclsh flow/drc_kit.tcl <gds> <topcell> <rundir> \[flat|deep\]"
 }
-lassign $argv gds topcell rundir
+lassign $argv gds topcell rundir mode
+if {$mode eq ""} { set mode flat }
+if {$mode ni {flat deep}} { fail "run mode must be flat or deep, not '$mode'" }
 
 # Environment: keep PDK_ROOT, force PDK (the login shell sets sky130A).
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { set ::env(PDK_ROOT) /opt/pdk }
@@ -47,7 +52,7 @@ foreach f [glob -nocomplain -directory $rundir *.lyrdb] { file delete -force $f 
 
 set outfile [file join $rundir drc_kit.out]
 set t0 [clock seconds]
-lassign [ox_run_logged "kit DRC runner" $outfile $py $runner --path=$gds --topcell=$topcell --run_dir=$rundir --no_density] rc out
+lassign [ox_run_logged "kit DRC runner" $outfile $py $runner --path=$gds --topcell=$topcell --run_dir=$rundir --no_density --run_mode=$mode] rc out
 
 # Did the runner really run?  Fresh run log + fresh lyrdb.
 set freshlog 0

@@ -139,7 +139,7 @@ lappend deck ".endc"
 lappend deck ".end"
 set deckf [file join $outdir function_$corner.spice]
 set f [open $deckf w]; puts $f [join $deck \n]; close $f
-file copy -force $spiceinit [file join $outdir .spiceinit]
+ox_spiceinit $spiceinit $outdir
 
 # ---- run
 set pwd [pwd]; cd $outdir

@@ -267,7 +267,7 @@ proc char::run_jobs {jobs nproc dir {progress ""} {total 0}} {
     set dir [file normalize $dir]
     file mkdir $dir
     set kit [char::kit]
-    if {![file exists [file join $dir .spiceinit]]} { file copy -force [dict get $kit spiceinit] [file join $dir .spiceinit] }
+    ox_spiceinit [dict get $kit spiceinit] $dir
     set queue {}
     foreach {name deck} $jobs {
         set f [open [file join $dir $name.spice] w]; puts $f [join $deck \n]; close $f

@@ -110,8 +110,7 @@ set pinmap {D d CLK clk Q q VDD vdd_dut VSS 0}
 set HASQN [expr {"Q_N" in [lmap p $ports {string toupper $p}]}]
 if {$HASQN} { lappend pinmap Q_N qn }
 if {[catch {set conn [ox_dut_conn $ports $cell $pinmap]} m]} { err $m }
-set f [open $spiceinit]; set si [read $f]; close $f
-set f [open [file join $wd .spiceinit] w]; puts $f "set num_threads=1\n$si"; close $f
+ox_spiceinit $spiceinit $wd
 cd $wd
 
 proc fmt {x} { return [format %.6g $x] }

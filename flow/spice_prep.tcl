@@ -74,3 +74,12 @@ proc ox_dut_conn {ports cell map} {
     foreach P [dict keys $map] { if {$P ni $seen} { error "pin $P missing on .subckt $cell" } }
     return $conn
 }
+
+# The kit's .spiceinit copied into <dir>, with ngspice held to one thread: these netlists are a
+# few dozen devices, and ngspice's own threads then cost CPU without speed (the sdff function
+# bench: 34 CPU s multi-threaded, 5.5 CPU s on one thread, measured); benches run in parallel
+# processes instead.
+proc ox_spiceinit {kitfile dir} {
+    set f [open $kitfile]; set si [read $f]; close $f
+    set f [open [file join $dir .spiceinit] w]; puts $f "set num_threads=1\n$si"; close $f
+}

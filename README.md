@@ -61,7 +61,8 @@ make block-route      # the same flow up to detailed routing only (what tests/t_
 make block-signoff    # kit DRC + kit LVS (--run_mode=deep) of the final GDS, gate-level Icarus sim: block/signoff.txt
 ```
 
-A gray-coded counter in clk_a crosses into clk_b through `ox_sync2_*` cells (one per bit); in clk_b
+A gray-coded counter in clk_a crosses into clk_b through `ox_sync2_*` cells (one per bit; the
+same gray bits also cross through each longer-latency synchroniser, one bus per latency, out on `sync_l<n>`); in clk_b
 one pipeline stage per library flop (every latency-1 cell of `labs/*/lab.tcl` whose Liberty and LEF
 are committed, on its own clock edge), +1 between stages, so the output is the count plus the number
 of stages; cells with Q_N drive `qn_ok` (AND of Q xor Q_N). `flow/block_rtl.tcl` writes the RTL, SDC
@@ -135,8 +136,10 @@ boundary, t_CQ of the first stage is fitted against ln(offset) on the capture si
 |---|---|---|
 | ox_dfftg_1, ox_dfftg_2 | 1 | transmission-gate master-slave D flip-flop, x1 (21 sites) and x2 (23 sites), rising edge |
 | ox_sdff_1 | 2 | semi-dynamic flip-flop with conditional shutoff and keeper (26 sites), rising edge |
+| ox_saff_1 | 3 | improved sense-amplifier flip-flop, Q and Q_N (39 sites), rising edge |
 | ox_stffse_1, ox_stffse_2 | 4 | single-ended skew-tolerant flip-flop, Q and Q_N (45 / 49 sites), falling edge |
 | ox_sync2_1, ox_sync2_2 | 6 | two-flop synchroniser from the lab-1 flops (subcells), latency 2 |
+| ox_sync3_1, ox_sync3_2 | 6 | three-flop synchroniser from the lab-1 flops (subcells), latency 3 (63 / 69 sites) |
 
 Every cell: Magic DRC 0, kit DRC 0, kit LVS pass, netgen match, post-extraction function at tt and
 ss (C and R+C), abutment rows clean (the suite checks each again from scratch). See `lib/<cell>/signoff.txt` for the numbers.

@@ -135,6 +135,7 @@ boundary, t_CQ of the first stage is fitted against ln(offset) on the capture si
 |---|---|---|
 | ox_dfftg_1, ox_dfftg_2 | 1 | transmission-gate master-slave D flip-flop, x1 (21 sites) and x2 (23 sites), rising edge |
 | ox_sdff_1 | 2 | semi-dynamic flip-flop with conditional shutoff and keeper (26 sites), rising edge |
+| ox_saff_1 | 3 | improved sense-amplifier-based flip-flop (im-SAFF), Q and Q_N (39 sites), rising edge; graded (`make grade LAB=3`), datasheet source; no Liberty yet |
 | ox_stffse_1, ox_stffse_2 | 4 | single-ended skew-tolerant flip-flop, Q and Q_N (45 / 49 sites), falling edge |
 | ox_sync2_1, ox_sync2_2 | 6 | two-flop synchroniser from the lab-1 flops (subcells), latency 2 |
 

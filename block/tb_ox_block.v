@@ -6,7 +6,8 @@
 // bits never change inside a synchroniser's setup/hold window (a real crossing may go metastable;
 // the model would say X, which is no test of the logic).
 // Checks, sampled 0.3 ns before each rising clk_b edge (after every stage, either edge, settled):
-//   after reset and flush, dout = NSTAGES (mod 2^W) and qn_ok = 1;
+//   after reset (rst_a in clk_a; arst_n, released on clk_b through the reset synchronisers, clears
+//   the resettable cells) and flush, dout = NSTAGES (mod 2^W) and qn_ok = 1;
 //   while inc_a pulses K times (once every 4 clk_a cycles): dout only ever holds or steps by +1,
 //   never X, qn_ok stays 1; at the end dout = K + NSTAGES (mod 2^W) and exactly K steps were seen.
 `timescale 1ns/10ps
@@ -14,10 +15,10 @@ module tb_ox_block;
   `include "ox_block.vh"
   localparam real TA = 5.0, TB = 4.0;
   localparam K = (1 << W) + 3;       // wraps the counter once
-  reg clk_a = 0, clk_b = 0, rst_a = 1, inc_a = 0;
+  reg clk_a = 0, clk_b = 0, rst_a = 1, arst_n = 0, inc_a = 0;
   wire [W-1:0] dout;
   wire qn_ok;
-  ox_block dut (.clk_a(clk_a), .clk_b(clk_b), .rst_a(rst_a), .inc_a(inc_a), .dout(dout), .qn_ok(qn_ok));
+  ox_block dut (.clk_a(clk_a), .clk_b(clk_b), .rst_a(rst_a), .arst_n(arst_n), .inc_a(inc_a), .dout(dout), .qn_ok(qn_ok));
   // clk_a rises at 5k + 2.5 (gray bits change ~0.1-0.3 ns later); clk_b rises at 4m + 1.1:
   // the closest clk_b edge to a gray change is about 0.5 ns away on either side
   always #(TA/2) clk_a = ~clk_a;
@@ -46,7 +47,7 @@ module tb_ox_block;
 
   initial begin
     repeat (4) @(posedge clk_a);
-    #0.5 rst_a = 0;
+    #0.5 rst_a = 0; arst_n = 1;
     // flush the synchronisers and the pipeline
     repeat (NSTAGES + 8) @(posedge clk_b);
     #(TB - 0.3);

@@ -34,7 +34,7 @@ set lefcells [lmap {- m} [regexp -all -inline -line {^MACRO (\S+)$} $lef] {set m
 # every cell of the labs: latency 1 -> a pipeline stage, 2 or more -> a synchroniser (the gray bits
 # take the synchronisers in turn: bits may differ in latency by a cycle or so, harmless while the
 # count steps more slowly than that, as in block/tb_ox_block.v)
-set stages {}; set syncs {}; set sgroups {}; set sub {}; set missing {}
+set stages {}; set syncs {}; set sgroups {}; set rsyncs {}; set rcells {}; set sub {}; set missing {}
 foreach cfg [lsort [glob -nocomplain [file join [file dirname $here] labs * lab.tcl]]] {
     set L [ox_lab_config $cfg]
     if {[dict exists $L subcells]} { foreach {c s} [dict get $L subcells] { dict set sub $c $s } }
@@ -43,8 +43,17 @@ foreach cfg [lsort [glob -nocomplain [file join [file dirname $here] labs * lab.
         set lat [expr {[dict exists $L latency $c] ? [dict get $L latency $c] : 1}]
         set edge [expr {[dict exists $L edge $c] ? [dict get $L edge $c] : "rise"}]
         set pins [dict get $libcells $c]
+        foreach p $pins { if {$p ni {D CLK Q Q_N RESET_B}} { err "$c: pin $p is not one the block knows how to drive" } }
+        set rb [expr {"RESET_B" in $pins}]
+        if {$rb} { lappend rcells $c }
+        # a reset synchroniser: no D, RESET_B in, Q the synchronised reset
+        if {$lat >= 2 && "D" ni $pins && $rb} {
+            foreach p {CLK Q} { if {$p ni $pins} { err "$c has no pin $p in $opt(-lib)" } }
+            if {$edge ne "rise"} { err "$c: a falling-edge reset synchroniser" }
+            lappend rsyncs $c
+            continue
+        }
         foreach p {D CLK Q} { if {$p ni $pins} { err "$c has no pin $p in $opt(-lib)" } }
-        foreach p $pins { if {$p ni {D CLK Q Q_N}} { err "$c: pin $p is not one the block knows how to drive" } }
         if {$lat == 1} {
             lappend stages [list $c $edge [expr {"Q_N" in $pins}]]
         } elseif {$lat >= 2} {
@@ -57,6 +66,10 @@ foreach cfg [lsort [glob -nocomplain [file join [file dirname $here] labs * lab.
 }
 if {![llength $syncs]} { err "no synchroniser cell in the library views" }
 if {![llength $stages]} { err "no flip-flop cell in the library views" }
+if {[llength $rcells] && ![llength $rsyncs]} { err "cells with RESET_B ($rcells) but no reset synchroniser in the library views" }
+# RESET_B of every resettable cell in clk_b: rst_b_n, the AND of the reset synchronisers' outputs
+# (all released on the same clk_b edge; the AND keeps every one of them observable)
+proc rbconn {c} { expr {$c in $::rcells ? ", .RESET_B(rst_b_n)" : ""} }
 # rising-edge stages first, then falling-edge ones (one rise->fall half-cycle path, dout on a falling edge)
 set stages [concat [lsearch -all -inline -index 1 $stages rise] [lsearch -all -inline -index 1 $stages fall]]
 
@@ -73,8 +86,8 @@ lappend v "// clk_a: a $W-bit counter (inc_a) and its gray code, registered; eac
 lappend v "// through a synchroniser cell of the shortest latency (other latencies: own buses, ports sync_l<n>); clk_b: gray->binary, then $N pipeline stages, one per library flop,"
 lappend v "// +1 between stages: dout = count_b + $N (mod 2^$W). qn_ok = AND of Q^Q_N over every cell with Q_N."
 if {[llength $missing]} { lappend v "// lab cells without a Liberty or LEF view (left out): $missing" }
-lappend v "module $top ([join [concat {clk_a clk_b rst_a inc_a dout qn_ok} $xports] {, }]);"
-lappend v "  input clk_a, clk_b, rst_a, inc_a;"
+lappend v "module $top ([join [concat {clk_a clk_b rst_a arst_n inc_a dout qn_ok} $xports] {, }]);"
+lappend v "  input clk_a, clk_b, rst_a, arst_n, inc_a;"
 foreach x $xports { lappend v "  output \[[expr {$W-1}]:0\] $x;" }
 lappend v "  output \[[expr {$W-1}]:0\] dout;"
 lappend v "  output qn_ok;"
@@ -84,19 +97,32 @@ lappend v "  always @(posedge clk_a) begin"
 lappend v "    if (rst_a) begin bin_a <= 0; gray_a <= 0; end"
 lappend v "    else begin if (inc_a) bin_a <= bin_a + 1'b1; gray_a <= bin_a ^ (bin_a >> 1); end"
 lappend v "  end"
+if {[llength $rsyncs]} {
+    lappend v "  // clk_b's reset: arst_n asserted asynchronously, released on clk_b through the reset synchronisers"
+    lappend v "  wire rst_b_n;"
+    set k 0; set rq {}
+    foreach c $rsyncs {
+        lappend v "  wire rsq_$k;"
+        lappend v "  $c u_rsync_$k (.CLK(clk_b), .RESET_B(arst_n), .Q(rsq_$k));"
+        lappend rq rsq_$k; incr k
+    }
+    lappend v "  assign rst_b_n = [join $rq { & }];"
+} else {
+    lappend v "  // (no reset synchroniser in the library views: arst_n is unused)"
+}
 lappend v "  // the crossing: one synchroniser per gray bit"
 lappend v "  wire \[[expr {$W-1}]:0\] gray_b, bin_b;"
 set g0 [dict get $sgroups [lindex $lats 0]]
 for {set b 0} {$b < $W} {incr b} {
     set c [lindex $g0 [expr {$b % [llength $g0]}]]
-    lappend v "  $c u_sync_$b (.CLK(clk_b), .D(gray_a\[$b\]), .Q(gray_b\[$b\]));"
+    lappend v "  $c u_sync_$b (.CLK(clk_b), .D(gray_a\[$b\]), .Q(gray_b\[$b\])[rbconn $c]);"
 }
 foreach l $extra {
     set gl [dict get $sgroups $l]
     lappend v "  // the same gray bits through the latency-$l synchronisers (observable on sync_l$l)"
     for {set b 0} {$b < $W} {incr b} {
         set c [lindex $gl [expr {$b % [llength $gl]}]]
-        lappend v "  $c u_sync_l${l}_$b (.CLK(clk_b), .D(gray_a\[$b\]), .Q(sync_l$l\[$b\]));"
+        lappend v "  $c u_sync_l${l}_$b (.CLK(clk_b), .D(gray_a\[$b\]), .Q(sync_l$l\[$b\])[rbconn $c]);"
     }
 }
 lappend v "  assign bin_b\[[expr {$W-1}]\] = gray_b\[[expr {$W-1}]\];"
@@ -116,7 +142,7 @@ foreach s $stages {
     if {$hasqn} { lappend v "  wire \[[expr {$W-1}]:0\] qn$k;"; lappend qn "(q$k ^ qn$k)" }
     for {set b 0} {$b < $W} {incr b} {
         set qnp [expr {$hasqn ? ", .Q_N(qn$k\[$b\])" : ""}]
-        lappend v "  $c u_s${k}_$b (.CLK(clk_b), .D(d$k\[$b\]), .Q(q$k\[$b\])$qnp);"
+        lappend v "  $c u_s${k}_$b (.CLK(clk_b), .D(d$k\[$b\]), .Q(q$k\[$b\])$qnp[rbconn $c]);"
     }
     set prev q$k
 }
@@ -138,6 +164,8 @@ lappend s "create_clock -name clk_b -period $B(clk_b) \[get_ports clk_b\]"
 lappend s "# the only path between the domains ends at a synchroniser D pin: asynchronous"
 lappend s "set_clock_groups -asynchronous -group {clk_a} -group {clk_b}"
 lappend s "set_input_delay [expr {$B(clk_a)*$B(io_pct)}] -clock clk_a \[get_ports {rst_a inc_a}\]"
+lappend s "# arst_n: asserted asynchronously, released through the reset synchronisers (their RESET_B only)"
+lappend s "set_false_path -from \[get_ports arst_n\]"
 lappend s "set_output_delay [expr {$B(clk_b)*$B(io_pct)}] -clock clk_b \[get_ports {[join [concat dout* qn_ok [lmap x $xports {set x $x*}]] { }]}\]"
 wr [file join $opt(-out) $top.sdc] $s
 
@@ -145,8 +173,9 @@ wr [file join $opt(-out) $top.sdc] $s
 set c {}
 foreach st $stages { lappend c "stage [lindex $st 0] [lindex $st 1]" }
 foreach y $syncs { lappend c "sync $y" }
+foreach y $rsyncs { lappend c "rsync $y" }
 set gds {}
-foreach x [concat [lmap st $stages {lindex $st 0}] $syncs] {
+foreach x [concat [lmap st $stages {lindex $st 0}] $syncs $rsyncs] {
     if {[dict exists $sub $x] && [dict get $sub $x] ni $gds} { lappend gds [dict get $sub $x] }
     if {$x ni $gds} { lappend gds $x }
 }
@@ -159,8 +188,8 @@ lappend m "export DIE_AREA = $B(die)"
 lappend m "export CORE_AREA = $B(core)"
 lappend m "export ABC_CLOCK_PERIOD_IN_PS = [expr {round(1000*min($B(clk_a),$B(clk_b)))}]"
 lappend m "export DONT_USE_CELLS += [concat {*}$B(kit_flops)]"
-lappend m "OX_CELLS = [concat [lmap st $stages {lindex $st 0}] $syncs]"
+lappend m "OX_CELLS = [concat [lmap st $stages {lindex $st 0}] $syncs $rsyncs]"
 wr [file join $opt(-out) vars.mk] $m
 if {[llength $missing]} { lappend c "missing $missing" }
 wr [file join $opt(-out) cells.txt] $c
-puts "block_rtl: $N stages ([join [lmap st $stages {lindex $st 0}] { }]), syncs $syncs[expr {[llength $missing] ? ", left out (no views): $missing" : ""}]"
+puts "block_rtl: $N stages ([join [lmap st $stages {lindex $st 0}] { }]), syncs $syncs, reset syncs [expr {[llength $rsyncs] ? $rsyncs : "none"}][expr {[llength $missing] ? ", left out (no views): $missing" : ""}]"

@@ -9,8 +9,8 @@ set lab(function)  "Q <= D on falling CLK; Q_N = !Q"
 set lab(edge)      {ox_stffd_1 fall}
 set lab(latency)   {ox_stffd_1 1}
 set lab(kit_peer)  sg13g2_dfrbp_1
-# layout width target in CoreSites (0.48 um): the kit's sg13g2_dfrbp_1 is 29, lab 4's STFF-SE 45
-set lab(target_sites) {ox_stffd_1 TBD}
+# layout width target in CoreSites (0.48 um): the kit's sg13g2_dfrbp_1 is 29, lab 4's STFF-SE 45, this cell 45
+set lab(target_sites) {ox_stffd_1 45}
 # grading (flow/grade.tcl): the pass band is relative to the staff reference cell's figures in
 # reference.txt beside this file (make reference LAB=5); a figure passes at or below factor x
 # reference.  The t_DQ sweep behind clk_q and dq_min runs on this lab's stimulus tables

@@ -197,7 +197,7 @@ C {lab_pin.sym} 420 330 0 0 {name=l_MN_FS_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l_MN_FS_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN_IS
 l=0.13u
-w=0.42u
+w=0.64u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -209,7 +209,7 @@ C {lab_pin.sym} 620 330 0 0 {name=l_MN_IS_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 300 0 1 {name=l_MN_IS_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MP_IS
 l=0.13u
-w=0.84u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -281,7 +281,7 @@ C {lab_pin.sym} 1820 330 0 0 {name=l_MN_FR_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 300 0 1 {name=l_MN_FR_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MN_IR
 l=0.13u
-w=0.42u
+w=0.64u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -293,7 +293,7 @@ C {lab_pin.sym} 2020 330 0 0 {name=l_MN_IR_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 300 0 1 {name=l_MN_IR_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 300 0 0 {name=MP_IR
 l=0.13u
-w=0.84u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -107,7 +107,7 @@ bench:: tools
 #                $(SKEW_OUT) (committed source: table and plot data) and build/skew.pdf
 # SKEW_QUICK=1 uses the -quick sweep (4 ps steps).
 SKEW_LAB ?= 4_stffse
-SKEW_CELLS ?= ox_stffse_1 ox_stffse_2 ox_dfftg_1 ox_sdff_1 sg13g2_dfrbp_1
+SKEW_CELLS ?= ox_stffse_1 ox_stffse_2 ox_stffd_1 ox_dfftg_1 ox_sdff_1 sg13g2_dfrbp_1
 SKEW_CORNERS ?= tt ss
 SKEW_QUICK ?= 0
 SKEW_DIR ?= $(BUILD)/char_skew

@@ -23,3 +23,4 @@ set lab(marks)     {DRC 20 LVS 20 function 20 timing 30 area 10}
 set lab(paper) {label {paper STFF-D*} what STFF-D setup_ps -54 hold_ps 110 clk_q_ps 120 dq_min_ps 65
     sampling_window_ps 46 min_padding_ps 5 absorbed_skew_ps 33 eq_delay_ps 39 power_fixed_257_uW 17.9
     edp_257_e24Js 37.9 cap_d_inv 2.1 cap_clk_inv 3.1 size 59.52}
+set lab(datasheet_note) "Falling-edge cell: every bench drives the mirrored clock (the active edge falls). Lab-5 t_DQ window (tests/cases/5_stffd/char_sweep.txt: active phase 500 ps, offsets -250..300 ps, hold to 400 ps; x1.6 at ss); the kit's dfrbp_1 column is on the same window; quick sweeps (char_cell -quick 1: 4 ps steps at the bend, 2 ps failure and hold resolution). D_b is made inside the cell (the paper's cell takes D and D-bar): its input load is D's alone. Hold: D changed back after the clock, Q kept and t_CQ within 10%; minimum padding = hold - min t_CQ (where positive, the delay a fast path into the cell must have)."

@@ -38,7 +38,7 @@ make bench-lib             # time one cell's three-corner characterisation (limi
 | `lib/oxbow_sg13g2_{tt_1p20V_25C,ss_1p08V_125C,ff_1p32V_m40C}.lib` | Liberty (flow/lib_char.tcl, flow/lib_write.tcl): kit units, thresholds (50% delays, 20-80% slews) and index points; NLDM clk->Q and Q transition, setup/hold by bisection on the 10% pushout criterion, min pulse width, pin capacitance, internal power, leakage |
 | `lib/oxbow_sg13g2.v` | behavioural models with specify (clk->Q, $setuphold, $width; ff:tt:ss) for Icarus and Verilator |
 
-Every cell gets all views. A falling-edge cell (lab(edge) fall, the STFF-SE) is characterised with its
+Every cell gets all views. A falling-edge cell (lab(edge) fall, the STFF-SE and STFF-D) is characterised with its
 clock pin driven by the complement of the bench clock and written as clocked_on "!CLK", falling_edge
 arcs, setup_falling/hold_falling, negedge in Verilog. A cell with Q_N gets the pin (function IQN) and
 its own clk->Q_N tables, measured with the swept load on Q_N and Q at 0.0234 pF (and the reverse for Q).
@@ -98,7 +98,7 @@ make skew [SKEW_QUICK=1]         # lib/skew_stffse.txt + build/skew.pdf: the pap
 
 The benches take each cell's active clock edge from its lab (`lab(edge)`; a falling-edge cell gets
 the ideal clock mirrored, so every bench times the same for both kinds) and the stimulus tables of
-its lab (`tests/cases/<lab>/char_*.txt`, else lab 1's). `make skew` sweeps the lab-4 flops, ox_dfftg_1,
+its lab (`tests/cases/<lab>/char_*.txt`, else lab 1's). `make skew` sweeps the lab-4 flops, the lab-5 ox_stffd_1, ox_dfftg_1,
 ox_sdff_1 and the kit's sg13g2_dfrbp_1 on one bench (lab 4's window) and tabulates clk-Q, D-Q,
 setup, hold, minimum padding, absorbed skew (Delta(W) <= 0.2 W), equivalent delay and where the
 clock may fall, with t_DQ against t_D,clk and the worst t_DQ against clock skew.
@@ -136,6 +136,7 @@ boundary, t_CQ of the first stage is fitted against ln(offset) on the capture si
 | ox_dfftg_1, ox_dfftg_2 | 1 | transmission-gate master-slave D flip-flop, x1 (21 sites) and x2 (23 sites), rising edge |
 | ox_sdff_1 | 2 | semi-dynamic flip-flop with conditional shutoff and keeper (26 sites), rising edge |
 | ox_stffse_1, ox_stffse_2 | 4 | single-ended skew-tolerant flip-flop, Q and Q_N (45 / 49 sites), falling edge |
+| ox_stffd_1 | 5 | differential skew-tolerant flip-flop (STFF-D, D-bar made inside), Q and Q_N (45 sites), falling edge |
 | ox_sync2_1, ox_sync2_2 | 6 | two-flop synchroniser from the lab-1 flops (subcells), latency 2 |
 
 Every cell: Magic DRC 0, kit DRC 0, kit LVS pass, netgen match, post-extraction function at tt and

@@ -36,7 +36,8 @@ foreach {k v} [list \
 # WKQ output keepers.
 
 # gate contact heights: in the gap of each gate's own devices (0.33 over an NMOS, 0.29 under a PMOS)
-# the Metal1 lines in the gap (D, D_b, C_S, C_R): over the widest evaluation device
+# the Metal1 lines in the gap (D_b, C_S, C_R): over the widest NMOS they pass (no single device is
+# wider than 0.96 N / 1.2 P: the active would come too close to the NWell edge at 1.75)
 set yj [expr {max(1.85, round(50*(0.48 + max($WE, $WF, $WNQ) + 0.33))/50.0)}]
 set yQD [expr {max(1.98, $yj)}]                      ;# output pull-down gate (R)
 set yK 1.45                                          ;# output keepers' gates (Q, Q_N)

@@ -106,9 +106,17 @@ set wd [file join $out work]
 file delete -force $wd
 file mkdir $wd
 if {[catch {set ports [ox_spice_prep $opt(-netlist) $cell [file join $wd dut.spice]]} m]} { err $m }
-set pinmap {D d CLK clk Q q VDD vdd_dut VSS 0}
-set HASQN [expr {"Q_N" in [lmap p $ports {string toupper $p}]}]
+set PORTS [lmap p $ports {string toupper $p}]
+set HASQN [expr {"Q_N" in $PORTS}]
+# an active-low asynchronous reset (the kit's RESET_B, as sg13g2_dfrbp_1), and a cell without D
+# (a reset synchroniser: its first stage takes a constant 1)
+set HASRB [expr {"RESET_B" in $PORTS}]
+set HASD [expr {"D" in $PORTS}]
+if {!$HASD && !$HASRB} { err "$cell has neither D nor RESET_B" }
+set pinmap {CLK clk Q q VDD vdd_dut VSS 0}
+if {$HASD} { lappend pinmap D d }
 if {$HASQN} { lappend pinmap Q_N qn }
+if {$HASRB} { lappend pinmap RESET_B rb }
 if {[catch {set conn [ox_dut_conn $ports $cell $pinmap]} m]} { err $m }
 ox_spiceinit $spiceinit $wd
 cd $wd
@@ -150,7 +158,8 @@ proc pulse {t0 r x vfrom vto} {
     return [list [list [list $t0 $h $vp] [list [expr {$t0 + $h}] $h $vfrom]] [expr {$t0 + $h}] [expr {$t0 + $r / 2 + $x}]]
 }
 
-proc header {corner title} {
+# rb: the RESET_B source's value (a PWL text) or "" for inactive (VDD); nothing without the pin
+proc header {corner title {rb ""}} {
     global CORNER corlib cell conn
     lassign $CORNER($corner) sec vdd temp
     set d {}
@@ -160,6 +169,7 @@ proc header {corner title} {
     lappend d ".temp $temp"
     lappend d "Vdut vdd_dut 0 $vdd"
     lappend d "Xdut [join $conn { }] $cell"
+    if {$::HASRB} { lappend d "Vrb rb 0 [expr {$rb eq "" ? $vdd : $rb}]" }
     return $d
 }
 
@@ -265,10 +275,17 @@ proc task_nldm {corner i loads {o q}} {
         incr n
     }
     set nev $n
-    set d [header $corner "NLDM slew $i ($o)"]
+    # a cell without D (reset synchroniser): the D waveform drives RESET_B instead, low for the
+    # first L edges (Q cleared), released before edge L+1 (Q rises L edges later, at c2), low
+    # again from "df" on (Q falls at once, through the reset: no clk->Q fall arc)
+    if {$::HASD} {
+        set d [header $corner "NLDM slew $i ($o)"]
+    } else {
+        set d [header $corner "NLDM slew $i ($o)" "PWL([join $dd { }])"]
+    }
     lappend d ".param cl=1f sset=1n"
     lappend d "Vclk clk 0 PWL([join [lreplace $ck 1 1 [ckv $vdd 0]] { }])"
-    lappend d "Vd d 0 PWL([join $dd { }])"
+    if {$::HASD} { lappend d "Vd d 0 PWL([join $dd { }])" }
     # the swept load on the measured output; the other output (Q_N) at the constraint load
     if {$o eq "q"} {
         lappend d "Cl q 0 'cl'"
@@ -280,6 +297,8 @@ proc task_nldm {corner i loads {o q}} {
     # the measured output switches up at edge "up" and down at edge "dn" (Q_N the other way round),
     # and is high after the c2/c3 windows (Q) or after the c4/c5 windows (Q_N)
     lassign [expr {$o eq "q" ? {c2r c4r} : {c4r c2r}}] up dn
+    # without D, the output's change at c4 is not clocked (the reset did it): not measured
+    set noclk [expr {$::HASD ? {} : ($o eq "q" ? {tq4 sf} : {tq2 sr})}]
     lappend d ".control"
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     foreach j $loads {
@@ -311,7 +330,8 @@ proc task_nldm {corner i loads {o q}} {
             lappend m "meas tran e_$e integ i(vdut) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]"
         }
         foreach e {c3r c3f c5r c5f} { lappend m "meas tran qc_$e integ i(vclk) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]" }
-        foreach e {dr df} { lappend m "meas tran qd_$e integ i(vd) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]" }
+        if {$::HASD} { foreach e {dr df} { lappend m "meas tran qd_$e integ i(vd) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]" } }
+        set m [lmap l $m {if {[lindex $l 2] in $noclk} continue; set l}]
         foreach l $m {
             lappend d $l
             lappend d "echo M [lindex $l 2] \$&[lindex $l 2]"
@@ -327,7 +347,8 @@ proc task_nldm {corner i loads {o q}} {
     if {[llength $blocks] != [llength $loads]} { error "NLDM deck slew $i ran [llength $blocks] of [llength $loads] loads: [ngerr $txt]" }
     foreach j $loads b $blocks {
         set v [meas $b]
-        foreach key [concat {tq2 tq4 sr sf q2e q4e q3e q5e e_c2r e_c4r e_c3r e_c3f e_c5r e_c5f e_dr e_df qc_c3r qc_c3f qc_c5r qc_c5f qd_dr qd_df} [lmap e [concat $xr $xf] {set e e_$e}]] {
+        foreach key [concat {tq2 tq4 sr sf q2e q4e q3e q5e e_c2r e_c4r e_c3r e_c3f e_c5r e_c5f e_dr e_df qc_c3r qc_c3f qc_c5r qc_c5f} [expr {$::HASD ? {qd_dr qd_df} : {}}] [lmap e [concat $xr $xf] {set e e_$e}]] {
+            if {$key in $noclk} continue
             if {![dict exists $v $key]} { error "NLDM slew $i load $j: no $key ([ngerr $b])" }
         }
         set cl [lindex $LOADS $j]
@@ -337,10 +358,14 @@ proc task_nldm {corner i loads {o q}} {
                 error "NLDM slew $i load $j: [string toupper $o] not settled or wrong (V [fmt $q2e] [fmt $q3e] [fmt $q4e] [fmt $q5e])"
             }
             if {$o eq "qn"} {
-                set R($corner,qn_cell_rise,$i,$j) [expr {($tq2 - $Tc2($j) - $r/2) * 1e9}]
-                set R($corner,qn_cell_fall,$i,$j) [expr {($tq4 - $Tc4($j) - $r/2) * 1e9}]
-                set R($corner,qn_rise_tr,$i,$j) [expr {$sr * 1e9}]
-                set R($corner,qn_fall_tr,$i,$j) [expr {$sf * 1e9}]
+                if {"tq2" ni $noclk} {
+                    set R($corner,qn_cell_rise,$i,$j) [expr {($tq2 - $Tc2($j) - $r/2) * 1e9}]
+                    set R($corner,qn_rise_tr,$i,$j) [expr {$sr * 1e9}]
+                }
+                if {"tq4" ni $noclk} {
+                    set R($corner,qn_cell_fall,$i,$j) [expr {($tq4 - $Tc4($j) - $r/2) * 1e9}]
+                    set R($corner,qn_fall_tr,$i,$j) [expr {$sf * 1e9}]
+                }
                 continue
             }
             set E [dict create]
@@ -353,25 +378,141 @@ proc task_nldm {corner i loads {o q}} {
             set ckr [expr {([dict get $E c3r] + [dict get $E c5r]) / 2}]
             set ckf [expr {([dict get $E c3f] + [dict get $E c5f]) / 2}]
             set R($corner,cell_rise,$i,$j) [expr {($tq2 - $Tc2($j) - $r/2) * 1e9}]
-            set R($corner,cell_fall,$i,$j) [expr {($tq4 - $Tc4($j) - $r/2) * 1e9}]
             set R($corner,rise_tr,$i,$j) [expr {$sr * 1e9}]
-            set R($corner,fall_tr,$i,$j) [expr {$sf * 1e9}]
             set R($corner,pow_rise,$i,$j) [expr {[dict get $E c2r] + $exr - $cl*1e12*$vdd*$vdd - $L * $ckr}]
-            set R($corner,pow_fall,$i,$j) [expr {[dict get $E c4r] + $exf - $L * $ckr}]
+            if {$::HASD} {
+                set R($corner,cell_fall,$i,$j) [expr {($tq4 - $Tc4($j) - $r/2) * 1e9}]
+                set R($corner,fall_tr,$i,$j) [expr {$sf * 1e9}]
+                set R($corner,pow_fall,$i,$j) [expr {[dict get $E c4r] + $exf - $L * $ckr}]
+            }
             # the clock pin's own energy and charge by the pin's edges (swapped for a falling-edge cell)
             set R($corner,clk_pow_[pin_edge rise],$i,$j) $ckr
             set R($corner,clk_pow_[pin_edge fall],$i,$j) $ckf
-            set R($corner,d_pow_rise,$i,$j) [dict get $E dr]
-            set R($corner,d_pow_fall,$i,$j) [dict get $E df]
             # input charge -> capacitance (pF)
             set R($corner,cap_clk_[pin_edge rise],$i,$j) [expr {abs($qc_c3r + $qc_c5r) / 2 / $vdd * 1e12}]
             set R($corner,cap_clk_[pin_edge fall],$i,$j) [expr {abs($qc_c3f + $qc_c5f) / 2 / $vdd * 1e12}]
+            if {!$::HASD} continue
+            set R($corner,d_pow_rise,$i,$j) [dict get $E dr]
+            set R($corner,d_pow_fall,$i,$j) [dict get $E df]
             set R($corner,cap_d_rise,$i,$j) [expr {-$qd_dr / $vdd * 1e12}]
             set R($corner,cap_d_fall,$i,$j) [expr {$qd_df / $vdd * 1e12}]
         }
     }
 }
 
+
+# The asynchronous clear (RESET_B falling -> Q falls, Q_N rises) at RESET_B slew index i, over the
+# loads on output o (q: the clear arc; qn: the preset arc, Q at CONS_LOAD). Events, each one window
+# long: L clock edges with D = 1 (RESET_B high) set Q = 1, CLK low; "rf" RESET_B falls (Q cleared);
+# "rr" RESET_B rises (Q stays 0, CLK idle); "rf2" RESET_B falls again with Q already 0 (passive);
+# "rr2" rises. Energies: the clear arc = E(rf) - E(rf2) (the pin's own share not counted twice);
+# RESET_B's own energy: fall E(rf2), rise the mean of E(rr), E(rr2); its capacitance from the
+# charge drawn on rf2 (fall) and rr, rr2 (rise): Q unchanged.
+proc task_rst {corner i loads {o q}} {
+    global CORNER SLEWS LOADS R CONS_LOAD
+    lassign $CORNER($corner) sec vdd temp k
+    set s [lindex $SLEWS $i]
+    set r [expr {$s / 0.6}]
+    # the clock edges run at the fastest slew; only RESET_B takes the swept slew
+    set rc [expr {[lindex $SLEWS 0] / 0.6}]
+    set L $::LAT
+    set names {}
+    for {set e 1} {$e <= $L} {incr e} { lappend names x${e}r x${e}f }
+    lappend names rf rr rf2 rr2
+    set t0 0.05e-9
+    set ck {0 0}; set rb [list 0 $vdd]
+    set n 0
+    foreach e $names {
+        set w [expr {[string match x* $e] ? $rc : $r}]
+        set ts "{[fmt $t0]+$n*([fmt $r]+sset)}"
+        set te "{[fmt $t0]+$n*([fmt $r]+sset)+[fmt $w]}"
+        switch -glob -- $e {
+            x*r { lappend ck $ts [ckv $vdd 0] $te [ckv $vdd $vdd] }
+            x*f { lappend ck $ts [ckv $vdd $vdd] $te [ckv $vdd 0] }
+            rf* { lappend rb $ts $vdd $te 0 }
+            rr* { lappend rb $ts 0 $te $vdd }
+        }
+        set idx($e) $n
+        incr n
+    }
+    set nev $n
+    set d [header $corner "clear slew $i ($o)" "PWL([join $rb { }])"]
+    lappend d ".param cl=1f sset=1n"
+    lappend d "Vclk clk 0 PWL([join [lreplace $ck 1 1 [ckv $vdd 0]] { }])"
+    if {$::HASD} { lappend d "Vd d 0 $vdd" }
+    if {$o eq "q"} {
+        lappend d "Cl q 0 'cl'"
+        if {$::HASQN} { lappend d "Cln qn 0 [fmt $CONS_LOAD]" }
+    } else {
+        lappend d "Cl q 0 [fmt $CONS_LOAD]"
+        lappend d "Cln qn 0 'cl'"
+    }
+    set dir [expr {$o eq "q" ? "fall" : "rise"}]
+    lappend d ".control"
+    set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
+    foreach j $loads {
+        set cl [lindex $LOADS $j]
+        set S [expr {max(0.6e-9 * $k, 2 * $::TCQ($corner)) + 12e-9 * $cl / 1e-12 * $k}]
+        set tmax [expr {min(50e-12, max(2e-12, (25e-12 + 3.5e-9 * $cl / 1e-12) * $k / 10))}]
+        set step [expr {$r + $S}]
+        foreach e $names { set T($e) [expr {$t0 + $idx($e) * $step}] }
+        set tstop [expr {$t0 + $nev * $step}]
+        lappend d "alterparam cl = [fmt $cl]"
+        lappend d "alterparam sset = [fmt $S]"
+        lappend d "reset"
+        lappend d "tran [fmt [expr {min($tmax, 1e-12)}]] [fmt $tstop] 0 [fmt $tmax]"
+        set m {}
+        if {$dir eq "fall"} {
+            lappend m "meas tran tq when v($o)=$h fall=1 td=[fmt $T(rf)]"
+            lappend m "meas tran tr trig v($o) val=$hi fall=1 td=[fmt $T(rf)] targ v($o) val=$lo fall=1 td=[fmt $T(rf)]"
+        } else {
+            lappend m "meas tran tq when v($o)=$h rise=1 td=[fmt $T(rf)]"
+            lappend m "meas tran tr trig v($o) val=$lo rise=1 td=[fmt $T(rf)] targ v($o) val=$hi rise=1 td=[fmt $T(rf)]"
+        }
+        # Q set before the clear, cleared after it, still cleared after the release and the passive pulse
+        lappend m "meas tran qs find v(q) at=[fmt [expr {$T(rf) - 1e-12}]]"
+        lappend m "meas tran qc find v(q) at=[fmt [expr {$T(rr) - 1e-12}]]"
+        lappend m "meas tran qe find v(q) at=[fmt [expr {$tstop - 1e-12}]]"
+        foreach e {rf rr rf2 rr2} {
+            lappend m "meas tran e_$e integ i(vdut) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]"
+            lappend m "meas tran qr_$e integ i(vrb) from=[fmt $T($e)] to=[fmt [expr {$T($e) + $step}]]"
+        }
+        foreach l $m {
+            lappend d $l
+            lappend d "echo M [lindex $l 2] \$&[lindex $l 2]"
+        }
+        lappend d "echo M done 1"
+        set Tr($j) $T(rf)
+    }
+    lappend d ".endc"
+    lappend d ".end"
+    set txt [sim clear_${o}_${corner}_$i $d]
+    set blocks [lrange [split [string map [list "M done 1" \x01] $txt] \x01] 0 end-1]
+    if {[llength $blocks] != [llength $loads]} { error "clear deck slew $i ran [llength $blocks] of [llength $loads] loads: [ngerr $txt]" }
+    set pre [expr {$o eq "q" ? "" : "qn_"}]
+    foreach j $loads b $blocks {
+        set v [meas $b]
+        foreach key {tq tr qs qc qe e_rf e_rr e_rf2 e_rr2 qr_rf qr_rr qr_rf2 qr_rr2} {
+            if {![dict exists $v $key]} { error "clear slew $i load $j: no $key ([ngerr $b])" }
+        }
+        set cl [lindex $LOADS $j]
+        dict with v {
+            if {$qs < 0.98 * $vdd || $qc > 0.02 * $vdd || $qe > 0.02 * $vdd} {
+                error "clear slew $i load $j: Q not set, cleared or kept cleared (V [fmt $qs] [fmt $qc] [fmt $qe])"
+            }
+            set R($corner,${pre}rst_cell_$dir,$i,$j) [expr {($tq - $Tr($j) - $r/2) * 1e9}]
+            set R($corner,${pre}rst_${dir}_tr,$i,$j) [expr {$tr * 1e9}]
+            if {$o ne "q"} continue
+            foreach e {rf rr rf2 rr2} { set E($e) [expr {-[set e_$e] * $vdd * 1e12}] }
+            # Q's clear: the load's charge goes to ground, nothing of it from the supply
+            set R($corner,rst_pow_fall,$i,$j) [expr {$E(rf) - $E(rf2)}]
+            set R($corner,rb_pow_fall,$i,$j) $E(rf2)
+            set R($corner,rb_pow_rise,$i,$j) [expr {($E(rr) + $E(rr2)) / 2}]
+            set R($corner,cap_rb_fall,$i,$j) [expr {$qr_rf2 / $vdd * 1e12}]
+            set R($corner,cap_rb_rise,$i,$j) [expr {-($qr_rr + $qr_rr2) / 2 / $vdd * 1e12}]
+        }
+    }
+}
 
 # One run of a constraint / pulse-width experiment. kind: setup|hold|mpwh|mpwl; dir: rise|fall
 # (the D transition for setup/hold; for mpw the Q transition checked). x: the margin (s);
@@ -384,10 +525,61 @@ proc cons_run {corner kind dir sd sc x tag} {
     set gap [expr {0.1e-9 * $k}]
     set new [expr {$dir eq "rise" ? 1 : 0}]
     set old [expr {1 - $new}]
-    set ck {}; set dd {}
+    set ck {}; set dd {}; set rb {}; set rb0 $vdd
     set a1 0.05e-9
     lappend ck [list $a1 $rc $vdd]
     switch -- $kind {
+        rec {
+            # recovery (sd: the RESET_B slew): Q held cleared, D = 1; RESET_B rises at c2 - x; the
+            # edge at c2 must move Q 0 -> 1 (as setup, with RESET_B's release as the data)
+            set rb0 0; set d0 $vdd
+            set f1 [expr {$a1 + $rc + $Sq}]
+            lappend ck [list $f1 $rc 0]
+            set dstart_ref [expr {$f1 + $rc + $gap}]
+            set a2 [expr {$dstart_ref + $rd + 1.5e-9 * $k}]
+            set c2 [expr {$a2 + $rc / 2}]
+            set xref [expr {$c2 - $dstart_ref - $rd / 2}]
+            if {$x eq "ref"} { set x $xref }
+            lappend ck [list $a2 $rc $vdd]
+            lappend rb [list [expr {$c2 - $x - $rd / 2}] $rd $vdd]
+            set qdir rise; set qend $vdd
+            set tstop [expr {max($c2, $c2 - $x + $rd / 2) + $rc / 2 + $Sq}]
+        }
+        rem {
+            # removal: Q held cleared, D = 1; RESET_B rises at c2 + x: the edge at c2 must leave Q
+            # at 0 (no crossing of VDD/2 to the end, after the synchroniser's further edges); the
+            # reference holds RESET_B low throughout
+            set rb0 0; set d0 $vdd
+            set f1 [expr {$a1 + $rc + $Sq}]
+            lappend ck [list $f1 $rc 0]
+            set a2 [expr {$f1 + $rc + 1.5e-9 * $k + $rd}]
+            set c2 [expr {$a2 + $rc / 2}]
+            lappend ck [list $a2 $rc $vdd]
+            if {$x ne "ref"} {
+                lappend rb [list [expr {$c2 + $x - $rd / 2}] $rd $vdd]
+                set tend [expr {$c2 + $x + $rd / 2}]
+            } else { set tend $c2 }
+            set qdir rise; set qend 0
+            set tstop [expr {max($c2 + $rc / 2 + $Sq, $tend + $Sq)}]
+        }
+        mpwr {
+            # RESET_B low for x (50%-50%; sd its slew) with Q = 1 (L edges with D = 1, then CLK
+            # low): Q must fall and stay 0; t_CQ from the pulse's first edge. Q settles on its
+            # own (no clock edge follows), the LAT loop below is not used.
+            set d0 $vdd
+            set t $a1
+            for {set n 1} {$n <= $::LAT} {incr n} {
+                if {$n > 1} { lappend ck [list $t $rc $vdd] }
+                lappend ck [list [expr {$t + $rc + $Sq}] $rc 0]
+                set t [expr {$t + 2 * ($rc + $Sq)}]
+            }
+            set a2 [expr {$t + $gap}]
+            if {$x eq "ref"} { set x [expr {$rd + 2 * $Sq}] }
+            lassign [pulse $a2 $rd $x $vdd 0] rb
+            set c2 [expr {$a2 + $rd / 2}]
+            set qdir fall; set qend 0
+            set tstop [expr {$c2 + $x + $rd + 2 * $Sq}]
+        }
         setup {
             # E1 captures old; D -> new at c2 - x; E2 at c2 must move Q old -> new
             set f1 [expr {$a1 + $rc + $Sq}]
@@ -452,7 +644,7 @@ proc cons_run {corner kind dir sd sc x tag} {
     }
     # a synchroniser (latency L > 1): L-1 more ordinary clock edges after the tested one; Q
     # switches after the last, and t_CQ is taken from that edge
-    for {set n 1} {$n < $::LAT} {incr n} {
+    for {set n 1} {$n < $::LAT && $kind ne "mpwr"} {incr n} {
         set le [lindex [lsort -real -index 0 $ck] end]
         set tl [expr {[lindex $le 0] + [lindex $le 1]}]
         if {[lindex $le 2] > $vdd / 2} {
@@ -464,9 +656,13 @@ proc cons_run {corner kind dir sd sc x tag} {
         lappend ck [list $a2 $rc $vdd]
         set tstop [expr {max($tstop, $c2 + $rc / 2 + $Sq)}]
     }
-    set d [header $corner "$kind $dir $tag"]
+    if {$::HASRB && $rb0 != $vdd || [llength $rb]} {
+        set d [header $corner "$kind $dir $tag" [pwl $rb0 $rb]]
+    } else {
+        set d [header $corner "$kind $dir $tag"]
+    }
     lappend d "Vclk clk 0 [ckpwl $vdd 0 $ck]"
-    lappend d "Vd d 0 [pwl $d0 $dd]"
+    if {$::HASD} { lappend d "Vd d 0 [pwl $d0 $dd]" }
     lappend d "Cl q 0 [fmt $CONS_LOAD]"
     if {$::HASQN} { lappend d "Cln qn 0 [fmt $CONS_LOAD]" }
     # step cap 10 ps: t_CQ within 0.2 ps of a run capped at 1 ps (measured), 3-7x faster
@@ -483,6 +679,8 @@ proc cons_run {corner kind dir sd sc x tag} {
     if {![dict exists $v qend]} { error "$kind run did not complete: [ngerr $txt]" }
     set qe [dict get $v qend]
     set okend [expr {abs($qe - $qend) < 0.1 * $vdd}]
+    # removal: right when Q never left 0 (no t_CQ to push out)
+    if {$kind eq "rem"} { return [list [expr {$okend && ![dict exists $v tq]}] 0 $x] }
     set tcq [expr {[dict exists $v tq] ? [dict get $v tq] - $c2 : ""}]
     if {$tcq ne "" && [dict exists $v tback] && [dict get $v tback] > [dict get $v tq]} { set okend 0 }
     return [list [expr {$okend && $tcq ne ""}] $tcq $x]
@@ -505,9 +703,9 @@ proc task_cons {corner kind dir id ic} {
     set rc [expr {$sc / 0.6}]; set rd [expr {$sd / 0.6}]
     # bracket: hi passes, lo fails (checked, widened if needed)
     switch -- $kind {
-        setup { set hi $xref; set lo [expr {-($rc / 2 + $rd / 2 + 0.2e-9 * $k)}]; set wide 1 }
-        hold  { set hi [expr {$rc / 2 + $rd / 2 + 1.2e-9 * $k}]; set lo [expr {-($rc / 2 + $rd / 2 + 0.8e-9 * $k)}] }
-        mpwh - mpwl { set hi $xref; set lo [expr {0.02e-9}] }
+        setup - rec { set hi $xref; set lo [expr {-($rc / 2 + $rd / 2 + 0.2e-9 * $k)}]; set wide 1 }
+        hold - rem { set hi [expr {$rc / 2 + $rd / 2 + 1.2e-9 * $k}]; set lo [expr {-($rc / 2 + $rd / 2 + 0.8e-9 * $k)}] }
+        mpwh - mpwl - mpwr { set hi $xref; set lo [expr {0.02e-9}] }
     }
     set okf cons_ok
     set tag "$id$ic"
@@ -518,8 +716,8 @@ proc task_cons {corner kind dir id ic} {
         set w 0
         while {$w < 10 && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { set hi $lo; set lo [expr {$lo - 0.2e-9 * $k}]; incr w }
     }
-    if {$kind ni {mpwh mpwl} && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { error "$kind $dir $id,$ic: failing end [fmt $lo] passes" }
-    if {$kind in {mpwh mpwl} && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { set hi $lo }
+    if {$kind ni {mpwh mpwl mpwr} && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { error "$kind $dir $id,$ic: failing end [fmt $lo] passes" }
+    if {$kind in {mpwh mpwl mpwr} && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { set hi $lo }
     set n 0
     while {$hi - $lo > $RES} {
         set mid [expr {($hi + $lo) / 2}]
@@ -536,11 +734,17 @@ proc task_cons {corner kind dir id ic} {
 # state the transient left it in (checked: Q at the wanted rail). A transient alone settles far
 # too slowly for leakage (high-impedance internal nodes: still 6 nA after 2 ns, 0.19 nA after
 # 2 us); the operating point is the settled value.
-proc task_leak {corner c dv q} {
+# A cell with RESET_B: rb is its level (0: Q cleared, q must be 0), in the state's name; without D
+# (dv ignored) a state with Q = 0 and RESET_B high is set by releasing RESET_B after the edges.
+proc task_leak {corner c dv q {rb 1}} {
     global CORNER R
     lassign $CORNER($corner) sec vdd temp k
     # the state by the pin's level (the complement of the bench clock for a falling-edge cell)
-    set st [join [list [expr {[ckv 1 $c] ? "CLK" : "!CLK"}] [expr {$dv ? "D" : "!D"}] [expr {$q ? "Q" : "!Q"}]] &]
+    set st [list [expr {[ckv 1 $c] ? "CLK" : "!CLK"}]]
+    if {$::HASD} { lappend st [expr {$dv ? "D" : "!D"}] }
+    if {$::HASRB} { lappend st [expr {$rb ? "RESET_B" : "!RESET_B"}] }
+    lappend st [expr {$q ? "Q" : "!Q"}]
+    set st [join $st &]
     set tag leak_${corner}_$c$dv$q
     set r 50e-12
     set t1 0.1e-9
@@ -557,9 +761,12 @@ proc task_leak {corner c dv q} {
     set dd {}
     if {$dv != $q} { lappend dd [list $t3 $r [expr {$dv * $vdd}]] }
     set t4 [expr {$t3 + 1.5e-9 * $k}]
-    set d [header $corner "leakage $st: set the state"]
+    set rbt ""
+    if {$::HASRB && !$rb} { set rbt 0 }
+    if {$::HASRB && $rb && !$::HASD && !$q} { set rbt [pwl 0 [list [list $t3 $r $vdd]]] }
+    set d [header $corner "leakage $st: set the state" $rbt]
     lappend d "Vclk clk 0 [ckpwl $vdd 0 $ck]"
-    lappend d "Vd d 0 [pwl [expr {$q * $vdd}] $dd]"
+    if {$::HASD} { lappend d "Vd d 0 [pwl [expr {$q * $vdd}] $dd]" }
     if {$::HASQN} { lappend d "Cln qn 0 1f" }
     lappend d ".control"
     lappend d "set filetype=ascii"
@@ -593,14 +800,14 @@ proc task_leak {corner c dv q} {
         if {$ty ne "voltage"} continue
         set nm [string tolower $nm]
         if {[regexp {^v\((.*)\)$} $nm -> inner]} { set nm $inner }
-        if {$nm in {clk d vdd_dut 0}} continue
+        if {$nm in {clk d rb vdd_dut 0}} continue
         lappend ns "v($nm)=[fmt $v]"
     }
-    set d [header $corner "leakage $st"]
+    set d [header $corner "leakage $st" [expr {$::HASRB && !$rb ? 0 : ""}]]
     lappend d ".option gmin=1e-15"
     lappend d "Vclk clk 0 [ckv $vdd [expr {$c * $vdd}]]"
     if {$::HASQN} { lappend d "Cln qn 0 1f" }
-    lappend d "Vd d 0 [expr {$dv * $vdd}]"
+    if {$::HASD} { lappend d "Vd d 0 [expr {$dv * $vdd}]" }
     foreach n $ns { lappend d ".nodeset $n" }
     lappend d ".control"
     lappend d "op"
@@ -622,7 +829,12 @@ proc task_leak {corner c dv q} {
 proc task_probe {corner i} {
     global SLEWS P
     set ok 1
-    foreach dir {rise fall} {
+    # without D: the recovery reference (Q rises L edges after RESET_B's release) for both
+    if {!$::HASD} {
+        lassign [cons_run $corner rec rise [lindex $SLEWS 0] [lindex $SLEWS $i] ref p$i] c tcq
+        if {!$c} { set ok 0 } elseif {$i == 0} { set P($corner,tcq_rise) $tcq; set P($corner,tcq_fall) $tcq }
+    }
+    foreach dir [expr {$::HASD ? {rise fall} : {}}] {
         lassign [cons_run $corner setup $dir [lindex $SLEWS 0] [lindex $SLEWS $i] ref p$i] c tcq
         if {!$c} { set ok 0 } elseif {$i == 0} { set P($corner,tcq_$dir) $tcq }
     }
@@ -645,6 +857,7 @@ if {$m < 0} { err "$cell does not capture at a CLK slew of [fmt [lindex $SLEWS [
 set maxslew [lindex $SLEWS $m]
 # the slowest reference clk->Q per corner (fastest CLK slew, CONS_LOAD): sets the NLDM settling
 foreach corner $opt(-corners) { set TCQ($corner) [expr {max($P($corner,tcq_rise), $P($corner,tcq_fall))}] }
+set RSLEWS $opt(-slews)
 set dropped [lmap i $opt(-slews) {if {$i <= $m} continue; set i}]
 set opt(-slews) [lmap i $opt(-slews) {if {$i > $m} continue; set i}]
 if {[llength $dropped]} { puts "lib_char: $cell fails to capture at CLK slew index $dropped (some corner): tables stop at [fmt $maxslew] s" }
@@ -671,17 +884,35 @@ foreach corner $opt(-corners) {
             spawn task_nldm $corner $i $opt(-loads)
             if {$HASQN} { spawn task_nldm $corner $i $opt(-loads) qn }
         }
+        # the clear arc over every asked RESET_B slew (not limited by the CLK probe)
+        if {$HASRB} {
+            foreach i $RSLEWS {
+                spawn task_rst $corner $i $opt(-loads)
+                if {$HASQN} { spawn task_rst $corner $i $opt(-loads) qn }
+            }
+        }
     }
     if {"cons" in $opt(-only)} {
-        foreach kind {setup hold} { foreach dir {rise fall} {
+        foreach kind [expr {$HASD ? {setup hold} : {}}] { foreach dir {rise fall} {
             foreach id {0 1 2 3} { for {set ic 0} {$ic < [llength $CAX]} {incr ic} { spawn task_cons $corner $kind $dir $id $ic } }
         } }
+        # recovery and removal of RESET_B's release (index 1 its slew, index 2 CLK's)
+        foreach kind [expr {$HASRB ? {rec rem} : {}}] {
+            foreach id {0 1 2 3} { for {set ic 0} {$ic < [llength $CAX]} {incr ic} { spawn task_cons $corner $kind rise $id $ic } }
+        }
     }
     if {"mpw" in $opt(-only)} {
         foreach kind {mpwh mpwl} { for {set ic 0} {$ic < [llength $CAX]} {incr ic} { spawn task_cons $corner $kind rise 0 $ic } }
+        # RESET_B low pulse, over RESET_B's slew (CLK at the fastest)
+        if {$HASRB} { foreach id {0 1 2 3} { spawn task_cons $corner mpwr rise $id 0 } }
     }
     if {"misc" in $opt(-only)} {
-        foreach c {0 1} { foreach dv {0 1} { foreach q {0 1} { spawn task_leak $corner $c $dv $q } } }
+        foreach c {0 1} {
+            foreach dv [expr {$HASD ? {0 1} : {0}}] {
+                foreach q {0 1} { spawn task_leak $corner $c $dv $q }
+                if {$HASRB} { spawn task_leak $corner $c $dv 0 0 }
+            }
+        }
     }
 }
 if {$ntasks > 0} { vwait ::alldone }
@@ -700,6 +931,9 @@ foreach corner $opt(-corners) {
         cons_load [expr {$CONS_LOAD*1e12}] pushout $PUSH resolution_ns [expr {$RES*1e9}] \
         nldm_slews $opt(-slews) nldm_loads $opt(-loads) parts $opt(-only) \
         latency $LAT edge $EDGE outputs [expr {$HASQN ? {Q Q_N} : {Q}}] seconds $dt jobs $J]
+    # new keys only for the new kinds of cell: a plain flop's result is as before
+    if {$HASRB} { dict set D reset RESET_B; dict set D rst_slews $RSLEWS }
+    if {!$HASD} { dict set D has_d 0 }
     foreach key [array names R $corner,*] {
         set parts [split $key ,]
         set name [lindex $parts 1]

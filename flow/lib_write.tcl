@@ -122,8 +122,14 @@ foreach cell $opt(-cells) {
     foreach f [list $cf $lf] { if {![file readable $f]} { err "missing $f (run: make lib CELL=$cell)" } }
     set C [readfile $cf]
     if {[catch {dict size $C}]} { err "$cf is not a characterisation result" }
-    foreach k {cell_rise cell_fall rise_tr fall_tr pow_rise pow_fall clk_pow_rise clk_pow_fall d_pow_rise d_pow_fall
-               cap_clk_rise cap_clk_fall cap_d_rise cap_d_fall setup_rise setup_fall hold_rise hold_fall mpwh_rise mpwl_rise leak} {
+    # a cell with an asynchronous clear (RESET_B) and one without D (reset synchroniser)
+    set rst [dict exists $C reset]
+    set hasd [expr {![dict exists $C has_d] || [dict get $C has_d]}]
+    set need {cell_rise rise_tr pow_rise clk_pow_rise clk_pow_fall cap_clk_rise cap_clk_fall mpwh_rise mpwl_rise leak}
+    if {$hasd} { lappend need cell_fall fall_tr pow_fall d_pow_rise d_pow_fall cap_d_rise cap_d_fall setup_rise setup_fall hold_rise hold_fall }
+    if {$rst} { lappend need rst_cell_fall rst_fall_tr rst_pow_fall rb_pow_rise rb_pow_fall cap_rb_rise cap_rb_fall rec_rise rem_rise mpwr_rise rst_slews }
+    if {!$hasd && !$rst} { err "$cf: a cell without D must have RESET_B" }
+    foreach k $need {
         if {![dict exists $C $k]} { err "$cf has no $k (characterisation incomplete)" }
     }
     if {[dict get $C cell] ne $cell || [dict get $C corner] ne $corner} { err "$cf is for [dict get $C cell] [dict get $C corner]" }
@@ -134,6 +140,7 @@ foreach cell $opt(-cells) {
         || abs([lindex [dict get $C slews] [lindex $NS end]] - [dict get $C max_clk_slew]) > 1e-9} {
         err "$cf holds a partial NLDM grid (a quick run): run make lib CELL=$cell"
     }
+    if {$rst && [dict get $C rst_slews] ne [seq 7]} { err "$cf holds a partial clear-arc grid (a quick run): run make lib CELL=$cell" }
     foreach k {cons_clk_slews max_clk_slew parts} { if {![dict exists $C $k]} { err "$cf has no $k (characterisation incomplete)" } }
     foreach p {nldm cons mpw misc} { if {$p ni [dict get $C parts]} { err "$cf lacks part $p (a partial run)" } }
     lassign [lef_info $lf $cell] w h pins
@@ -239,10 +246,12 @@ foreach cell $opt(-cells) {
     set ckon [expr {$fall ? "!CLK" : "CLK"}]
     set edge [expr {$fall ? "falling" : "rising"}]
     if {$lat > 1} { out "    dont_use : true;" }
-    set prev D
+    # every stage cleared by RESET_B low; without D the first stage takes a constant 1
+    set prev [expr {$hasd ? "D" : "1"}]
     for {set st 1} {$st <= $lat} {incr st} {
         set iq [expr {$st == $lat ? "IQ" : "IQ$st"}]
         out "    ff ($iq,[string map {IQ IQN} $iq]) \{"
+        if {$rst} { out "      clear : \"!RESET_B\";" }
         out "      clocked_on : \"$ckon\";"
         out "      next_state : \"$prev\";"
         out "    \}"
@@ -254,9 +263,12 @@ foreach cell $opt(-cells) {
         if {$use in {POWER GROUND}} continue
         lappend have $p
     }
-    if {[lsort $have] ne [lsort [concat CLK D $outs]]} { err "$lf: signal pins [lsort $have], characterised [concat D CLK $outs]" }
+    set ins [concat CLK [expr {$hasd ? "D" : ""}] [expr {$rst ? "RESET_B" : ""}]]
+    if {[lsort $have] ne [lsort [concat $ins $outs]]} { err "$lf: signal pins [lsort $have], characterised [concat $ins $outs]" }
     if {"Q_N" in $outs} {
-        foreach k {qn_cell_rise qn_cell_fall qn_rise_tr qn_fall_tr} { if {![dict exists $C $k]} { err "$cf has no $k (characterisation incomplete)" } }
+        foreach k [concat {qn_cell_fall qn_fall_tr} [expr {$hasd ? {qn_cell_rise qn_rise_tr} : {}}] [expr {$rst ? {qn_rst_cell_rise qn_rst_rise_tr} : {}}]] {
+            if {![dict exists $C $k]} { err "$cf has no $k (characterisation incomplete)" }
+        }
     }
     # CLK
     lassign [grid_mean $C cap_clk_rise] cr crlo crhi
@@ -283,32 +295,68 @@ foreach cell $opt(-cells) {
     emit fall_power passive_POWER_7x1ds1 [list $SA] [list [row [per_slew $C clk_pow_fall $NS]]] "        "
     out "      \}"
     out "    \}"
-    # D
-    lassign [grid_mean $C cap_d_rise] dr drlo drhi
-    lassign [grid_mean $C cap_d_fall] df dflo dfhi
-    out "    pin (D) \{"
-    out "      direction : \"input\";"
-    out "      nextstate_type : \"data\";"
-    out "      max_transition : [n [lindex $S end]];"
-    out "      capacitance : [n [expr {($dr + $df) / 2}]];"
-    out "      rise_capacitance : [n $dr];"
-    out "      rise_capacitance_range ([n $drlo], [n $drhi]);"
-    out "      fall_capacitance : [n $df];"
-    out "      fall_capacitance_range ([n $dflo], [n $dfhi]);"
-    foreach {tt key} [list setup_$edge setup hold_$edge hold] {
-        out "      timing () \{"
-        out "        related_pin : \"CLK\";"
-        out "        timing_type : $tt;"
-        emit rise_constraint CONSTRAINT_4x4 [list $CS $CX] [tab2 $C ${key}_rise [seq 4] [seq [llength $CX]]] "        "
-        emit fall_constraint CONSTRAINT_4x4 [list $CS $CX] [tab2 $C ${key}_fall [seq 4] [seq [llength $CX]]] "        "
+    # D (none on a reset synchroniser)
+    if {$hasd} {
+        lassign [grid_mean $C cap_d_rise] dr drlo drhi
+        lassign [grid_mean $C cap_d_fall] df dflo dfhi
+        out "    pin (D) \{"
+        out "      direction : \"input\";"
+        out "      nextstate_type : \"data\";"
+        out "      max_transition : [n [lindex $S end]];"
+        out "      capacitance : [n [expr {($dr + $df) / 2}]];"
+        out "      rise_capacitance : [n $dr];"
+        out "      rise_capacitance_range ([n $drlo], [n $drhi]);"
+        out "      fall_capacitance : [n $df];"
+        out "      fall_capacitance_range ([n $dflo], [n $dfhi]);"
+        foreach {tt key} [list setup_$edge setup hold_$edge hold] {
+            out "      timing () \{"
+            out "        related_pin : \"CLK\";"
+            out "        timing_type : $tt;"
+            emit rise_constraint CONSTRAINT_4x4 [list $CS $CX] [tab2 $C ${key}_rise [seq 4] [seq [llength $CX]]] "        "
+            emit fall_constraint CONSTRAINT_4x4 [list $CS $CX] [tab2 $C ${key}_fall [seq 4] [seq [llength $CX]]] "        "
+            out "      \}"
+        }
+        out "      internal_power () \{"
+        out "        when : \"[expr {$fall ? "CLK" : "!CLK"}]\";"
+        emit rise_power passive_POWER_7x1ds1 [list $SA] [list [row [per_slew $C d_pow_rise $NS]]] "        "
+        emit fall_power passive_POWER_7x1ds1 [list $SA] [list [row [per_slew $C d_pow_fall $NS]]] "        "
         out "      \}"
+        out "    \}"
     }
-    out "      internal_power () \{"
-    out "        when : \"[expr {$fall ? "CLK" : "!CLK"}]\";"
-    emit rise_power passive_POWER_7x1ds1 [list $SA] [list [row [per_slew $C d_pow_rise $NS]]] "        "
-    emit fall_power passive_POWER_7x1ds1 [list $SA] [list [row [per_slew $C d_pow_fall $NS]]] "        "
-    out "      \}"
-    out "    \}"
+    # RESET_B: capacitance (Q unchanged), recovery and removal of its release against the active
+    # CLK edge (index_1 its slew, index_2 CLK's), its low pulse width (over its slew), own energy
+    if {$rst} {
+        set SR [lmap i [dict get $C rst_slews] {lindex [dict get $C slews] $i}]
+        lassign [grid_mean $C cap_rb_rise] rr rrlo rrhi
+        lassign [grid_mean $C cap_rb_fall] rf rflo rfhi
+        out "    pin (RESET_B) \{"
+        out "      direction : \"input\";"
+        out "      max_transition : [n [lindex $S end]];"
+        out "      capacitance : [n [expr {($rr + $rf) / 2}]];"
+        out "      rise_capacitance : [n $rr];"
+        out "      rise_capacitance_range ([n $rrlo], [n $rrhi]);"
+        out "      fall_capacitance : [n $rf];"
+        out "      fall_capacitance_range ([n $rflo], [n $rfhi]);"
+        foreach {tt key} [list recovery_$edge rec removal_$edge rem] {
+            out "      timing () \{"
+            out "        related_pin : \"CLK\";"
+            out "        timing_type : $tt;"
+            emit rise_constraint CONSTRAINT_4x4 [list $CS $CX] [tab2 $C ${key}_rise [seq 4] [seq [llength $CX]]] "        "
+            out "      \}"
+        }
+        out "      timing () \{"
+        out "        related_pin : \"RESET_B\";"
+        out "        timing_type : min_pulse_width;"
+        set wp {}
+        foreach i [seq 4] { lappend wp [dict get $C mpwr_rise $i,0] }
+        emit fall_constraint mpw_CONSTRAINT_4x4 [list $CS] [list [row $wp]] "        "
+        out "      \}"
+        out "      internal_power () \{"
+        emit rise_power passive_POWER_7x1ds1 [list $SR] [list [row [per_slew $C rb_pow_rise [dict get $C rst_slews]]]] "        "
+        emit fall_power passive_POWER_7x1ds1 [list $SR] [list [row [per_slew $C rb_pow_fall [dict get $C rst_slews]]]] "        "
+        out "      \}"
+        out "    \}"
+    }
     # Q (and Q_N: its own delay tables; the flop's internal energy is on Q's arcs)
     foreach pin $outs {
         set pre [expr {$pin eq "Q" ? "" : "qn_"}]
@@ -321,16 +369,37 @@ foreach cell $opt(-cells) {
         out "        related_pin : \"CLK\";"
         out "        timing_sense : non_unate;"
         out "        timing_type : ${edge}_edge;"
+        # (without D the clocked arc is one-way: Q only rises on CLK, it falls through the clear)
         foreach {g key} {cell_rise cell_rise rise_transition rise_tr cell_fall cell_fall fall_transition fall_tr} {
+            if {![dict exists $C $pre$key]} continue
             emit $g TIMING_DELAY_7x7ds1 [list $SA $L] [tab2 $C $pre$key $NS [seq 7]] "        "
         }
         out "      \}"
+        if {$rst} {
+            # the asynchronous clear: Q falls (clear), Q_N rises (preset), as the kit's dfrbp
+            set cr [expr {$pin eq "Q" ? {clear positive_unate fall} : {preset negative_unate rise}}]
+            lassign $cr tt sense dir
+            out "      timing () \{"
+            out "        related_pin : \"RESET_B\";"
+            out "        timing_sense : $sense;"
+            out "        timing_type : $tt;"
+            emit cell_$dir TIMING_DELAY_7x7ds1 [list $SR $L] [tab2 $C ${pre}rst_cell_$dir [dict get $C rst_slews] [seq 7]] "        "
+            emit ${dir}_transition TIMING_DELAY_7x7ds1 [list $SR $L] [tab2 $C ${pre}rst_${dir}_tr [dict get $C rst_slews] [seq 7]] "        "
+            out "      \}"
+        }
         if {$pin eq "Q"} {
             out "      internal_power () \{"
             out "        related_pin : \"CLK\";"
             emit rise_power POWER_7x7ds1 [list $SA $L] [tab2 $C pow_rise $NS [seq 7]] "        "
-            emit fall_power POWER_7x7ds1 [list $SA $L] [tab2 $C pow_fall $NS [seq 7]] "        "
+            if {$hasd} { emit fall_power POWER_7x7ds1 [list $SA $L] [tab2 $C pow_fall $NS [seq 7]] "        " }
             out "      \}"
+            if {$rst} {
+                # the clear's energy above RESET_B's own (on its pin)
+                out "      internal_power () \{"
+                out "        related_pin : \"RESET_B\";"
+                emit fall_power POWER_7x7ds1 [list $SR $L] [tab2 $C rst_pow_fall [dict get $C rst_slews] [seq 7]] "        "
+                out "      \}"
+            }
         }
         out "    \}"
     }

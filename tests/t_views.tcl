@@ -65,7 +65,17 @@ proc tv_jobs {} {
             set h_off [expr {$h > 0 ? $h / 2 : -$su_hd / 2}]
             set lat [exec tclsh flow/views_cells.tcl latency $c]
             set neg [regexp {always @\(negedge CLK\) begin s|always @\(negedge CLK\) begin q_r} $body]
-            lappend cmds "echo CELL $c && iverilog -Ttyp -g2005 -gspecify -o $TV/tb_$c -DCELL=$c -DLAT=$lat -DNEG=$neg -DSU_OFF=$su_off -DSU_DIR=$sd -DH_OFF=$h_off -DH_DIR=$hd lib/oxbow_sg13g2.v tests/cases/views/tb_setup.v && vvp -n $TV/tb_$c"
+            set rst [expr {[regexp {input [^;]*RESET_B} $body] ? "-DRST" : ""}]
+            lappend cmds "echo CELL $c && iverilog -Ttyp -g2005 -gspecify -o $TV/tb_$c -DCELL=$c -DLAT=$lat -DNEG=$neg $rst -DSU_OFF=$su_off -DSU_DIR=$sd -DH_OFF=$h_off -DH_DIR=$hd lib/oxbow_sg13g2.v tests/cases/views/tb_setup.v && vvp -n $TV/tb_$c"
+        }
+        # cells with RESET_B: the clear, a recovery violation and a short RESET_B pulse (tb_reset.v)
+        foreach c $tv_libcells {
+            if {![regexp "module $c \\(.*?endmodule" $tv_v body] || ![regexp {input [^;]*RESET_B} $body]} continue
+            if {![regexp {tREC = \S+?:(\S+?):} $body -> rec] || ![regexp {tPWR = \S+?:(\S+?):} $body -> pw]} continue
+            set lat [exec tclsh flow/views_cells.tcl latency $c]
+            set neg [regexp {always @\(negedge CLK} $body]
+            set hd [expr {[regexp {input [^;]*\mD\M} $body] ? "-DHAS_D" : ""}]
+            lappend cmds "echo RCELL $c && iverilog -Ttyp -g2005 -gspecify -o $TV/tbr_$c -DCELL=$c -DLAT=$lat -DNEG=$neg $hd -DREC_OFF=[expr {$rec / 2}] -DPW_OFF=[expr {$pw / 2}] lib/oxbow_sg13g2.v tests/cases/views/tb_reset.v && vvp -n $TV/tbr_$c"
         }
         lappend jl views_iverilog [list sh -c [join $cmds " && "]]
         # verilator: lint each model, then run two_flop.v
@@ -198,6 +208,16 @@ proc tv_check {} {
         if {!$ok} { lappend bad "$c: [string map {\n " | "} $b]" }
     }
     check "views: iverilog compiles the models; setup and hold violations toggle the \$setuphold notifier (Q -> X), clean edges do not" [expr {$code == 0 && ![llength $bad]}] [lrange $bad 0 1]
+    # cells with RESET_B (none until the reset labs' cells are in the library)
+    set bad {}; set nr 0
+    foreach {- c b} [regexp -all -inline {RCELL (\S+)\n(.*?)(?=\nR?CELL|$)} $out] {
+        incr nr
+        set ok [expr {[regexp {SET toggles=0 q=1} $b] && [regexp {CLEAR toggles=0 q=0} $b] && [regexp {HELD toggles=0 q=0} $b]
+                      && [regexp {EARLY toggles=0 q=0} $b] && [regexp {RELEASE toggles=0 q=1} $b] && [regexp {RECOVERY toggles=1 q=x} $b]
+                      && [regexp {CLEARX toggles=1 q=0} $b] && [regexp {WIDTH toggles=2 q=x} $b]}]
+        if {!$ok} { lappend bad "$c: [string map {\n " | "} $b]" }
+    }
+    if {$nr} { check "views: iverilog: RESET_B clears at once (Q held through edges, back after the latency), a recovery violation and a short RESET_B pulse toggle the notifier ($nr cells)" [expr {$code == 0 && ![llength $bad]}] [lrange $bad 0 1] }
     lassign $st(views_verilator) code out
     check "views: verilator lints every model and runs two_flop.v on them" [expr {$code == 0 && [string match "*VERILATOR PASS*" $out]}] [lindex [split [string trim $out] \n] end]
 
@@ -241,7 +261,10 @@ proc tv_check {} {
             if {[lib_attr $g clocked_on] ne $want} { lappend bad "$c: ff not on $want (the lab's edge)" }
             dict set ffs [lib_attr $g next_state] [lindex [split [string map {, " "} [dict get $g name]]] 0]
         }
-        set at D; set n 0
+        # a cell without D (reset synchroniser) shifts a constant 1 in; with RESET_B every stage is cleared by it
+        set at [expr {[llength [lib_kids $C pin D]] ? "D" : "1"}]; set n 0
+        set rbp [llength [lib_kids $C pin RESET_B]]
+        foreach g [lib_kids $C ff] { if {[lib_attr $g clear] ne [expr {$rbp ? "!RESET_B" : ""}]} { lappend bad "$c: ff clear '[lib_attr $g clear]' with[expr {$rbp ? "" : "out"}] RESET_B" } }
         while {[dict exists $ffs $at] && $n <= [dict size $ffs]} { set at [dict get $ffs $at]; incr n }
         set lat [exec tclsh flow/views_cells.tcl latency $c]
         if {$n != $lat || [dict size $ffs] != $lat || [lib_attr $q function] ne $at || [lib_attr $ck clock] ne "true"} { lappend bad "$c: ff chain / function / clock ($n stages, latency $lat)" }

@@ -3,6 +3,7 @@
 // SU_OFF/SU_DIR: D changes to SU_DIR SU_OFF ns before a rising CLK edge (negative: after it), inside
 // the model's setup window (a setup violation); H_OFF/H_DIR: D changes to H_DIR H_OFF ns after the
 // edge (negative: before it), inside the hold window (a hold violation).
+// RST: defined for a cell with RESET_B (held high here).
 // NEG: 1 for a falling-edge cell (its CLK is the complement of clk, so every rising clk edge
 // below is its active edge).
 // Prints one line per phase: notifier toggles so far and Q; the test judges them.
@@ -10,7 +11,11 @@
 module tb;
   reg clk = 1'b0, d = 1'b0;
   wire q;
+`ifdef RST
+  `CELL dut (.Q(q), .CLK(clk ^ `NEG), .D(d), .RESET_B(1'b1));   // a cell with a clear: held inactive
+`else
   `CELL dut (.Q(q), .CLK(clk ^ `NEG), .D(d));
+`endif
   integer toggles = 0, n;
   localparam [0:0] SD = `SU_DIR, HD = `H_DIR;   // the directions as single bits
   always @(dut.notifier) toggles = toggles + 1;

@@ -46,6 +46,23 @@
 # A cell with Q_N: in the Q runs Q_N carries CONS_LOAD; a second NLDM pass sweeps the load on Q_N
 # (Q at CONS_LOAD) for its clk->Q_N delay and transition (qn_* keys; no energy in that pass).
 #
+# A cell with RESET_B (active-low asynchronous clear, the kit's convention as sg13g2_dfrbp_1): every
+# measurement above holds RESET_B at VDD (the same decks otherwise; a cell without the pin gets
+# exactly the decks it got before). Added (flow/lib_write.tcl writes them as the kit's dfrbp):
+#   clear arc RESET_B fall -> Q fall (and -> Q_N rise, a second pass with the load on Q_N): delay
+#     and transition over RESET_B slew x load, 7 x 7 (task_rst); RESET_B's own energy and
+#     capacitance from its edges that leave Q unchanged, the clear's energy above them
+#   recovery (RESET_B rises at c2 - x, the edge at c2 must capture D = 1; as setup) and removal
+#     (RESET_B rises at c2 + x, the edge at c2 must leave Q at 0, no crossing of VDD/2 to the end:
+#     the right-value criterion, there is no t_CQ to push out) by bisection as setup/hold,
+#     RESET_B slew x CLK slew, 4 x 4; with latency L Q is judged after the L-th edge
+#   min pulse width low on RESET_B (Q = 1 must be cleared and stay 0, the clear's delay within 10%
+#     of the wide pulse's), over RESET_B slew (4), CLK idle
+#   leakage states with RESET_B = 0 (Q = 0) beside those with RESET_B = 1, named with RESET_B
+# A cell without D (a reset synchroniser, D tied high inside): no setup/hold, no D pin figures; its
+# NLDM deck drives RESET_B with the D waveform (low for L edges, released, low again): Q rises on
+# the L-th edge after the release (the clocked arc has only its rise), and falls through the clear.
+#
 # Speed: one ngspice process per core (-j), single-threaded each; an NLDM deck loops over the
 # loads inside one ngspice process (alterparam + reset); a bisection runs one short transient per
 # step. Work is scheduled as Tcl coroutines over a pool of ngspice processes.

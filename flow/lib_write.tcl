@@ -17,6 +17,13 @@
 # A falling-edge cell (the characterisation's edge fall) is clocked_on "!CLK" with falling_edge,
 # setup_falling and hold_falling arcs; a cell with Q_N gets the pin (function IQN) and its own
 # clk->Q_N tables (measured with the load on Q_N, Q at the constraint load).
+# A cell with RESET_B (characterised with reset RESET_B) is written as the kit's sg13g2_dfrbp_1:
+# ff groups with clear "!RESET_B" (every stage), pin RESET_B (capacitance, recovery_/removal_ rising
+# or falling against CLK, min_pulse_width low, own passive power), Q timing clear (positive_unate,
+# cell_fall / fall_transition) and Q_N preset (negative_unate, cell_rise / rise_transition) related
+# to RESET_B, the clear's energy as Q's internal_power related to RESET_B; leakage states carry
+# RESET_B. A cell without D (reset synchroniser) has next_state "1" on its first stage, no pin D and
+# a clocked Q arc that only rises.
 proc err {msg} { puts stderr "ERROR: lib_write: $msg"; exit 1 }
 
 array set opt {}

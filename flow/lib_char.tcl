@@ -673,6 +673,9 @@ proc cons_run {corner kind dir sd sc x tag} {
         lappend ck [list $a2 $rc $vdd]
         set tstop [expr {max($tstop, $c2 + $rc / 2 + $Sq)}]
     }
+    # without D (reset synchroniser) a clock experiment's D waveform drives RESET_B: low (Q cleared)
+    # where D is 0, released where D rises, so the tested edges take the constant 1 as they would D
+    if {!$::HASD && $kind in {mpwh mpwl}} { set rb0 $d0; set rb $dd }
     if {$::HASRB && $rb0 != $vdd || [llength $rb]} {
         set d [header $corner "$kind $dir $tag" [pwl $rb0 $rb]]
     } else {

@@ -76,7 +76,7 @@ proc figures {lib cell} {
         }
     }
     set d [lindex [lib_kids $C pin D] 0]
-    foreach tm [lib_kids $d timing] {
+    foreach tm [expr {$d eq "" ? {} : [lib_kids $d timing]}] {
         set ty [lib_attr $tm timing_type]
         set p [expr {[string match setup_* $ty] ? "su" : "h"}]
         foreach {g s} {rise_constraint r fall_constraint f} {

@@ -33,8 +33,8 @@ catch {exec env OX_LIB=$lib OX_NETLIST=tests/cases/views/reset_cells.v sta -no_i
 set f [open $out/sta.log w]; puts $f $sto; close $f
 set bad [lsearch -all -inline -regexp [split $sto \n] {(?i)warning|error}]
 res [expr {[string match *STA_DONE* $sto] && ![llength $bad]}] "OpenSTA reads $lib with no warning or error" [lrange $bad 0 2]
-foreach {u k} {u1 recovery u1 removal u2 recovery u2 removal u3 recovery u3 removal} {
-    res [regexp "library $k time" $sto] "OpenSTA: $k check on $u/RESET_B"
+foreach {u pd k} {u1 max recovery u1 min removal u2 max recovery u2 min removal u3 max recovery u3 min removal} {
+    res [regexp "CHECK $u $pd\n\[^\n\]*\nEndpoint: $u \\($k check\[^\n\]*\n.*?library $k time\n.*?slack" $sto] "OpenSTA: $k check on $u/RESET_B"
 }
 foreach q {q1 q1n q2 q3} {
     res [regexp "ARC rb $q\\n.*?Startpoint: rb.*?Endpoint: $q" $sto] "OpenSTA: path rb -> $q through the clear/preset arc"
@@ -46,8 +46,11 @@ foreach c $cells {
     regexp {tREC = \S+?:(\S+?):} $body -> rec
     regexp {tPWR = \S+?:(\S+?):} $body -> pw
     set hd [expr {"D" in $PINS($c) ? "-DHAS_D" : ""}]
-    set ok [expr {![catch {exec iverilog -Ttyp -g2005 -gspecify -o $out/tbr_$c -DCELL=$c -DLAT=$LAT($c) -DNEG=0 {*}$hd -DREC_OFF=[expr {$rec / 2}] -DPW_OFF=[expr {$pw / 2}] $out/tst.v tests/cases/views/tb_reset.v} m]}]
-    if {$ok} { catch {exec vvp -n $out/tbr_$c} m }
+    # (iverilog warns on stderr that it does not run timing checks: judged by its output file)
+    file delete $out/tbr_$c
+    catch {exec iverilog -Ttyp -g2005 -gspecify -o $out/tbr_$c -DCELL=$c -DLAT=$LAT($c) -DNEG=0 {*}$hd -DREC_OFF=[expr {$rec / 2}] -DPW_OFF=[expr {$pw / 2}] $out/tst.v tests/cases/views/tb_reset.v 2>@1} m
+    set ok [file exists $out/tbr_$c]
+    if {$ok} { catch {exec vvp -n $out/tbr_$c 2>@1} m }
     set b $m
     set ok [expr {$ok && [regexp {SET toggles=0 q=1} $b] && [regexp {CLEAR toggles=0 q=0} $b] && [regexp {HELD toggles=0 q=0} $b]
                   && [regexp {EARLY toggles=0 q=0} $b] && [regexp {RELEASE toggles=0 q=1} $b] && [regexp {RECOVERY toggles=1 q=x} $b]

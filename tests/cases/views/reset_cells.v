@@ -1,4 +1,4 @@
-// The RESET_B test cells (flow/lib_char.tcl on tests/cases/views/tst_*.spice) for OpenSTA
+// The RESET_B test cells (flow/lib_char.tcl on tests/fixtures/views/tst_*.spice) for OpenSTA
 // (tests/cases/views/reset_proof.tcl): a flop, a 2-flop synchroniser with clear and a reset
 // synchroniser, on one clock and one reset.
 module reset_cells (clk, rb, din, q1, q1n, q2, q3);

@@ -2,7 +2,7 @@
 # make test: it needs their characterisation, about an hour of ngspice at one corner).
 # usage (repo root): tclsh tests/cases/views/reset_proof.tcl <char dir> <out dir>
 #   <char dir>/<cell>/<cell>_tt.char from flow/lib_char.tcl for tst_dfrbp_1 (-latency 1),
-#   tst_sync2r_1 and tst_rsync_1 (-latency 2), on tests/cases/views/<cell>.spice.
+#   tst_sync2r_1 and tst_rsync_1 (-latency 2), on tests/fixtures/views/<cell>.spice (they wrap the kit netlist).
 # Writes <out>/tst_tt.lib (flow/lib_write.tcl; LEFs made up here: the kit dfrbp_1's size, twice it
 # for the two-flop cells), OpenSTA reads it (recovery/removal and clear arcs on, reset_cells.v),
 # <out>/tst.v (flow/verilog_write.tcl, the tt file as all three corners), Icarus runs tb_reset.v on

@@ -21,6 +21,11 @@ if {[dict exists $cfg latency $cell]} { set latency [dict get $cfg latency $cell
 # and the active clock edge (lab(edge) {<cell> fall ...}; default rise)
 set edge rise
 if {[dict exists $cfg edge $cell]} { set edge [dict get $cfg edge $cell] }
+# an asynchronous reset pin (lab(reset) {<cell> {<pin> low|high} ...}) and a pin tied inside
+# (lab(tied) {<cell> {<pin> 0|1} ...}): the function bench exercises the reset (none by default)
+set reset ""; set tied ""
+if {[dict exists $cfg reset $cell]} { set reset [dict get $cfg reset $cell] }
+if {[dict exists $cfg tied $cell]} { set tied [dict get $cfg tied $cell] }
 set out [file normalize $opt(-out)]
 file mkdir $out
 set rc $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -79,7 +84,7 @@ foreach step $opt(-steps) {
         function {
             foreach ex {c rc} {
                 foreach corner {tt ss} {
-                    set txt [run_step function_${ex}_$corner tclsh $flow/bench_function.tcl $out/${cell}_$ex.spice $cell $corner $out/function_${ex}_$corner "" $latency $edge]
+                    set txt [run_step function_${ex}_$corner tclsh $flow/bench_function.tcl $out/${cell}_$ex.spice $cell $corner $out/function_${ex}_$corner "" $latency $edge {*}[expr {$reset ne "" || $tied ne "" ? [list $reset $tied] : ""}]]
                     # name the verdict by extraction as well as corner
                     set results [lreplace $results end end [string map [list "function_$corner" "function_${ex}_$corner"] [lindex $results end]]]
                 }

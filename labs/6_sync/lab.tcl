@@ -18,3 +18,8 @@ set lab(probe)     {ox_sync2_1 ox_dfftg_1_1/D ox_sync2_2 ox_dfftg_2_1/D}
 set lab(band)      {clk_q_ps 1.10 dq_min_ps 1.10 area_um2 1.15}
 set lab(marks)     {DRC 20 LVS 20 function 20 timing 30 area 10}
 set lab(area_peer) {sg13g2_dfrbpq_1 2}
+# resettable cells: the asynchronous reset pin and its active level (flow/bench_function.tcl
+# clears Q with the clock stopped and counts the synchronous release edges = the latency), and
+# the reset synchroniser's D, tied high inside (not a pin)
+set lab(reset)     {ox_dfrtg_1 {RESET_B low} ox_dfrtg_2 {RESET_B low} ox_sync2r_1 {RESET_B low} ox_sync2r_2 {RESET_B low} ox_rsync_1 {RESET_B low} ox_rsync_2 {RESET_B low}}
+set lab(tied)      {ox_rsync_1 {D 1} ox_rsync_2 {D 1}}

@@ -3,9 +3,10 @@ set lab(name)      "Synchronisers"
 set lab(cells)     {ox_sync2_1 ox_sync2_2 ox_sync3_1 ox_sync3_2}
 set lab(pins)      {D input CLK input Q output VDD inout VSS inout}
 set lab(function)  "Q <= D two (sync2) or three (sync3) rising CLK edges later"
-set lab(latency)   {ox_sync2_1 2 ox_sync2_2 2 ox_sync3_1 3 ox_sync3_2 3}
+set lab(latency)   {ox_sync2_1 2 ox_sync2_2 2 ox_sync3_1 3 ox_sync3_2 3 ox_sync2r_1 2 ox_sync2r_2 2 ox_rsync_1 2 ox_rsync_2 2}
 # built from lab-1 flops, which must be built first (make orders it)
-set lab(subcells)  {ox_sync2_1 ox_dfftg_1 ox_sync2_2 ox_dfftg_2 ox_sync3_1 ox_dfftg_1 ox_sync3_2 ox_dfftg_2}
+set lab(subcells)  {ox_sync2_1 ox_dfftg_1 ox_sync2_2 ox_dfftg_2 ox_sync3_1 ox_dfftg_1 ox_sync3_2 ox_dfftg_2
+                    ox_sync2r_1 ox_dfrtg_1 ox_sync2r_2 ox_dfrtg_2 ox_rsync_1 ox_dfrtg_1 ox_rsync_2 ox_dfrtg_2}
 # width targets in CoreSites: two lab-1 flops side by side (two sg13g2_dfrbpq_1 are 54)
 set lab(target_sites) {ox_sync2_1 42 ox_sync2_2 46 ox_sync3_1 63 ox_sync3_2 69}
 # the first stage's output net in the staff extraction (Magic names it after the second stage's

@@ -135,6 +135,15 @@ proc char::edge_of {cell} {
     return rise
 }
 proc char::cedge {ctx} { return [dict get $ctx edge] }
+# The pin a cell's benches drive as data when it has no D (lab(dpin) {<cell> {<pin> <dirs>}}, e.g.
+# a reset synchroniser's RESET_B, timed for rising "data" only: r), else {D {r f}}.
+proc char::dpin_of {cell} {
+    foreach sch [glob -nocomplain [file join $char::root labs * $cell.sch]] {
+        set cfg [ox_lab_config [file join [file dirname $sch] lab.tcl]]
+        if {[dict exists $cfg dpin $cell]} { return [dict get $cfg dpin $cell] }
+    }
+    return {D {r f}}
+}
 
 # The stimulus tables of a cell: its lab folder's (tests/cases/<n>_<name>/char_sweep.txt, the
 # cell's labs/<n>_<name>/<cell>.sch) when that lab has them, else lab 1's (the METHOD.md fixture;
@@ -156,7 +165,8 @@ proc char::table_file {lab name} {
 # Prepare the DUT and return the context of one netlist at one corner:
 #   netlist/cell/corner/dir, lib vdd temp, kit paths, load table, dutinc (file to include or ""
 #   for kit cells), ports, conn (DUT node list), pins, slew (FO4 20-80%), ramp (ideal 0-100% time).
-# Pins: D CLK Q VDD VSS required; RESET_B tied to the DUT's VDD; Q_N loaded like Q.
+# Pins: D CLK Q VDD VSS required; RESET_B tied to the DUT's VDD; Q_N loaded like Q.  A cell
+# without D names in lab(dpin) the pin driven as data instead (and the data directions timed: ctx dirs).
 # opts (dict, all optional): edge <rise|fall, default "" = the cell's lab(edge), else rise>;
 #   latency <clock edges from D to Q, default 1>;
 #   probe <internal net>: that net of the DUT (e.g. a synchroniser's first-stage output) is made a
@@ -206,6 +216,10 @@ proc char::context {netlist cell corner dir {lab ""} {opts {}}} {
     set ld [dict get $ctx load]
     foreach p [char::tget $ld tie_high] { if {[lsearch -nocase $ports $p] >= 0} { dict set map [string toupper $p] vdd_dut } }
     foreach p [char::tget $ld load_also] { if {[lsearch -nocase $ports $p] >= 0} { dict set map [string toupper $p] [string tolower $p] } }
+    # a cell without D: its data pin (lab(dpin)) takes the D driver, and the directions timed
+    lassign [char::dpin_of $cell] dpin dirs
+    dict set ctx dirs $dirs
+    if {$dpin ne "D"} { dict unset map D; dict set map [string toupper $dpin] d_dut }
     if {[llength $expose]} {
         if {[dict get $ctx kitcell]} { error "probe: only on an extracted netlist, not on a kit cell" }
         dict set map [string toupper [dict get $ctx probe]] probe

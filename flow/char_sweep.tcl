@@ -198,7 +198,9 @@ proc sweep::sweep {ctx quick nproc {verbose 1}} {
     array set S {r {} f {}}; array set H {r {} f {}}; array set SL {clk {} r {} f {}}
     set n 0
     set pts {}
-    foreach dir {r f} {
+    # data directions timed (ctx dirs: r f, or r alone for a cell whose data pin is a reset release)
+    set dirs [expr {[dict exists $ctx dirs] ? [dict get $ctx dirs] : {r f}}]
+    foreach dir $dirs {
         for {set o [dict get $p offset_max]} {$o >= [dict get $p offset_min] - 1e-9} {set o [expr {$o - [dict get $p coarse_step]}]} {
             lappend pts [list s[incr n] $dir s [format %.4f $o] ""]
         }
@@ -217,7 +219,7 @@ proc sweep::sweep {ctx quick nproc {verbose 1}} {
         }
         # next round's points
         set pts {}
-        foreach dir {r f} {
+        foreach dir $dirs {
             set offs [lsort -real -decreasing [dict keys $S($dir)]]
             set okl {}; set fail ""
             foreach o $offs { if {[dict get $S($dir) $o ok]} { lappend okl $o } else { set fail $o; break } }
@@ -273,7 +275,7 @@ proc sweep::sweep {ctx quick nproc {verbose 1}} {
     set secs [expr {([clock milliseconds] - $t0)/1000.0}]
     # ---- figures
     set R [dict create]
-    foreach dir {r f} {
+    foreach dir $dirs {
         set offs [lsort -real -decreasing [dict keys $S($dir)]]
         set curve {}
         foreach o $offs {
@@ -308,6 +310,13 @@ proc sweep::sweep {ctx quick nproc {verbose 1}} {
             dict set R hold_$dir [dict get $H($dir) [lindex $HP($dir) end] hb]
         } else { dict set R hold_$dir "" }
         dict set R hold_open_$dir [expr {$HF($dir) eq ""}]
+    }
+    # one direction timed: the figures of the other are its copy
+    foreach {a b} {r f f r} {
+        if {$a ni $dirs} {
+            set C($a) $C($b); set HP($a) $HP($b); set HF($a) $HF($b)
+            dict for {k v} $R { if {[string match *_$b $k]} { dict set R [string range $k 0 end-1]$a $v } }
+        }
     }
     set env [derive::envelope $C(r) $C(f)]
     set mn [derive::dq_min $env]

@@ -221,7 +221,12 @@ if {$built} {
     set fh [open $wdir/$cell.mag]; set mag [read $fh]; close $fh
     set ports {}
     foreach {all name} [regexp -all -inline -line {^[rf]label\s+.*\s(\S+)\nport } $mag] { lappend ports $name }
-    set missing [lmap {p dir} $lab(pins) { if {$p in $ports} continue; set p }]
+    # the lab's pins, less a pin the cell ties inside (lab(tied)), plus its reset pin (lab(reset))
+    set want_pins $lab(pins)
+    foreach k {tied reset} { set pr($k) [expr {[info exists lab($k)] && [dict exists $lab($k) $cell] ? [lindex [dict get $lab($k) $cell] 0] : ""}] }
+    if {$pr(tied) ne ""} { set want_pins [dict remove $want_pins $pr(tied)] }
+    if {$pr(reset) ne ""} { dict set want_pins $pr(reset) input }
+    set missing [lmap {p dir} $want_pins { if {$p in $ports} continue; set p }]
     if {[llength $missing]} {
         reason "pins: the layout has no pin [join $missing {, }] (a label on Metal1 made a port: ox::pin)"
     } else { set pins_ok 1 }

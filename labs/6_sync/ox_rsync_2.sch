@@ -7,7 +7,7 @@ S {}
 E {}
 T {ox_rsync_2: reset synchroniser from two lab-6 ox_dfrtg_2 flops: RESET_B low clears both stages at once
 (Q -> 0, no clock needed); after RESET_B rises, Q rises on the second rising CLK edge.
-The first stage's D is tied high by a tie-high of our own (NMOS diode holds ta low, PMOS drives th high).} -200 -300 0 0 0.3 0.3 {}
+The first stage's D is tied high by a tie-high of our own (cross-coupled: PMOS gate ta drives th high, NMOS gate th holds ta low).} -200 -300 0 0 0.3 0.3 {}
 C {6_sync/ox_dfrtg_2.sym} 0 0 0 0 {name=xf1}
 C {lab_pin.sym} -80 -20 0 0 {name=l1 sig_type=std_logic lab=th}
 C {lab_pin.sym} -80 20 0 0 {name=l2 sig_type=std_logic lab=CLK}
@@ -31,7 +31,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} -380 90 0 0 {name=l_MN_T_0 sig_type=std_logic lab=ta}
-C {lab_pin.sym} -420 120 0 0 {name=l_MN_T_1 sig_type=std_logic lab=ta}
+C {lab_pin.sym} -420 120 0 0 {name=l_MN_T_1 sig_type=std_logic lab=th}
 C {lab_pin.sym} -380 150 0 0 {name=l_MN_T_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 120 0 1 {name=l_MN_T_3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -40 0 0 {name=MP_T

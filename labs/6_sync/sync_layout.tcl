@@ -9,9 +9,9 @@
 # `flop` (the subcell family: ox_dfrtg, with RESET_B) and `tieD` (1: the first stage's D tied
 # high, no D pin).  RESET_B: each flop's own Metal3 reset line (y 2.98, from its RESET_B gate
 # column) is joined to the next flop's by a Metal3 bus at y 3.45.  tieD: a tie-high of our own at
-# the left edge (3 sites: NMOS diode holds node ta low, PMOS with gate ta drives th high), th to
-# the first stage's D on Metal2 at y 2.98 (left of its latch tracks), so that no gate sits on
-# the rail and D's net is not the VDD port.
+# the left edge (3 sites, a cross-coupled pair: PMOS with gate ta drives th high, NMOS with gate th
+# holds ta low), th to the first stage's D on Metal2 at y 2.98 (left of its latch tracks), so that
+# no gate sits on the rail and D's net is not the VDD port.
 if {$stages < 2} { error "sync_layout: a synchroniser has at least 2 stages (got $stages)" }
 if {![info exists flop]} { set flop ox_dfftg }
 if {![info exists name]} { set name ox_sync${stages}_$drive }
@@ -20,11 +20,16 @@ set ff ${flop}_$drive
 ox::begin $name
 set x0s 0
 if {$tieD} {
-    ox::columns 0.26 {{c TV rail} {g TA 0.64 0.42 1.19} {c TO open}}
-    # ta: the gate contact to the NMOS drain (diode); th: the PMOS drain
-    ox::m1v TO 0.60 1.34
-    ox::rect m1 [ox::colx TA] 1.04 [expr {[ox::colx TO] + 0.08}] 1.34
+    ox::columns 0.26 {{c TV rail} {s TA 0.64 0.42 1.89 1.41} {c TO open}}
+    # ta: the NMOS drain up to the PMOS gate contact (Metal1 at y 1.89); th: the PMOS drain, on
+    # Metal2 down to the NMOS gate contact (y 1.41) and on to the first stage's D (below)
+    ox::m1v TO 0.60 1.97
+    ox::rect m1 [ox::colx TA] 1.81 [expr {[ox::colx TO] + 0.08}] 1.97
     ox::m1v TO 2.60 3.10
+    # named, so that the R+C extraction joins the parent's th to the first stage's D
+    ox::netlabel th TO 2.75
+    ox::via TA 1.41
+    ox::rect m2 [expr {[ox::colx TA] - 0.11}] 1.41 [expr {[ox::colx TA] + 0.11}] 3.09
     set x0s 1.44
 }
 set w [ox::place $ff $x0s]
@@ -55,7 +60,7 @@ if {$flop eq "ox_dfrtg"} {
 if {$tieD} {
     ox::via TO 2.98
     ox::via [expr {$x0s + $xd}] 2.98
-    ox::rect m2 [ox::colx TO] 2.87 [expr {$x0s + $xd}] 3.09
+    ox::rect m2 [expr {[ox::colx TA] - 0.11}] 2.87 [expr {$x0s + $xd}] 3.09
 } else {
     ox::subpin D $ff $x0s input signal
 }

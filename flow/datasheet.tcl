@@ -130,6 +130,17 @@ proc gen_src {opt} {
     set edge [expr {[dict exists $lab(edge) $cell] ? [dict get $lab(edge) $cell] : "rise"}]
     set kind [expr {$edge eq "fall" ? "negative-edge (falling CLK)" : "positive-edge"}]
     set outs [expr {[lsearch -exact $lab(pins) Q_N] >= 0 ? "Outputs Q and Q_N (complement), no reset" : "Single output Q, no reset"}]
+    # a reset pin (lab(reset)), a pin tied inside (lab(tied)), a data pin other than D (lab(dpin))
+    foreach k {reset tied dpin} { set cr($k) [expr {[info exists lab($k)] && [dict exists $lab($k) $cell] ? [dict get $lab($k) $cell] : ""}] }
+    if {$cr(reset) ne ""} {
+        set outs "Single output Q, asynchronous reset [lindex $cr(reset) 0] active [lindex $cr(reset) 1] (Q -> 0 without a clock)"
+        if {$cr(dpin) eq ""} { append outs "; [lindex $cr(reset) 0] is held inactive in the timing, power and load benches" }
+    }
+    if {$cr(tied) ne ""} { append outs "; [lindex $cr(tied) 0] tied to [lindex $cr(tied) 1] inside" }
+    if {$cr(dpin) ne ""} { append outs "; the benches drive [lindex $cr(dpin) 0] as the data ([expr {[lindex $cr(dpin) 1] eq "r" ? "rising only: the synchronous release; D rows below mean [lindex $cr(dpin) 0]" : [lindex $cr(dpin) 1]}])" }
+    set cpins $lab(pins)
+    if {$cr(tied) ne ""} { set cpins [dict remove $cpins [lindex $cr(tied) 0]] }
+    if {$cr(reset) ne ""} { set cpins [dict merge [lrange $cpins 0 3] [list [lindex $cr(reset) 0] input] [lrange $cpins 4 end]] }
     set paper [dict merge {label {paper MS*} setup_ps 55 hold_ps 23 clk_q_ps 113 dq_min_ps 168 sampling_window_ps 78
         min_padding_ps -47.4 absorbed_skew_ps N/A eq_delay_ps 168 power_fixed_257_uW 10.6 edp_257_e24Js 55.2
         cap_d_inv 8.7 cap_clk_inv 6.9 size 46.08 what {master-slave latch}} $lab(paper)]
@@ -153,7 +164,8 @@ proc gen_src {opt} {
     lappend s "row pin | dir | capacitance (tt)"
     set pd [dict create D "[v $ours cap_d_fF %.2f] fF = [v $ours cap_d_inv %.2f] inv_1" CLK "[v $ours cap_clk_fF %.2f] fF = [v $ours cap_clk_inv %.2f] inv_1" \
             Q "drives 14 inv_1 in the bench" Q_N "drives 14 inv_1 in the bench" VDD "supply 1.2 V" VSS ground]
-    foreach {p d} $lab(pins) { lappend s "row $p | $d | [expr {[dict exists $pd $p] ? [dict get $pd $p] : ""}]" }
+    if {$cr(dpin) ne ""} { dict set pd [lindex $cr(dpin) 0] [dict get $pd D] } elseif {$cr(reset) ne ""} { dict set pd [lindex $cr(reset) 0] "held inactive in the benches" }
+    foreach {p d} $cpins { lappend s "row $p | $d | [expr {[dict exists $pd $p] ? [dict get $pd $p] : ""}]" }
     lappend s "section Size"
     set peer "kit sg13g2_dfrbp_1 (with reset, Q_N): [v $K(tt) lib_area_um2 %.2f] um2"
     if {[info exists lab(area_peer)]} {

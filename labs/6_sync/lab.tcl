@@ -2,7 +2,7 @@
 set lab(name)      "Synchronisers"
 set lab(cells)     {ox_sync2_1 ox_sync2_2 ox_sync3_1 ox_sync3_2 ox_sync2r_1 ox_sync2r_2 ox_rsync_1 ox_rsync_2}
 set lab(pins)      {D input CLK input Q output VDD inout VSS inout}
-set lab(function)  "Q <= D two (sync2) or three (sync3) rising CLK edges later"
+set lab(function)  "Q <= D two (sync2, sync2r) or three (sync3) rising CLK edges later; RESET_B low clears Q at once, without a clock (sync2r, rsync), and after it rises the reset synchroniser rsync raises Q on the second rising CLK edge"
 set lab(latency)   {ox_sync2_1 2 ox_sync2_2 2 ox_sync3_1 3 ox_sync3_2 3 ox_sync2r_1 2 ox_sync2r_2 2 ox_rsync_1 2 ox_rsync_2 2}
 # built from lab-1 flops, which must be built first (make orders it)
 set lab(subcells)  {ox_sync2_1 ox_dfftg_1 ox_sync2_2 ox_dfftg_2 ox_sync3_1 ox_dfftg_1 ox_sync3_2 ox_dfftg_2

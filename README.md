@@ -112,6 +112,15 @@ make datasheet-src CELL=ox_sync2_1 # lib/ox_sync2_1/datasheet.txt, figures.txt w
 make grade LAB=6 STUDENT=<dir> CELL=ox_sync2_1   # the lab-1 staff flops are built for the hand-in as subcells
 ```
 
+Resettable cells (lab(reset) in labs/6_sync/lab.tcl names the pin and its active level): the
+function bench (flow/bench_function.tcl) runs the pattern with the reset inactive, then clears Q
+with the clock stopped (in its inactive and in its active phase), holds the reset over two clock
+edges, and counts the synchronous release (Q still 0 until edge `latency`, 1 after it); it prints
+the reset-to-Q delays. The reset synchroniser has no D (lab(tied)): its t_DQ sweep drives RESET_B
+as the data, rising only (lab(dpin)), so its clk_q is the release's CLK-to-Q and dq_min the
+smallest RESET_B-rise-to-Q less the two clock periods. The timing, power and load benches hold
+the other cells' RESET_B inactive.
+
 The first stage is timed on its output net inside the extraction (lab(probe) in labs/6_sync/lab.tcl,
 made a port by flow/spice_prep.tcl). Resolution time = period - second stage setup (its lab-1 flop,
 10% pushout) - first-stage clk-to-Q. Metastability: the data arrival is multisected to the capture
@@ -137,6 +146,9 @@ boundary, t_CQ of the first stage is fitted against ln(offset) on the capture si
 | ox_sdff_1 | 2 | semi-dynamic flip-flop with conditional shutoff and keeper (26 sites), rising edge |
 | ox_stffse_1, ox_stffse_2 | 4 | single-ended skew-tolerant flip-flop, Q and Q_N (45 / 49 sites), falling edge |
 | ox_sync2_1, ox_sync2_2 | 6 | two-flop synchroniser from the lab-1 flops (subcells), latency 2 |
+| ox_dfrtg_1, ox_dfrtg_2 | 6 | transmission-gate master-slave D flip-flop with active-low asynchronous reset RESET_B (27 / 30 sites): the subcell of the resettable synchronisers |
+| ox_sync2r_1, ox_sync2r_2 | 6 | two-flop synchroniser with RESET_B clearing both stages (Q -> 0), from ox_dfrtg (54 / 60 sites) |
+| ox_rsync_1, ox_rsync_2 | 6 | reset synchroniser (CLK, RESET_B, Q): RESET_B low forces Q low at once, Q rises on the second rising CLK edge after RESET_B rises; first stage's D tied high by our own tie-high (57 / 63 sites) |
 
 Every cell: Magic DRC 0, kit DRC 0, kit LVS pass, netgen match, post-extraction function at tt and
 ss (C and R+C), abutment rows clean (the suite checks each again from scratch). See `lib/<cell>/signoff.txt` for the numbers.

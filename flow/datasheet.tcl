@@ -158,6 +158,10 @@ proc gen_src {opt} {
     }
     lappend s "section Function"
     set latnote [expr {$lat > 1 ? " Pin figures through all $lat stages: clk-Q from the clock edge that moves Q ([expr {$lat - 1}] edge[expr {$lat > 2 ? "s" : ""}] after the capturing one), t_DQ = t_D,clk + clk-Q (D-to-Q delay less [expr {$lat - 1}] period[expr {$lat > 2 ? "s" : ""}]); setup/hold are the first stage's capture limits." : ""}]
+    # a cell's own function text and area peer where its lab has several kinds of cell
+    # (lab(cell_function) {<cell> <text>}, lab(cell_area_peer) {<cell> {<kit cell> <n>}})
+    if {[info exists lab(cell_function)] && [dict exists $lab(cell_function) $cell]} { set lab(function) [dict get $lab(cell_function) $cell] }
+    if {[info exists lab(cell_area_peer)] && [dict exists $lab(cell_area_peer) $cell]} { set lab(area_peer) [dict get $lab(cell_area_peer) $cell] }
     lappend s "para $lab(function). $outs. Figures: post-layout R+C extracted netlist (Magic), ngspice, METHOD.md fixture: FO4 drivers on CLK and D, Q loads 14 x sg13g2_inv_1 ([format %.1f [dict get $ours load_fF]] fF at tt by charge).$latnote"
     lappend s "section Pins"
     lappend s "table pins 5 7 30"

@@ -32,3 +32,6 @@ set lab(tied)      {ox_rsync_1 {D 1} ox_rsync_2 {D 1}}
 # synchronous release; the asynchronous assertion is the function bench's), so its clk_q is the
 # release's CLK-to-Q and dq_min the smallest RESET_B-rise-to-Q less the two clock periods
 set lab(dpin)      {ox_rsync_1 {RESET_B r} ox_rsync_2 {RESET_B r}}
+# datasheets (flow/datasheet.tcl): the subcell flop's own function text and kit peer
+set lab(cell_function)  {ox_dfrtg_1 "Q <= D on rising CLK; RESET_B low clears Q at once, without a clock" ox_dfrtg_2 "Q <= D on rising CLK; RESET_B low clears Q at once, without a clock"}
+set lab(cell_area_peer) {ox_dfrtg_1 {sg13g2_dfrbpq_1 1} ox_dfrtg_2 {sg13g2_dfrbpq_1 1}}

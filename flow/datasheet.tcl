@@ -298,9 +298,14 @@ proc gen_src {opt} {
         lappend s "section Clock-domain crossing"
         lappend s "table cdc 58 16 16"
         lappend s "row figure (R+C extracted) | tt | ss"
+        # a cell whose data is a reset release (lab(dpin)): no hold (asserting the reset again
+        # clears it at once), and no setup pushout where its curve stays flat: shown as "-"
         foreach c {tt ss} {
             foreach k {clk_q_ps setup10_ps setup_ps hold_ps} {
-                if {![string is double -strict [dict get $S1($c) $k]]} { fail "first stage $k at $c not measured" }
+                if {![string is double -strict [dict get $S1($c) $k]]} {
+                    if {$cr(dpin) ne "" && $k ne "clk_q_ps"} { dict set S1($c) $k - ; continue }
+                    fail "first stage $k at $c not measured"
+                }
             }
         }
         set r1 "row First stage clk-Q, t_su -> inf, to the 2nd stage D \[ps\]"
@@ -309,8 +314,8 @@ proc gen_src {opt} {
         set r4 "row Second stage setup, 10% pushout ($sub) \[ps\]"
         foreach c {tt ss} {
             append r1 " | [format %.1f [dict get $S1($c) clk_q_ps]]"
-            append r2 " | [format {%.1f / %.1f} [dict get $S1($c) setup10_ps] [dict get $S1($c) setup_ps]]"
-            append r3 " | [format %.1f [dict get $S1($c) hold_ps]]"
+            append r2 " | [join [lmap k {setup10_ps setup_ps} {expr {[dict get $S1($c) $k] eq "-" ? "-" : [format %.1f [dict get $S1($c) $k]]}}] { / }]"
+            append r3 " | [expr {[dict get $S1($c) hold_ps] eq "-" ? "-" : [format %.1f [dict get $S1($c) hold_ps]]}]"
             append r4 " | [format %.1f [dict get $SB($c) setup10_ps]]"
         }
         lappend s $r1 $r2 $r3 $r4

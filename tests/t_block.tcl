@@ -17,7 +17,10 @@ proc check_block {} {
     check "block: 0 detailed-route DRC violations" [expr {[get $r route_drc] eq "0"}] [get $r route_drc]
     set labcells {}
     foreach cfg [glob labs/*/lab.tcl] { lappend labcells {*}[dict get [ox_lab_config $cfg] cells] }
+    # cells whose Liberty is pending (lab(views_pending), named in the label) are not library cells yet
+    set pend [exec tclsh flow/views_cells.tcl pending]
+    set labcells [lmap c $labcells {expr {$c in $pend ? [continue] : $c}}]
     set absent [lmap c [lsort $labcells] {expr {[dict exists $r cells_$c] && [dict get $r cells_$c] > 0 ? [continue] : $c}}]
-    check "block: every library flop is in the routed design ([llength $labcells] cells)" [expr {$code == 0 && ![llength $absent]}] "absent: $absent"
+    check "block: every library flop is in the routed design ([llength $labcells] cells[expr {[llength $pend] ? "; Liberty pending: $pend" : ""}])" [expr {$code == 0 && ![llength $absent]}] "absent: $absent"
 }
 lappend checkers check_block

@@ -29,6 +29,20 @@ MACRO ox_sync3_1
         RECT 1.440 1.310 1.600 1.340 ;
         RECT 1.395 0.655 1.400 0.945 ;
         RECT 1.600 0.655 1.605 0.945 ;
+        RECT 11.520 1.310 11.680 1.340 ;
+        RECT 11.480 0.945 11.680 1.310 ;
+        RECT 11.475 0.655 11.685 0.945 ;
+        RECT 11.480 0.550 11.680 0.655 ;
+        RECT 21.600 1.310 21.760 1.340 ;
+        RECT 21.560 0.945 21.760 1.310 ;
+        RECT 21.555 0.655 21.765 0.945 ;
+        RECT 21.560 0.550 21.760 0.655 ;
+      LAYER Metal2 ;
+        RECT 1.355 0.410 1.645 0.910 ;
+        RECT 11.435 0.410 11.725 0.910 ;
+        RECT 21.515 0.410 21.805 0.910 ;
+      LAYER Metal3 ;
+        RECT 1.355 0.690 21.805 0.910 ;
     END
   END CLK
   PIN Q
@@ -140,11 +154,7 @@ MACRO ox_sync3_1
         RECT 10.260 0.560 10.420 1.745 ;
         RECT 10.610 1.260 10.910 1.560 ;
         RECT 11.940 1.555 12.100 2.225 ;
-        RECT 11.520 1.310 11.680 1.340 ;
-        RECT 11.480 0.945 11.680 1.310 ;
         RECT 11.915 1.265 12.125 1.555 ;
-        RECT 11.475 0.655 11.685 0.945 ;
-        RECT 11.480 0.550 11.680 0.655 ;
         RECT 11.940 0.560 12.100 1.265 ;
         RECT 12.460 0.560 12.620 2.705 ;
         RECT 12.810 1.740 13.110 2.040 ;
@@ -192,11 +202,7 @@ MACRO ox_sync3_1
         RECT 20.340 0.560 20.500 1.745 ;
         RECT 20.690 1.260 20.990 1.560 ;
         RECT 22.020 1.555 22.180 2.225 ;
-        RECT 21.600 1.310 21.760 1.340 ;
-        RECT 21.560 0.945 21.760 1.310 ;
         RECT 21.995 1.265 22.205 1.555 ;
-        RECT 21.555 0.655 21.765 0.945 ;
-        RECT 21.560 0.550 21.760 0.655 ;
         RECT 22.020 0.560 22.180 1.265 ;
         RECT 22.540 0.560 22.700 2.705 ;
         RECT 22.890 1.740 23.190 2.040 ;
@@ -250,13 +256,10 @@ MACRO ox_sync3_1
         RECT 0.535 1.300 6.865 1.520 ;
         RECT 10.615 1.300 16.945 1.520 ;
         RECT 20.695 1.300 27.025 1.520 ;
-        RECT 1.355 0.410 1.645 0.910 ;
         RECT 4.055 0.580 5.605 0.800 ;
         RECT 7.055 0.580 9.965 0.800 ;
-        RECT 11.435 0.410 11.725 0.910 ;
         RECT 14.135 0.580 15.685 0.800 ;
         RECT 17.135 0.580 20.045 0.800 ;
-        RECT 21.515 0.410 21.805 0.910 ;
         RECT 24.215 0.580 25.765 0.800 ;
         RECT 27.215 0.580 30.125 0.800 ;
       LAYER Metal3 ;
@@ -266,7 +269,85 @@ MACRO ox_sync3_1
         RECT 22.510 2.110 22.730 2.740 ;
         RECT 7.995 1.890 12.650 2.110 ;
         RECT 18.075 1.890 22.730 2.110 ;
-        RECT 1.355 0.690 21.805 0.910 ;
+      LAYER Via1 ;
+        RECT 3.200 2.880 3.400 3.080 ;
+        RECT 1.840 2.270 2.040 2.470 ;
+        RECT 0.160 1.790 0.360 1.990 ;
+        RECT 0.580 1.310 0.780 1.510 ;
+        RECT 1.840 1.310 2.040 1.510 ;
+        RECT 1.400 0.700 1.600 0.900 ;
+        RECT 2.780 1.790 2.980 1.990 ;
+        RECT 2.780 1.310 2.980 1.510 ;
+        RECT 4.940 2.880 5.140 3.080 ;
+        RECT 6.200 2.880 6.400 3.080 ;
+        RECT 3.620 2.270 3.820 2.470 ;
+        RECT 3.620 1.790 3.820 1.990 ;
+        RECT 5.780 2.270 5.980 2.470 ;
+        RECT 5.780 1.790 5.980 1.990 ;
+        RECT 4.100 0.590 4.300 0.790 ;
+        RECT 5.360 0.590 5.560 0.790 ;
+        RECT 8.460 2.880 8.660 3.080 ;
+        RECT 6.620 1.790 6.820 1.990 ;
+        RECT 8.040 1.900 8.240 2.100 ;
+        RECT 6.620 1.310 6.820 1.510 ;
+        RECT 9.300 2.880 9.500 3.080 ;
+        RECT 7.100 0.590 7.300 0.790 ;
+        RECT 12.440 2.750 12.640 2.950 ;
+        RECT 13.280 2.880 13.480 3.080 ;
+        RECT 11.920 2.270 12.120 2.470 ;
+        RECT 10.240 1.790 10.440 1.990 ;
+        RECT 9.720 0.590 9.920 0.790 ;
+        RECT 10.660 1.310 10.860 1.510 ;
+        RECT 11.920 1.310 12.120 1.510 ;
+        RECT 11.480 0.700 11.680 0.900 ;
+        RECT 12.860 1.790 13.060 1.990 ;
+        RECT 12.860 1.310 13.060 1.510 ;
+        RECT 15.020 2.880 15.220 3.080 ;
+        RECT 16.280 2.880 16.480 3.080 ;
+        RECT 13.700 2.270 13.900 2.470 ;
+        RECT 13.700 1.790 13.900 1.990 ;
+        RECT 15.860 2.270 16.060 2.470 ;
+        RECT 15.860 1.790 16.060 1.990 ;
+        RECT 14.180 0.590 14.380 0.790 ;
+        RECT 15.440 0.590 15.640 0.790 ;
+        RECT 18.540 2.880 18.740 3.080 ;
+        RECT 16.700 1.790 16.900 1.990 ;
+        RECT 18.120 1.900 18.320 2.100 ;
+        RECT 16.700 1.310 16.900 1.510 ;
+        RECT 19.380 2.880 19.580 3.080 ;
+        RECT 17.180 0.590 17.380 0.790 ;
+        RECT 22.520 2.750 22.720 2.950 ;
+        RECT 23.360 2.880 23.560 3.080 ;
+        RECT 22.000 2.270 22.200 2.470 ;
+        RECT 20.320 1.790 20.520 1.990 ;
+        RECT 19.800 0.590 20.000 0.790 ;
+        RECT 20.740 1.310 20.940 1.510 ;
+        RECT 22.000 1.310 22.200 1.510 ;
+        RECT 21.560 0.700 21.760 0.900 ;
+        RECT 22.940 1.790 23.140 1.990 ;
+        RECT 22.940 1.310 23.140 1.510 ;
+        RECT 25.100 2.880 25.300 3.080 ;
+        RECT 26.360 2.880 26.560 3.080 ;
+        RECT 23.780 2.270 23.980 2.470 ;
+        RECT 23.780 1.790 23.980 1.990 ;
+        RECT 25.940 2.270 26.140 2.470 ;
+        RECT 25.940 1.790 26.140 1.990 ;
+        RECT 24.260 0.590 24.460 0.790 ;
+        RECT 25.520 0.590 25.720 0.790 ;
+        RECT 28.620 2.880 28.820 3.080 ;
+        RECT 26.780 1.790 26.980 1.990 ;
+        RECT 26.780 1.310 26.980 1.510 ;
+        RECT 29.460 2.880 29.660 3.080 ;
+        RECT 27.260 0.590 27.460 0.790 ;
+        RECT 29.880 0.590 30.080 0.790 ;
+      LAYER Via2 ;
+        RECT 12.440 2.750 12.640 2.950 ;
+        RECT 22.520 2.750 22.720 2.950 ;
+        RECT 8.040 1.900 8.240 2.100 ;
+        RECT 18.120 1.900 18.320 2.100 ;
+        RECT 1.400 0.700 1.600 0.900 ;
+        RECT 11.480 0.700 11.680 0.900 ;
+        RECT 21.560 0.700 21.760 0.900 ;
   END
 END ox_sync3_1
 END LIBRARY

@@ -29,6 +29,20 @@ MACRO ox_sync3_2
         RECT 1.440 1.310 1.600 1.340 ;
         RECT 1.395 0.655 1.400 0.945 ;
         RECT 1.600 0.655 1.605 0.945 ;
+        RECT 12.480 1.310 12.640 1.340 ;
+        RECT 12.440 0.945 12.640 1.310 ;
+        RECT 12.435 0.655 12.645 0.945 ;
+        RECT 12.440 0.550 12.640 0.655 ;
+        RECT 23.520 1.310 23.680 1.340 ;
+        RECT 23.480 0.945 23.680 1.310 ;
+        RECT 23.475 0.655 23.685 0.945 ;
+        RECT 23.480 0.550 23.680 0.655 ;
+      LAYER Metal2 ;
+        RECT 1.355 0.410 1.645 0.910 ;
+        RECT 12.395 0.410 12.685 0.910 ;
+        RECT 23.435 0.410 23.725 0.910 ;
+      LAYER Metal3 ;
+        RECT 1.355 0.690 23.725 0.910 ;
     END
   END CLK
   PIN Q
@@ -143,11 +157,7 @@ MACRO ox_sync3_2
         RECT 11.220 0.560 11.380 1.745 ;
         RECT 11.570 1.260 11.870 1.560 ;
         RECT 12.900 1.555 13.060 2.225 ;
-        RECT 12.480 1.310 12.640 1.340 ;
-        RECT 12.440 0.945 12.640 1.310 ;
         RECT 12.875 1.265 13.085 1.555 ;
-        RECT 12.435 0.655 12.645 0.945 ;
-        RECT 12.440 0.550 12.640 0.655 ;
         RECT 12.900 0.560 13.060 1.265 ;
         RECT 13.420 0.560 13.580 2.705 ;
         RECT 13.770 1.740 14.070 2.040 ;
@@ -198,11 +208,7 @@ MACRO ox_sync3_2
         RECT 22.260 0.560 22.420 1.745 ;
         RECT 22.610 1.260 22.910 1.560 ;
         RECT 23.940 1.555 24.100 2.225 ;
-        RECT 23.520 1.310 23.680 1.340 ;
-        RECT 23.480 0.945 23.680 1.310 ;
         RECT 23.915 1.265 24.125 1.555 ;
-        RECT 23.475 0.655 23.685 0.945 ;
-        RECT 23.480 0.550 23.680 0.655 ;
         RECT 23.940 0.560 24.100 1.265 ;
         RECT 24.460 0.560 24.620 2.705 ;
         RECT 24.810 1.740 25.110 2.040 ;
@@ -259,13 +265,10 @@ MACRO ox_sync3_2
         RECT 0.535 1.300 6.865 1.520 ;
         RECT 11.575 1.300 17.905 1.520 ;
         RECT 22.615 1.300 28.945 1.520 ;
-        RECT 1.355 0.410 1.645 0.910 ;
         RECT 4.055 0.580 5.605 0.800 ;
         RECT 7.055 0.580 10.465 0.800 ;
-        RECT 12.395 0.410 12.685 0.910 ;
         RECT 15.095 0.580 16.645 0.800 ;
         RECT 18.095 0.580 21.505 0.800 ;
-        RECT 23.435 0.410 23.725 0.910 ;
         RECT 26.135 0.580 27.685 0.800 ;
         RECT 29.135 0.580 32.545 0.800 ;
       LAYER Metal3 ;
@@ -275,7 +278,88 @@ MACRO ox_sync3_2
         RECT 24.430 2.110 24.650 2.740 ;
         RECT 8.495 1.890 13.610 2.110 ;
         RECT 19.535 1.890 24.650 2.110 ;
-        RECT 1.355 0.690 23.725 0.910 ;
+      LAYER Via1 ;
+        RECT 3.200 2.880 3.400 3.080 ;
+        RECT 1.840 2.270 2.040 2.470 ;
+        RECT 0.160 1.790 0.360 1.990 ;
+        RECT 0.580 1.310 0.780 1.510 ;
+        RECT 1.840 1.310 2.040 1.510 ;
+        RECT 1.400 0.700 1.600 0.900 ;
+        RECT 2.780 1.790 2.980 1.990 ;
+        RECT 2.780 1.310 2.980 1.510 ;
+        RECT 4.940 2.880 5.140 3.080 ;
+        RECT 6.200 2.880 6.400 3.080 ;
+        RECT 3.620 2.270 3.820 2.470 ;
+        RECT 3.620 1.790 3.820 1.990 ;
+        RECT 5.780 2.270 5.980 2.470 ;
+        RECT 5.780 1.790 5.980 1.990 ;
+        RECT 4.100 0.590 4.300 0.790 ;
+        RECT 5.360 0.590 5.560 0.790 ;
+        RECT 7.940 2.880 8.140 3.080 ;
+        RECT 6.620 1.790 6.820 1.990 ;
+        RECT 8.960 2.880 9.160 3.080 ;
+        RECT 8.540 1.900 8.740 2.100 ;
+        RECT 6.620 1.310 6.820 1.510 ;
+        RECT 7.100 0.590 7.300 0.790 ;
+        RECT 9.800 2.880 10.000 3.080 ;
+        RECT 13.400 2.750 13.600 2.950 ;
+        RECT 14.240 2.880 14.440 3.080 ;
+        RECT 12.880 2.270 13.080 2.470 ;
+        RECT 11.200 1.790 11.400 1.990 ;
+        RECT 10.220 0.590 10.420 0.790 ;
+        RECT 11.620 1.310 11.820 1.510 ;
+        RECT 12.880 1.310 13.080 1.510 ;
+        RECT 12.440 0.700 12.640 0.900 ;
+        RECT 13.820 1.790 14.020 1.990 ;
+        RECT 13.820 1.310 14.020 1.510 ;
+        RECT 15.980 2.880 16.180 3.080 ;
+        RECT 17.240 2.880 17.440 3.080 ;
+        RECT 14.660 2.270 14.860 2.470 ;
+        RECT 14.660 1.790 14.860 1.990 ;
+        RECT 16.820 2.270 17.020 2.470 ;
+        RECT 16.820 1.790 17.020 1.990 ;
+        RECT 15.140 0.590 15.340 0.790 ;
+        RECT 16.400 0.590 16.600 0.790 ;
+        RECT 18.980 2.880 19.180 3.080 ;
+        RECT 17.660 1.790 17.860 1.990 ;
+        RECT 20.000 2.880 20.200 3.080 ;
+        RECT 19.580 1.900 19.780 2.100 ;
+        RECT 17.660 1.310 17.860 1.510 ;
+        RECT 18.140 0.590 18.340 0.790 ;
+        RECT 20.840 2.880 21.040 3.080 ;
+        RECT 24.440 2.750 24.640 2.950 ;
+        RECT 25.280 2.880 25.480 3.080 ;
+        RECT 23.920 2.270 24.120 2.470 ;
+        RECT 22.240 1.790 22.440 1.990 ;
+        RECT 21.260 0.590 21.460 0.790 ;
+        RECT 22.660 1.310 22.860 1.510 ;
+        RECT 23.920 1.310 24.120 1.510 ;
+        RECT 23.480 0.700 23.680 0.900 ;
+        RECT 24.860 1.790 25.060 1.990 ;
+        RECT 24.860 1.310 25.060 1.510 ;
+        RECT 27.020 2.880 27.220 3.080 ;
+        RECT 28.280 2.880 28.480 3.080 ;
+        RECT 25.700 2.270 25.900 2.470 ;
+        RECT 25.700 1.790 25.900 1.990 ;
+        RECT 27.860 2.270 28.060 2.470 ;
+        RECT 27.860 1.790 28.060 1.990 ;
+        RECT 26.180 0.590 26.380 0.790 ;
+        RECT 27.440 0.590 27.640 0.790 ;
+        RECT 30.020 2.880 30.220 3.080 ;
+        RECT 28.700 1.790 28.900 1.990 ;
+        RECT 31.040 2.880 31.240 3.080 ;
+        RECT 28.700 1.310 28.900 1.510 ;
+        RECT 29.180 0.590 29.380 0.790 ;
+        RECT 31.880 2.880 32.080 3.080 ;
+        RECT 32.300 0.590 32.500 0.790 ;
+      LAYER Via2 ;
+        RECT 13.400 2.750 13.600 2.950 ;
+        RECT 24.440 2.750 24.640 2.950 ;
+        RECT 8.540 1.900 8.740 2.100 ;
+        RECT 19.580 1.900 19.780 2.100 ;
+        RECT 1.400 0.700 1.600 0.900 ;
+        RECT 12.440 0.700 12.640 0.900 ;
+        RECT 23.480 0.700 23.680 0.900 ;
   END
 END ox_sync3_2
 END LIBRARY

@@ -170,6 +170,241 @@ endmodule
 `endcelldefine
 
 `celldefine
+module ox_saff_1 (Q, Q_N, CLK, D);
+  output Q, Q_N;
+  input CLK, D;
+  reg q_r;
+`ifdef VERILATOR
+  // plain flip-flops here (specify blocks and timing checks are ignored by this simulator)
+  always @(posedge CLK) begin q_r <= D; end
+  assign Q = q_r;
+  assign Q_N = ~q_r;
+`else
+  specparam tCQ_r = 0.1541:0.2245:0.3601, tCQ_f = 0.2039:0.3012:0.4866;
+  specparam tCQN_r = 0.1658:0.2429:0.3909, tCQN_f = 0.1948:0.2869:0.4624;
+  specparam tSU_r = 0.0000:0.0004:0.0015, tSU_f = 0.0180:0.0305:0.0457;
+  specparam tH_r = 0.0699:0.1069:0.1830, tH_f = 0.1073:0.1552:0.2491;
+  specparam tPWH = 0.1313:0.1919:0.3155, tPWL = 0.1631:0.2472:0.3688;
+  reg notifier;
+  always @(posedge CLK) begin q_r <= D; end
+  always @(notifier) begin q_r <= 1'bx; end
+  buf (Q, q_r);
+  not (Q_N, q_r);
+  specify
+    (posedge CLK => (Q +: D)) = (tCQ_r, tCQ_f);
+    (posedge CLK => (Q_N -: D)) = (tCQN_r, tCQN_f);
+    $setuphold(posedge CLK, posedge D, tSU_r, tH_r, notifier);
+    $setuphold(posedge CLK, negedge D, tSU_f, tH_f, notifier);
+    $width(posedge CLK, tPWH, 0, notifier);
+    $width(negedge CLK, tPWL, 0, notifier);
+  endspecify
+`ifdef __ICARUS__
+  // the checks above, in behavioural code (Icarus does not run timing checks)
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d;
+  reg d_rose;
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
+  always @(posedge CLK) begin
+    // D changed less than the setup limit before this (active) edge
+    if ($realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
+    if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_r = $realtime;
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_ck_r < tPWH) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_f = $realtime;
+  end
+  always @(D) begin
+    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)
+    if ($realtime - t_ck_a < (D ? tH_r : tH_f) && $realtime - t_ck_a > -(D ? tSU_r : tSU_f))
+      notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_d = $realtime; d_rose = D;
+  end
+`endif
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module ox_stffse_1 (Q, Q_N, CLK, D);
+  output Q, Q_N;
+  input CLK, D;
+  // captures D on the falling edge of CLK
+  reg q_r;
+`ifdef VERILATOR
+  // plain flip-flops here (specify blocks and timing checks are ignored by this simulator)
+  always @(negedge CLK) begin q_r <= D; end
+  assign Q = q_r;
+  assign Q_N = ~q_r;
+`else
+  specparam tCQ_r = 0.3589:0.5528:0.8868, tCQ_f = 0.3822:0.5841:0.9485;
+  specparam tCQN_r = 0.4674:0.7167:1.1640, tCQN_f = 0.4120:0.6340:1.0176;
+  specparam tSU_r = 0.0000:0.0000:0.0000, tSU_f = 0.0000:0.0000:0.0000;
+  specparam tH_r = 0.2355:0.3561:0.5773, tH_f = 0.2152:0.3309:0.5290;
+  specparam tPWH = 0.2488:0.3734:0.6018, tPWL = 0.1661:0.2607:0.4160;
+  reg notifier;
+  always @(negedge CLK) begin q_r <= D; end
+  always @(notifier) begin q_r <= 1'bx; end
+  buf (Q, q_r);
+  not (Q_N, q_r);
+  specify
+    (negedge CLK => (Q +: D)) = (tCQ_r, tCQ_f);
+    (negedge CLK => (Q_N -: D)) = (tCQN_r, tCQN_f);
+    $setuphold(negedge CLK, posedge D, tSU_r, tH_r, notifier);
+    $setuphold(negedge CLK, negedge D, tSU_f, tH_f, notifier);
+    $width(posedge CLK, tPWH, 0, notifier);
+    $width(negedge CLK, tPWL, 0, notifier);
+  endspecify
+`ifdef __ICARUS__
+  // the checks above, in behavioural code (Icarus does not run timing checks)
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d;
+  reg d_rose;
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
+  always @(negedge CLK) begin
+    // D changed less than the setup limit before this (active) edge
+    if ($realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
+    if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_r = $realtime;
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_ck_r < tPWH) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_f = $realtime;
+  end
+  always @(D) begin
+    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)
+    if ($realtime - t_ck_a < (D ? tH_r : tH_f) && $realtime - t_ck_a > -(D ? tSU_r : tSU_f))
+      notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_d = $realtime; d_rose = D;
+  end
+`endif
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module ox_stffse_2 (Q, Q_N, CLK, D);
+  output Q, Q_N;
+  input CLK, D;
+  // captures D on the falling edge of CLK
+  reg q_r;
+`ifdef VERILATOR
+  // plain flip-flops here (specify blocks and timing checks are ignored by this simulator)
+  always @(negedge CLK) begin q_r <= D; end
+  assign Q = q_r;
+  assign Q_N = ~q_r;
+`else
+  specparam tCQ_r = 0.3765:0.5799:0.9376, tCQ_f = 0.3971:0.6019:0.9722;
+  specparam tCQN_r = 0.5167:0.7883:1.2749, tCQN_f = 0.4735:0.7282:1.1741;
+  specparam tSU_r = 0.0000:0.0000:0.0000, tSU_f = 0.0000:0.0000:0.0000;
+  specparam tH_r = 0.2363:0.3566:0.5781, tH_f = 0.2144:0.3299:0.5272;
+  specparam tPWH = 0.2471:0.3705:0.5971, tPWL = 0.1718:0.2666:0.4255;
+  reg notifier;
+  always @(negedge CLK) begin q_r <= D; end
+  always @(notifier) begin q_r <= 1'bx; end
+  buf (Q, q_r);
+  not (Q_N, q_r);
+  specify
+    (negedge CLK => (Q +: D)) = (tCQ_r, tCQ_f);
+    (negedge CLK => (Q_N -: D)) = (tCQN_r, tCQN_f);
+    $setuphold(negedge CLK, posedge D, tSU_r, tH_r, notifier);
+    $setuphold(negedge CLK, negedge D, tSU_f, tH_f, notifier);
+    $width(posedge CLK, tPWH, 0, notifier);
+    $width(negedge CLK, tPWL, 0, notifier);
+  endspecify
+`ifdef __ICARUS__
+  // the checks above, in behavioural code (Icarus does not run timing checks)
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d;
+  reg d_rose;
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
+  always @(negedge CLK) begin
+    // D changed less than the setup limit before this (active) edge
+    if ($realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
+    if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_r = $realtime;
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_ck_r < tPWH) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_f = $realtime;
+  end
+  always @(D) begin
+    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)
+    if ($realtime - t_ck_a < (D ? tH_r : tH_f) && $realtime - t_ck_a > -(D ? tSU_r : tSU_f))
+      notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_d = $realtime; d_rose = D;
+  end
+`endif
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module ox_stffd_1 (Q, Q_N, CLK, D);
+  output Q, Q_N;
+  input CLK, D;
+  // captures D on the falling edge of CLK
+  reg q_r;
+`ifdef VERILATOR
+  // plain flip-flops here (specify blocks and timing checks are ignored by this simulator)
+  always @(negedge CLK) begin q_r <= D; end
+  assign Q = q_r;
+  assign Q_N = ~q_r;
+`else
+  specparam tCQ_r = 0.1872:0.2858:0.4512, tCQ_f = 0.2545:0.3895:0.6209;
+  specparam tCQN_r = 0.1900:0.2895:0.4577, tCQN_f = 0.2339:0.3579:0.5700;
+  specparam tSU_r = 0.0000:0.0000:0.0000, tSU_f = 0.0000:0.0000:0.0000;
+  specparam tH_r = 0.1543:0.2423:0.3859, tH_f = 0.1332:0.2010:0.3171;
+  specparam tPWH = 0.2370:0.3616:0.5872, tPWL = 0.1077:0.1683:0.2669;
+  reg notifier;
+  always @(negedge CLK) begin q_r <= D; end
+  always @(notifier) begin q_r <= 1'bx; end
+  buf (Q, q_r);
+  not (Q_N, q_r);
+  specify
+    (negedge CLK => (Q +: D)) = (tCQ_r, tCQ_f);
+    (negedge CLK => (Q_N -: D)) = (tCQN_r, tCQN_f);
+    $setuphold(negedge CLK, posedge D, tSU_r, tH_r, notifier);
+    $setuphold(negedge CLK, negedge D, tSU_f, tH_f, notifier);
+    $width(posedge CLK, tPWH, 0, notifier);
+    $width(negedge CLK, tPWL, 0, notifier);
+  endspecify
+`ifdef __ICARUS__
+  // the checks above, in behavioural code (Icarus does not run timing checks)
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d;
+  reg d_rose;
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
+  always @(negedge CLK) begin
+    // D changed less than the setup limit before this (active) edge
+    if ($realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
+    if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_r = $realtime;
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_ck_r < tPWH) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_f = $realtime;
+  end
+  always @(D) begin
+    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)
+    if ($realtime - t_ck_a < (D ? tH_r : tH_f) && $realtime - t_ck_a > -(D ? tSU_r : tSU_f))
+      notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_d = $realtime; d_rose = D;
+  end
+`endif
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module ox_sync2_1 (Q, CLK, D);
   output Q;
   input CLK, D;

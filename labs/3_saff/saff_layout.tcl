@@ -115,6 +115,12 @@ ox::track $Y(3) {QKG N3 N2 QN1}
 ox::pin D DIG 0.55 1.35 input signal
 ox::m1v CKA 0.55 2.00
 ox::pin CLK CKA 0.55 1.40 input signal
+# a Metal2 landing for the router on the free stretch of track 1.02 over CKA (between the D and
+# the nr/R segments): the Metal1 pin alone is boxed in by tracks 0.59 and 1.45 (the block's router
+# found no access point, DRT-0073); the stub is pin geometry in the LEF (flow/lef.tcl)
+ox::via CKA $Y(2)
+set x [ox::colx CKA]
+ox::rect m2 [expr {$x-0.35}] [expr {$Y(2)-$ox::m2w/2.0}] [expr {$x+0.35}] [expr {$Y(2)+$ox::m2w/2.0}]
 set qs [expr {$swapq ? {QN1 Q1} : {Q1 QN1}}]
 ox::pin Q [lindex $qs 0] 0.70 3.10 output signal
 ox::pin Q_N [lindex $qs 1] 0.70 3.10 output signal

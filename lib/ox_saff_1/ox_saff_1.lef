@@ -36,6 +36,10 @@ MACRO ox_saff_1
         RECT 4.240 1.920 5.240 2.080 ;
         RECT 4.240 1.400 4.400 1.920 ;
         RECT 5.080 1.850 5.240 1.920 ;
+        RECT 4.215 0.875 4.240 1.165 ;
+        RECT 4.400 0.875 4.425 1.165 ;
+      LAYER Metal2 ;
+        RECT 3.970 0.910 4.670 1.130 ;
     END
   END CLK
   PIN Q
@@ -194,6 +198,7 @@ MACRO ox_saff_1
         RECT 7.680 2.310 7.880 2.510 ;
         RECT 7.160 1.880 7.360 2.080 ;
         RECT 5.480 1.350 5.680 1.550 ;
+        RECT 4.220 0.920 4.420 1.120 ;
         RECT 6.320 0.920 6.520 1.120 ;
         RECT 5.900 0.490 6.100 0.690 ;
         RECT 9.460 2.740 9.660 2.940 ;

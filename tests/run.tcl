@@ -92,6 +92,26 @@ lappend jl bad_topname "$signoff $S1 -layout $cases/bad_topname.tcl -out $T/bad_
 lappend jl bad_nosch   "$signoff -cell ox_dfftg_1 -sch $cases/no_such.sch -layout labs/1_dfftg/ox_dfftg_1.tcl -out $T/bad_nosch -steps {cdl}"
 lappend jl bad_make    "make -s signoff CELL=ox_dfftg_1 LAYOUT=$cases/bad_syntax.tcl BUILD=$T/bad_make LIB=$T/bad_make_lib"
 
+# A damaged copy that must fail LVS (signoff.tcl -steps {... lvs_kit ... lvs_netgen} into <dir>):
+# both tools FAIL, and netgen's report matches <pat> (it names what is missing).
+proc check_dmg_lvs {what dir pat patlabel} {
+    set r [results $dir]
+    check "$what: kit LVS fails" [string match FAIL* [get $r lvs_kit]] [get $r lvs_kit]
+    check "$what: netgen fails" [string match FAIL* [get $r lvs_netgen]] [get $r lvs_netgen]
+    set out ""
+    if {[file readable $dir/netgen/netgen.out]} { set fh [open $dir/netgen/netgen.out]; set out [read $fh]; close $fh }
+    check "$what: netgen names $patlabel" [regexp $pat $out] "see $dir/netgen/netgen.out"
+}
+# The same copy graded (grade.tcl -items LVS, job <job> into <dir>): LVS FAIL from both tools, 0 marks.
+proc check_grade_lvs_fail {what job dir} {
+    upvar #0 st st
+    set g ""
+    if {[file readable $dir/grade.txt]} { set fh [open $dir/grade.txt]; set g [read $fh]; close $fh }
+    check "$what, graded: LVS FAIL from kit LVS and netgen, 0/20" \
+        [expr {[lindex $st($job) 0] == 0 && [regexp {(?n)^LVS +FAIL kit LVS FAIL[^\n]*netgen FAIL[^\n]*\| 0/20$} $g]}] \
+        [lindex [regexp -inline {(?n)^LVS .*$} $g] 0]
+}
+
 # More tests live in tests/t_*.tcl: each may add jobs to $jl (name, command) and register a
 # checker proc in $checkers, called after every job has run (with st() holding {code output}).
 set checkers {}

@@ -13,19 +13,8 @@ lappend jl sa_swap_q [list sh -c "tclsh flow/signoff.tcl $sa_s1 -layout tests/ca
 
 proc check_saff {} {
     upvar #0 st st T T
-    set r [results $T/sa_dmg_short]
-    check "ox_saff_1 damaged (shorting device MN_SH removed): kit LVS fails" [string match FAIL* [get $r lvs_kit]] [get $r lvs_kit]
-    check "ox_saff_1 damaged (shorting device MN_SH removed): netgen fails" [string match FAIL* [get $r lvs_netgen]] [get $r lvs_netgen]
-    set out ""
-    if {[file readable $T/sa_dmg_short/netgen/netgen.out]} {
-        set fh [open $T/sa_dmg_short/netgen/netgen.out]; set out [read $fh]; close $fh
-    }
-    check "ox_saff_1 damaged: netgen names MN_SH as unmatched" [regexp {\(no matching instance\)\s+\|Instance: sg13_lv_nmos:MN_SH\s} $out] "see $T/sa_dmg_short/netgen/netgen.out"
-    set g ""
-    if {[file readable $T/sa_grade_noshort/grade.txt]} { set fh [open $T/sa_grade_noshort/grade.txt]; set g [read $fh]; close $fh }
-    check "ox_saff_1 damaged, graded (LAB=3): LVS FAIL from kit LVS and netgen, 0/20" \
-        [expr {[lindex $st(sa_grade_noshort) 0] == 0 && [regexp {(?n)^LVS +FAIL kit LVS FAIL[^\n]*netgen FAIL[^\n]*\| 0/20$} $g]}] \
-        [lindex [regexp -inline {(?n)^LVS .*$} $g] 0]
+    check_dmg_lvs "ox_saff_1 damaged (shorting device MN_SH removed)" $T/sa_dmg_short {\(no matching instance\)\s+\|Instance: sg13_lv_nmos:MN_SH\s} "MN_SH as unmatched"
+    check_grade_lvs_fail "ox_saff_1 damaged (shorting device MN_SH removed) (LAB=3)" sa_grade_noshort $T/sa_grade_noshort
     lassign $st(sa_swap_q) code txt
     check "ox_saff_1 damaged (Q and Q_N pins swapped): function check fails" \
         [expr {$code != 0 && [regexp {RESULT function_tt FAIL} $txt]}] [lindex [split [string trim $txt] \n] end]

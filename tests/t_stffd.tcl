@@ -14,19 +14,8 @@ lappend jl sd_grade_nosb "tclsh flow/grade.tcl -lab 5 -j 2 -student tests/cases/
 
 proc check_stffd {} {
     upvar #0 st st T T
-    set r [results $T/sd_dmg_sb]
-    check "ox_stffd_1 damaged (S_b contact of MP_PS removed): kit LVS fails" [string match FAIL* [get $r lvs_kit]] [get $r lvs_kit]
-    check "ox_stffd_1 damaged (S_b contact of MP_PS removed): netgen fails" [string match FAIL* [get $r lvs_netgen]] [get $r lvs_netgen]
-    set out ""
-    if {[file readable $T/sd_dmg_sb/netgen/netgen.out]} {
-        set fh [open $T/sd_dmg_sb/netgen/netgen.out]; set out [read $fh]; close $fh
-    }
-    check "ox_stffd_1 damaged: netgen names S_b in its net mismatch" [regexp {\|Net: S_b\s} $out] "see $T/sd_dmg_sb/netgen/netgen.out"
-    set g ""
-    if {[file readable $T/sd_grade_nosb/grade.txt]} { set fh [open $T/sd_grade_nosb/grade.txt]; set g [read $fh]; close $fh }
-    check "ox_stffd_1 damaged, graded (LAB=5): LVS FAIL from kit LVS and netgen, 0/20" \
-        [expr {[lindex $st(sd_grade_nosb) 0] == 0 && [regexp {(?n)^LVS +FAIL kit LVS FAIL[^\n]*netgen FAIL[^\n]*\| 0/20$} $g]}] \
-        [lindex [regexp -inline {(?n)^LVS .*$} $g] 0]
+    check_dmg_lvs "ox_stffd_1 damaged (S_b contact of MP_PS removed)" $T/sd_dmg_sb {\|Net: S_b\s} "S_b in its net mismatch"
+    check_grade_lvs_fail "ox_stffd_1 damaged (S_b contact of MP_PS removed) (LAB=5)" sd_grade_nosb $T/sd_grade_nosb
     check "char: ox_stffd_1 is characterised on the falling edge with lab 5's tables" \
         [expr {[char::edge_of ox_stffd_1] eq "fall" && [char::lab_of ox_stffd_1] eq "5_stffd"}] \
         "[char::edge_of ox_stffd_1] [char::lab_of ox_stffd_1]"

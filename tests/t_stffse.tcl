@@ -18,19 +18,8 @@ lappend jl st_rise [list sh -c "tclsh flow/signoff.tcl $st_s1 -layout labs/4_stf
 
 proc check_stffse {} {
     upvar #0 st st T T
-    set r [results $T/st_dmg_sb]
-    check "ox_stffse_1 damaged (S_b contact removed): kit LVS fails" [string match FAIL* [get $r lvs_kit]] [get $r lvs_kit]
-    check "ox_stffse_1 damaged (S_b contact removed): netgen fails" [string match FAIL* [get $r lvs_netgen]] [get $r lvs_netgen]
-    set out ""
-    if {[file readable $T/st_dmg_sb/netgen/netgen.out]} {
-        set fh [open $T/st_dmg_sb/netgen/netgen.out]; set out [read $fh]; close $fh
-    }
-    check "ox_stffse_1 damaged: netgen names S_b in its net mismatch" [regexp {\|Net: S_b\s} $out] "see $T/st_dmg_sb/netgen/netgen.out"
-    set g ""
-    if {[file readable $T/st_grade_nosb/grade.txt]} { set fh [open $T/st_grade_nosb/grade.txt]; set g [read $fh]; close $fh }
-    check "ox_stffse_1 damaged, graded (LAB=4): LVS FAIL from kit LVS and netgen, 0/20" \
-        [expr {[lindex $st(st_grade_nosb) 0] == 0 && [regexp {(?n)^LVS +FAIL kit LVS FAIL[^\n]*netgen FAIL[^\n]*\| 0/20$} $g]}] \
-        [lindex [regexp -inline {(?n)^LVS .*$} $g] 0]
+    check_dmg_lvs "ox_stffse_1 damaged (S_b contact removed)" $T/st_dmg_sb {\|Net: S_b\s} "S_b in its net mismatch"
+    check_grade_lvs_fail "ox_stffse_1 damaged (S_b contact removed) (LAB=4)" st_grade_nosb $T/st_grade_nosb
     # characterisation set-up of a falling-edge cell (flow/char_fixture.tcl)
     check "char: ox_stffse_1 is characterised on the falling edge with lab 4's tables, ox_dfftg_1 rising with lab 1's" \
         [expr {[char::edge_of ox_stffse_1] eq "fall" && [char::lab_of ox_stffse_1] eq "4_stffse" && [char::edge_of ox_dfftg_1] eq "rise" && [char::lab_of ox_dfftg_1] eq "1_dfftg"}] \

@@ -16,3 +16,7 @@ export ADDITIONAL_FAST_LIBS = $(OX_ROOT)/lib/oxbow_sg13g2_ff_1p32V_m40C.lib
 
 export PLACE_DENSITY   = 0.50
 export TNS_END_PERCENT = 100
+# hold repair to 0.15 ns of slack, not 0: our flops' holds are large (ox_saff_1 ~0.1-0.2 ns,
+# the skew-tolerant ones 0.3-0.4 ns), and with 0 margin the gate-level simulation (Verilog delays,
+# no SPEF) saw ox_saff_1's hold violated where STA had 0.015 ns to spare
+export HOLD_SLACK_MARGIN = 0.15

@@ -1,7 +1,8 @@
 // block/tb_ox_block.v -- self-checking gate-level testbench of the routed block (flow/block_signoff.tcl).
 // Compiled with the routed netlist, lib/oxbow_sg13g2.v and the kit's Verilog (iverilog -gspecify: our
 // models' clk->Q delays and $setuphold / $width checks are live; a violation turns a flop to X).
-// ox_block.vh (flow/block_rtl.tcl) gives W (counter bits), NSTAGES (pipeline stages, +1 each), NQN.
+// ox_block.vh (flow/block_rtl.tcl) gives W (counter bits), NSTAGES (pipeline stages, +1 each), NQN,
+// and the clock periods TA, TB (ns, block/block.tcl; their ratio 5:4 is what the phases below rely on).
 // The two clocks are asynchronous in the design; here their phases are chosen so that the gray
 // bits never change inside a synchroniser's setup/hold window (a real crossing may go metastable;
 // the model would say X, which is no test of the logic).
@@ -13,16 +14,15 @@
 `timescale 1ns/10ps
 module tb_ox_block;
   `include "ox_block.vh"
-  localparam real TA = 5.0, TB = 4.0;
   localparam K = (1 << W) + 3;       // wraps the counter once
   reg clk_a = 0, clk_b = 0, rst_a = 1, arst_n = 0, inc_a = 0;
   wire [W-1:0] dout;
   wire qn_ok;
   ox_block dut (.clk_a(clk_a), .clk_b(clk_b), .rst_a(rst_a), .arst_n(arst_n), .inc_a(inc_a), .dout(dout), .qn_ok(qn_ok));
-  // clk_a rises at 5k + 2.5 (gray bits change ~0.1-0.3 ns later); clk_b rises at 4m + 1.1:
-  // the closest clk_b edge to a gray change is about 0.5 ns away on either side
+  // clk_a rises at TA k + TA/2 (gray bits change ~0.1-0.3 ns later); clk_b rises at TB m + 0.275 TB:
+  // with TA:TB = 5:4 the closest clk_b edge to a gray change is about 0.15 TB away on either side
   always #(TA/2) clk_a = ~clk_a;
-  initial begin #1.1; clk_b = 1; forever #(TB/2) clk_b = ~clk_b; end
+  initial begin #(0.275*TB); clk_b = 1; forever #(TB/2) clk_b = ~clk_b; end
 
   integer errors = 0, steps = 0, checking = 0, i;
   reg [W-1:0] prev;

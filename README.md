@@ -39,8 +39,8 @@ make bench-lib             # time one cell's three-corner characterisation (limi
 | `lib/oxbow_sg13g2.v` | behavioural models with specify (clk->Q, $setuphold, $width; ff:tt:ss) for Icarus and Verilator |
 
 Every cell gets a LEF; every cell gets Liberty and Verilog too, except a lab's `lab(views_pending)`
-cells, which are signed off and graded but not yet characterised: today lab 6's ox_sync3_1/2 and the
-resettable ox_dfrtg_1/2, ox_sync2r_1/2, ox_rsync_1/2 (`tclsh flow/views_cells.tcl pending` lists them;
+cells, which are signed off and graded but not yet characterised: today lab 6's ox_sync3_1/2,
+ox_sync2r_1/2 and ox_rsync_1/2 (the resettable flop ox_dfrtg_1/2 they are built from has its views) (`tclsh flow/views_cells.tcl pending` lists them;
 the latency-2 and -3 cells' constraint bisections through their R+C netlists took hours on a loaded
 machine). The engine handles RESET_B already (clear/preset arcs, recovery/removal, RESET_B pulse width,
 a reset synchroniser without D; proved on the kit's dfrbp_1 by tests/cases/views/reset_proof.tcl):

@@ -72,10 +72,14 @@ proc tv_jobs {} {
         foreach c $tv_libcells {
             if {![regexp "module $c \\(.*?endmodule" $tv_v body] || ![regexp {input [^;]*RESET_B} $body]} continue
             if {![regexp {tREC = \S+?:(\S+?):} $body -> rec] || ![regexp {tPWR = \S+?:(\S+?):} $body -> pw]} continue
+            # a point inside the recrem window: before the edge by half the recovery, or (recovery 0:
+            # the Liberty's is negative) after it by half the removal
+            regexp {tREM = \S+?:(\S+?):} $body -> rem
+            set recoff [expr {$rec > 0 ? $rec / 2 : -$rem / 2}]
             set lat [exec tclsh flow/views_cells.tcl latency $c]
             set neg [regexp {always @\(negedge CLK} $body]
             set hd [expr {[regexp {input [^;]*\mD\M} $body] ? "-DHAS_D" : ""}]
-            lappend cmds "echo RCELL $c && iverilog -Ttyp -g2005 -gspecify -o $TV/tbr_$c -DCELL=$c -DLAT=$lat -DNEG=$neg $hd -DREC_OFF=[expr {$rec / 2}] -DPW_OFF=[expr {$pw / 2}] lib/oxbow_sg13g2.v tests/cases/views/tb_reset.v && vvp -n $TV/tbr_$c"
+            lappend cmds "echo RCELL $c && iverilog -Ttyp -g2005 -gspecify -o $TV/tbr_$c -DCELL=$c -DLAT=$lat -DNEG=$neg $hd -DREC_OFF=$recoff -DPW_OFF=[expr {$pw / 2}] lib/oxbow_sg13g2.v tests/cases/views/tb_reset.v && vvp -n $TV/tbr_$c"
         }
         lappend jl views_iverilog [list sh -c [join $cmds " && "]]
         # verilator: lint each model, then run two_flop.v

@@ -1,7 +1,8 @@
 // Asynchronous-clear testbench for one cell with RESET_B (Icarus Verilog, the models of
 // flow/verilog_write.tcl). Defines: CELL; LAT its latency in active edges; NEG 1 for a falling-edge
 // cell; HAS_D 1 when the cell has a D pin (else it shifts a constant 1 in: a reset synchroniser);
-// REC_OFF: RESET_B rises REC_OFF ns before an active edge, inside the model's recovery window;
+// REC_OFF: RESET_B rises REC_OFF ns before an active edge, inside the model's recovery window
+//   (negative: after the edge, inside the removal window, for a cell with zero recovery);
 // PW_OFF: a RESET_B low pulse of PW_OFF ns, shorter than the model's minimum.
 // Prints one line per phase (notifier toggles so far, Q); the caller judges them.
 `timescale 1ns/1ps
@@ -33,10 +34,13 @@ module tb;
     #1 $display("EARLY toggles=%0d q=%b", toggles, q);
     #3 clk = 1'b1; #2 clk = 1'b0;
     #1 $display("RELEASE toggles=%0d q=%b", toggles, q);
-    // recovery violation: released REC_OFF before an active edge
+    // recovery/removal violation: released REC_OFF before an active edge (after it when REC_OFF < 0:
+    // a cell whose recovery is 0 or less, inside its removal window then)
     #1 rb = 1'b0;
-    #(3 - `REC_OFF) rb = 1'b1;
-    #(`REC_OFF) clk = 1'b1;
+    fork
+      #(3 - `REC_OFF) rb = 1'b1;
+      #3 clk = 1'b1;
+    join
     #2 clk = 1'b0;
     #1 $display("RECOVERY toggles=%0d q=%b", toggles, q);
     // a clear ends the X; then a RESET_B pulse too short for the model

@@ -77,7 +77,8 @@ proc tv_jobs {} {
             regexp {tREM = \S+?:(\S+?):} $body -> rem
             set recoff [expr {$rec > 0 ? $rec / 2 : -$rem / 2}]
             set lat [exec tclsh flow/views_cells.tcl latency $c]
-            set neg [regexp {always @\(negedge CLK} $body]
+            # the capturing block's clock edge (the behavioural checks have their own negedge blocks)
+            set neg [regexp {always @\(negedge CLK or negedge RESET_B\)} $body]
             set hd [expr {[regexp {input [^;]*\mD\M} $body] ? "-DHAS_D" : ""}]
             lappend cmds "echo RCELL $c && iverilog -Ttyp -g2005 -gspecify -o $TV/tbr_$c -DCELL=$c -DLAT=$lat -DNEG=$neg $hd -DREC_OFF=$recoff -DPW_OFF=[expr {$pw / 2}] lib/oxbow_sg13g2.v tests/cases/views/tb_reset.v && vvp -n $TV/tbr_$c"
         }

@@ -252,6 +252,16 @@ proc spawn {args} {
     }} {*}$args
 }
 
+# Settling time after each NLDM event and the transient's step cap for output load cl (both NLDM
+# passes: clocked and reset arcs): the load-free part at least twice the cell's own clk->Q at the
+# constraint load (the probe's TCQ), plus the load's share, scaled by corner; the cap a tenth of the
+# expected output transition.
+proc nldm_window {corner cl} {
+    set k [lindex $::CORNER($corner) 3]
+    list [expr {max(0.6e-9 * $k, 2 * $::TCQ($corner)) + 12e-9 * $cl / 1e-12 * $k}] \
+         [expr {min(50e-12, max(2e-12, (25e-12 + 3.5e-9 * $cl / 1e-12) * $k / 10))}]
+}
+
 # NLDM deck at CLK slew index i: loops over the loads; returns per load: clk->Q rise/fall, Q
 # transition rise/fall, energies, pin charges.
 proc task_nldm {corner i loads {o q}} {
@@ -320,12 +330,8 @@ proc task_nldm {corner i loads {o q}} {
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     foreach j $loads {
         set cl [lindex $LOADS $j]
-        # settling after each event (Q through this load, scaled by corner) and the step cap:
-        # a tenth of the expected Q transition (measurements interpolate between time points)
-        # (the load-free part at least twice the cell's own clk->Q at the constraint load, from
-        # the probe: a slow cell, e.g. the skew-tolerant flop's 0.67 ns, is not cut off)
-        set S [expr {max(0.6e-9 * $k, 2 * $::TCQ($corner)) + 12e-9 * $cl / 1e-12 * $k}]
-        set tmax [expr {min(50e-12, max(2e-12, (25e-12 + 3.5e-9 * $cl / 1e-12) * $k / 10))}]
+        # settling and step cap (a slow cell, e.g. the skew-tolerant flop's 0.67 ns clk->Q, is not cut off)
+        lassign [nldm_window $corner $cl] S tmax
         set step [expr {$r + $S}]
         foreach e $names { set T($e) [expr {$t0 + $idx($e) * $step}] }
         set tstop [expr {$t0 + $nev * $step}]
@@ -469,8 +475,7 @@ proc task_rst {corner i loads {o q}} {
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     foreach j $loads {
         set cl [lindex $LOADS $j]
-        set S [expr {max(0.6e-9 * $k, 2 * $::TCQ($corner)) + 12e-9 * $cl / 1e-12 * $k}]
-        set tmax [expr {min(50e-12, max(2e-12, (25e-12 + 3.5e-9 * $cl / 1e-12) * $k / 10))}]
+        lassign [nldm_window $corner $cl] S tmax
         set step [expr {$r + $S}]
         foreach e $names { set T($e) [expr {$t0 + $idx($e) * $step}] }
         set tstop [expr {$t0 + $nev * $step}]

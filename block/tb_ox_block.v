@@ -1,6 +1,9 @@
 // block/tb_ox_block.v -- self-checking gate-level testbench of the routed block (flow/block_signoff.tcl).
 // Compiled with the routed netlist, lib/oxbow_sg13g2.v and the kit's Verilog (iverilog -gspecify: our
-// models' clk->Q delays and $setuphold / $width checks are live; a violation turns a flop to X).
+// models' $setuphold / $width checks are live; a violation turns a flop to X); with -DOX_SDF="<file>"
+// (and -ginterconnect) the routed block's SDF is back-annotated: cell and net delays from STA.
+// Time precision 1 ps: the half periods (e.g. 3.125 ns) must be exact, or the two clocks drift
+// against each other and the phases below do not hold.
 // ox_block.vh (flow/block_rtl.tcl) gives W (counter bits), NSTAGES (pipeline stages, +1 each), NQN,
 // and the clock periods TA, TB (ns, block/block.tcl; their ratio 5:4 is what the phases below rely on).
 // The two clocks are asynchronous in the design; here their phases are chosen so that the gray
@@ -11,7 +14,7 @@
 //   the resettable cells) and flush, dout = NSTAGES (mod 2^W) and qn_ok = 1;
 //   while inc_a pulses K times (once every 4 clk_a cycles): dout only ever holds or steps by +1,
 //   never X, qn_ok stays 1; at the end dout = K + NSTAGES (mod 2^W) and exactly K steps were seen.
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 module tb_ox_block;
   `include "ox_block.vh"
   localparam K = (1 << W) + 3;       // wraps the counter once
@@ -19,14 +22,29 @@ module tb_ox_block;
   wire [W-1:0] dout;
   wire qn_ok;
   ox_block dut (.clk_a(clk_a), .clk_b(clk_b), .rst_a(rst_a), .arst_n(arst_n), .inc_a(inc_a), .dout(dout), .qn_ok(qn_ok));
-  // clk_a rises at TA k + TA/2 (gray bits change ~0.1-0.3 ns later); clk_b rises at TB m + 0.275 TB:
+  // clk_a rises at TA k + TA/2 (gray bits change ~0.1-0.3 ns later without SDF, ~0.4 ns with it, and
+  // clk_b reaches the synchronisers ~0.25 ns after its port); clk_b rises at TB m + 0.275 TB:
   // with TA:TB = 5:4 the closest clk_b edge to a gray change is about 0.15 TB away on either side
+`ifdef OX_SDF
+  // the routed block's SDF (flow/block_sdf.tcl: OpenSTA at tt with SPEF): cell and net delays
+  // (Icarus reads the first two arguments only; the min/typ/max choice is iverilog's -T option)
+  initial $sdf_annotate(`OX_SDF, dut);
+`endif
   always #(TA/2) clk_a = ~clk_a;
   initial begin #(0.275*TB); clk_b = 1; forever #(TB/2) clk_b = ~clk_b; end
 
   integer errors = 0, steps = 0, checking = 0, i;
   reg [W-1:0] prev;
   reg [8*200-1:0] seq;
+  // the delay of each dout change after the last clk_b edge (either edge), min and max over the
+  // checked run: flow/block_signoff.tcl compares it with STA's arrival at the dout ports, which
+  // shows the annotation took effect (without the SDF the kit's clock and output buffers have 0 delay)
+  realtime t_ckb = 0.0, dq_min = 1.0e9, dq_max = -1.0;
+  always @(clk_b) t_ckb = $realtime;
+  always @(dout) if (checking) begin
+    if ($realtime - t_ckb < dq_min) dq_min = $realtime - t_ckb;
+    if ($realtime - t_ckb > dq_max) dq_max = $realtime - t_ckb;
+  end
   initial seq = "";
   // sample 0.3 ns before each rising clk_b edge
   always @(negedge clk_b) begin
@@ -69,6 +87,7 @@ module tb_ox_block;
     end
     if (steps != K) begin errors = errors + 1; $display("FAIL %0d +1 steps seen, want %0d", steps, K); end
     $display("sequence:%0s", seq);
+    $display("dout after clk_b edge: min %.4f max %.4f ns", dq_min, dq_max);
     if (errors == 0) $display("PASS tb_ox_block: %0d increments crossed clk_a->clk_b through %0d stages (W=%0d, %0d with Q_N): dout %0d", K, NSTAGES, W, NQN, dout);
     else $display("FAIL tb_ox_block: %0d errors", errors);
     $finish;

@@ -1,19 +1,23 @@
 # flow/block_signoff.tcl -- sign-off of the routed block (make block-signoff).
 # usage: tclsh flow/block_signoff.tcl -dir <WORK_HOME of the block> -build <cells' build dir> [-out <report>]
-#   [-steps {drc lvs sim}]
+#   [-steps {drc lvs sim}] [-flow <ORFS flow dir, default /opt/orfs/flow>]
 #  drc  the kit's KLayout DRC (flow/drc_kit.tcl: run_drc.py --no_density) on 6_final.gds
 #  lvs  the kit's LVS (flow/lvs_kit.tcl, run_lvs.py --run_mode=deep) of 6_final.gds against a CDL
 #       written by OpenROAD (flow/block_cdl.tcl: write_cdl -include_fillers, masters = the kit's CDL
 #       and our cells' CDL) with both appended (each .subckt once)
 #  sim  Icarus, gate level: the routed netlist 6_final.v + lib/oxbow_sg13g2.v + the kit's Verilog,
-#       block/tb_ox_block.v (self-checking; -gspecify)
+#       block/tb_ox_block.v (self-checking; -gspecify), back-annotated ($sdf_annotate, -ginterconnect)
+#       with the SDF at tt that flow/block_sdf.tcl writes from 6_final.odb + 6_final.spef (Liberty:
+#       the ORFS platform's tt (-flow, ORFS's flow dir) and ours).  PASS needs the testbench's PASS and
+#       the annotation confirmed: 0 SDF errors from Icarus, every INTERCONNECT applied, and the
+#       simulated delay of dout after a clk_b edge inside STA's min..max (+-5 ps).
 # Prints RESULT lines and TIME per step; writes them to <dir>/signoff/results.txt and, with -out,
 # a short report.  Exit 1 with one ERROR line when a step could not run.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here util.tcl]
 proc fail {msg} { puts stderr "ERROR: block_signoff: $msg"; exit 1 }
-array set opt {-out "" -steps {drc lvs sim}}
+array set opt {-out "" -steps {drc lvs sim} -flow /opt/orfs/flow}
 foreach {k v} $argv { set opt($k) $v }
 foreach k {-dir -build} { if {![info exists opt($k)]} { fail "missing $k" } }
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
@@ -78,13 +82,45 @@ foreach s $opt(-steps) {
             set fh [open $out/$top.cdl w]; puts $fh $t; puts $fh $k; puts $fh $ours; close $fh
             step lvs tclsh $here/lvs_kit.tcl $res/6_final.gds $out/$top.cdl $top $out/lvs --run_mode=deep
     } elseif {$s eq "sim"} {
+            # the SDF of the routed block at tt (flow/block_sdf.tcl), back-annotated with $sdf_annotate
             set v $kit/verilog
             file mkdir $out/sim
-            step sim_compile sh -c "iverilog -g2005 -gspecify -Ttyp -I $dir/src -o $out/sim/tb $root/block/tb_ox_block.v $res/6_final.v $root/lib/oxbow_sg13g2.v $v/sg13g2_stdcell.v $v/sg13g2_udp.v 2>$out/sim/iverilog.txt && echo RESULT sim_compile ok"
-            set txt [step sim_run sh -c "vvp -n $out/sim/tb"]
+            set sdf $out/sim/$top.sdf
+            set libs [list $opt(-flow)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+                          $root/lib/oxbow_sg13g2_tt_1p20V_25C.lib]
+            if {![file readable $res/6_final.spef]} { fail "missing $res/6_final.spef" }
+            set txt [step sdf env OX_ODB=$res/6_final.odb OX_SDC=$res/6_final.sdc OX_SPEF=$res/6_final.spef \
+                         "OX_LIBS=[join $libs]" OX_OUT=$sdf openroad -no_init -exit $here/block_sdf.tcl]
+            if {![regexp -line {^RESULT sdf cells (\d+) iopath (\d+) cond (\d+) interconnect (\d+) .* cond_only (\d+)} $txt -> ncell niop ncond nic nco]
+                || ![regexp -line {^RESULT sdf_sta_dout min (\S+) max (\S+)} $txt -> sta_min sta_max]} {
+                fail "sdf: no RESULT lines (see $out/log_sdf.txt)"
+            }
+            step sim_compile sh -c "iverilog -g2005 -gspecify -ginterconnect -Ttyp -DOX_SDF=\\\"$sdf\\\" -I $dir/src -o $out/sim/tb $root/block/tb_ox_block.v $res/6_final.v $root/lib/oxbow_sg13g2.v $v/sg13g2_stdcell.v $v/sg13g2_udp.v 2>$out/sim/iverilog.txt && echo RESULT sim_compile ok"
+            set txt [step sim_run sh -c "vvp -n $out/sim/tb -sdf-verbose"]
+            # what Icarus' SDF reader did: every error it can give names the entry it could not apply
+            set lines [split $txt \n]
+            set nerr [llength [lsearch -all -regexp $lines {^SDF ERROR}]]
+            set nim [llength [lsearch -all -regexp $lines {^SDF INFO: .*Created a vpiInterModPath}]]
+            set ncw [llength [lsearch -all -regexp $lines {^SDF WARNING: .*COND not supported}]]
+            set ntc [llength [lsearch -all -regexp $lines {^SDF WARNING: .*TIMINGCHECK not supported}]]
+            set loaded [expr {[lsearch -regexp $lines {^SDF INFO: Loading }] >= 0}]
+            set nio [expr {$niop - $ncond}]
+            set ann "SDF [file tail $sdf]: [expr {$loaded ? "loaded" : "NOT loaded"}], $nerr SDF errors;\
+                [expr {$ncell - 1}] cell instances, $nio IOPATH and $nim of $nic INTERCONNECT delays annotated;\
+                $ncw COND IOPATHs skipped by Icarus ($nco arcs without an unconditional IOPATH, which is annotated), $ntc TIMINGCHECK\
+                blocks skipped by Icarus (the models' own checks run)"
+            # the annotation took effect: the simulated dout delay after a clk_b edge is STA's
+            set dly ""
+            if {[regexp -line {^dout after clk_b edge: min (\S+) max (\S+) ns} $txt -> sim_min sim_max]} {
+                set dok [expr {$sim_min >= $sta_min - 0.005 && $sim_max <= $sta_max + 0.005 && $sim_min <= $sta_max && $sim_max >= $sta_min}]
+                set dly "dout after clk_b edge: sim [format %.3f $sim_min]..[format %.3f $sim_max] ns, STA [format %.3f $sta_min]..[format %.3f $sta_max] ns ([expr {$dok ? "agree" : "DISAGREE"}])"
+            } else { set dok 0; set dly "dout delay: not measured" }
             set ok [expr {[regexp -line {^PASS tb_ox_block: (.*)$} $txt -> what] && ![regexp -line {^FAIL} $txt]}]
-            set r "RESULT sim [expr {$ok ? "PASS $what" : "FAIL [lindex [lsearch -all -inline -regexp [split $txt \n] {^FAIL}] 0]"}]"
+            set aok [expr {$loaded && $nerr == 0 && $nim == $nic && $nco == 0 && $dok}]
+            set r "RESULT sim [expr {$ok && $aok ? "PASS $what" : "FAIL [expr {$ok ? "annotation not confirmed" : [lindex [lsearch -all -inline -regexp $lines {^FAIL}] 0]}]"}]"
             lappend results $r; puts $r
+            lappend results "RESULT sdf_annotation $ann" "RESULT sdf_delay $dly"
+            puts "RESULT sdf_annotation $ann"; puts "RESULT sdf_delay $dly"
     } else { fail "unknown step $s" }
 }
 set fh [open $out/results.txt w]; puts $fh [join $results \n]; close $fh
@@ -98,7 +134,9 @@ if {$opt(-out) ne ""} {
         if {[regexp {^RESULT drc_kit (\S+)} $r -> n]} { lappend o "kit DRC (run_drc.py, all rules but density): $n violations" }
         if {[regexp {^RULE (.*)} $r -> x]} { lappend o "  rule $x" }
         if {[regexp {^RESULT lvs_kit (.*)} $r -> x]} { lappend o "kit LVS (run_lvs.py --run_mode=deep, write_cdl -include_fillers + our CDL): $x" }
-        if {[regexp {^RESULT sim (.*)} $r -> x]} { lappend o "gate-level Icarus (6_final.v + lib/oxbow_sg13g2.v + kit Verilog, block/tb_ox_block.v): $x" }
+        if {[regexp {^RESULT sim (.*)} $r -> x]} { lappend o "gate-level Icarus (6_final.v + lib/oxbow_sg13g2.v + kit Verilog, block/tb_ox_block.v, SDF at tt from the final odb + SPEF): $x" }
+        if {[regexp {^RESULT sdf_annotation (.*)} $r -> x]} { lappend o "  $x" }
+        if {[regexp {^RESULT sdf_delay (.*)} $r -> x]} { lappend o "  $x" }
         if {[regexp {^TIME (\S+) (\S+)} $r -> n t]} { lappend tl "$n $t s" }
     }
     lappend o "time: [join $tl {, }]"

@@ -5,7 +5,8 @@
 #   make block-route      the same flow up to detailed routing only (what the test suite runs)
 #   make block-signoff    kit KLayout DRC of the final GDS, kit LVS (--run_mode=deep), gate-level
 #                         Icarus simulation of the routed netlist with its SDF (flow/block_sdf.tcl)
-#                         back-annotated (flow/block_signoff.tcl)
+#                         back-annotated, the kit filler + density rules (flow/block_fill.tcl), all
+#                         in flow/block_signoff.tcl; the kit DRC runner gets --mp=BLOCK_CORES
 # BLOCK_CORES (default 2) goes to ORFS as NUM_CORES; BLOCK_DIR (default $(BUILD)/block) holds
 # everything ORFS writes (WORK_HOME), under a short TMPDIR.
 FLOW_HOME   ?= /opt/orfs/flow
@@ -56,4 +57,4 @@ block-route: block-src
 
 block-signoff:
 	@test -f $(BLOCK_RES)/6_final.gds || { echo "ERROR: block-signoff: no final GDS: run make block first"; exit 1; }
-	@tclsh flow/block_signoff.tcl -dir $(BLOCK_ABS) -build $(BUILD) -flow $(FLOW_HOME) -out block/signoff.txt && cat block/signoff.txt
+	@OX_DRC_MP=$(BLOCK_CORES) tclsh flow/block_signoff.tcl -dir $(BLOCK_ABS) -build $(BUILD) -flow $(FLOW_HOME) -out block/signoff.txt && cat block/signoff.txt

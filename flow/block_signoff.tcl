@@ -1,6 +1,9 @@
 # flow/block_signoff.tcl -- sign-off of the routed block (make block-signoff).
 # usage: tclsh flow/block_signoff.tcl -dir <WORK_HOME of the block> -build <cells' build dir> [-out <report>]
 #   [-steps {drc lvs sim}] [-flow <ORFS flow dir, default /opt/orfs/flow>]
+#  fill the kit's filler (tech/scripts/filler.py) and density rules: on the bare block, on the block in
+#       a kit seal ring (tech/scripts/sealring.py) as a 300 um test chip (all rules), and over the
+#       block's footprint of that filled chip (flow/block_fill.tcl)
 #  drc  the kit's KLayout DRC (flow/drc_kit.tcl: run_drc.py --no_density) on 6_final.gds
 #  lvs  the kit's LVS (flow/lvs_kit.tcl, run_lvs.py --run_mode=deep) of 6_final.gds against a CDL
 #       written by OpenROAD (flow/block_cdl.tcl: write_cdl -include_fillers, masters = the kit's CDL
@@ -17,7 +20,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here util.tcl]
 proc fail {msg} { puts stderr "ERROR: block_signoff: $msg"; exit 1 }
-array set opt {-out "" -steps {drc lvs sim} -flow /opt/orfs/flow}
+array set opt {-out "" -steps {drc lvs sim fill} -flow /opt/orfs/flow}
 foreach {k v} $argv { set opt($k) $v }
 foreach k {-dir -build} { if {![info exists opt($k)]} { fail "missing $k" } }
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
@@ -43,7 +46,7 @@ proc step {name args} {
     set code [catch {exec {*}$args 2>@1} txt]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     set fh [open $out/log_$name.txt w]; puts $fh $txt; close $fh
-    set rl [lsearch -all -inline -regexp [split $txt \n] {^(RESULT|RULE) }]
+    set rl [lsearch -all -inline -regexp [split $txt \n] {^(RESULT|RULE|FILLRULE|DENSITY) }]
     set e [lsearch -inline -regexp [split $txt \n] {^ERROR}]
     if {$e ne "" || ($code && ![llength $rl])} {
         fail "$name: [expr {$e ne "" ? $e : [lindex [split $txt \n] end]}] (see $out/log_$name.txt)"
@@ -121,9 +124,25 @@ foreach s $opt(-steps) {
             lappend results $r; puts $r
             lappend results "RESULT sdf_annotation $ann" "RESULT sdf_delay $dly"
             puts "RESULT sdf_annotation $ann"; puts "RESULT sdf_delay $dly"
+    } elseif {$s eq "fill"} {
+            # the kit's filler and density rules (flow/block_fill.tcl): bare block, block in a kit seal ring, block footprint
+            set die {}
+            set fh [open $dir/src/vars.mk]; set t [read $fh]; close $fh
+            if {![regexp -line {^export DIE_AREA = (.*)$} $t -> die]} { fail "no DIE_AREA in $dir/src/vars.mk" }
+            step fill tclsh $here/block_fill.tcl -gds $res/6_final.gds -top $top -die $die -out $out/fill
     } else { fail "unknown step $s" }
 }
 set fh [open $out/results.txt w]; puts $fh [join $results \n]; close $fh
+# one case's density lines for the report: violated rules, then the densities
+proc dens {case} {
+    global results
+    set rl {}; set dl {}
+    foreach r $results {
+        if {[regexp "^FILLRULE $case (\\S+) (\\d+)" $r -> n c]} { lappend rl "$n $c" }
+        if {[regexp "^DENSITY $case (\\S+) (\\S+)" $r -> n p]} { lappend dl "$n $p%" }
+    }
+    return "[expr {[llength $rl] ? " ([join $rl {, }])" : ""}]\n    density: [join $dl {, }]"
+}
 if {$opt(-out) ne ""} {
     set o [list "# block/signoff.txt -- make block-signoff (flow/block_signoff.tcl) on the final GDS of make block; do not edit"]
     if {[file readable $dir/orfs_finish.time]} {
@@ -137,6 +156,15 @@ if {$opt(-out) ne ""} {
         if {[regexp {^RESULT sim (.*)} $r -> x]} { lappend o "gate-level Icarus (6_final.v + lib/oxbow_sg13g2.v + kit Verilog, block/tb_ox_block.v, SDF at tt from the final odb + SPEF): $x" }
         if {[regexp {^RESULT sdf_annotation (.*)} $r -> x]} { lappend o "  $x" }
         if {[regexp {^RESULT sdf_delay (.*)} $r -> x]} { lappend o "  $x" }
+        if {[regexp {^RESULT fill_bare fill_shapes (\d+) density_violations (\d+)} $r -> a b]} {
+            lappend o "kit filler (tech/scripts/filler.py, KLayout batch) on the bare block: $a fill shapes (it fills inside a seal ring only: EdgeSeal.holes); kit density rules: $b violations[dens bare]"
+        }
+        if {[regexp {^RESULT fill_chip size (\S+) fill_shapes (\d+) drc_no_density (\d+) density_violations (\d+)} $r -> sz a b c]} {
+            lappend o "block in a $sz um kit seal ring (tech/scripts/sealring.py), filled by filler.py ($a fill shapes): kit DRC all rules but density $b violations; density rules $c violations (global over the whole test chip: its seal ring and edge take no fill)[dens chip]"
+        }
+        if {[regexp {^RESULT fill_block fill_shapes (\d+) density_violations (\d+)} $r -> a b]} {
+            lappend o "the block's footprint of that filled chip (clipped to the die, $a fill shapes): kit density rules $b violations[dens block]"
+        }
         if {[regexp {^TIME (\S+) (\S+)} $r -> n t]} { lappend tl "$n $t s" }
     }
     lappend o "time: [join $tl {, }]"

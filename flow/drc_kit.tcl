@@ -1,16 +1,19 @@
 # flow/drc_kit.tcl -- run the IHP SG13G2 kit KLayout DRC deck on one GDS and report.
 #
-# Usage:  tclsh flow/drc_kit.tcl <gds> <topcell> <rundir> [flat|deep]
+# Usage:  tclsh flow/drc_kit.tcl <gds> <topcell> <rundir> [flat|deep] [density|density_only]
 #
 # Runs  $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 #         --path=<gds> --topcell=<topcell> --run_dir=<rundir> --no_density --run_mode=<mode>
 # The deck's own run modes check the same rules; flat (the default here) takes about 40% less
 # CPU than the deck's default deep mode on a cell or an abutment row (17 vs 29 CPU s on
 # ox_dfftg_1, measured); deep is for whole blocks (flow/block_signoff.tcl).
-# (density rules are chip-level and the only ones left out), then parses the
+# (density rules are chip-level and the only ones left out; with the fifth argument `density` they
+# are checked too: --no_density is dropped, for a filled chip, flow/block_fill.tcl; `density_only`
+# runs the density rules alone), then parses the
 # .lyrdb result (XML, parsed with regexp: no tdom needed) and prints
 #     RESULT drc_kit <count>
 #     RULE <name> <count>          (one line per violated rule)
+#     DENSITY <layer> <percent> <limits>   (with density: the deck's density table)
 # Exit 0 when the deck ran (with or without violations).
 # Exit 1 with "ERROR: drc_kit: <reason>" on stderr when the runner failed or
 # produced no fresh .lyrdb.
@@ -23,10 +26,21 @@ proc fail {msg} {
     exit 1
 }
 
-if {[llength $argv] ni {3 4}} {
-    fail "usage: tclsh flow/drc_kit.tcl <gds> <topcell> <rundir> \[flat|deep\]"
+if {[llength $argv] ni {3 4 5}} {
+    fail "usage: tclsh flow/drc_kit.tcl <gds> <topcell> <rundir> \[flat|deep\] \[density|density_only\]"
 }
-lassign $argv gds topcell rundir mode
+lassign $argv gds topcell rundir mode dens
+if {$dens ni {"" density density_only}} { fail "fifth argument must be density or density_only, not '$dens'" }
+# env OX_DRC_MP=<n>: the runner's --mp (its worker processes; without it, one per CPU) and, with
+# density, its density threads
+set mpopt {}
+if {[info exists ::env(OX_DRC_MP)] && $::env(OX_DRC_MP) ne ""} {
+    if {![string is integer -strict $::env(OX_DRC_MP)]} { fail "OX_DRC_MP must be an integer" }
+    set mpopt [list --mp=$::env(OX_DRC_MP)]
+}
+set densopt --no_density
+if {$dens ne ""} { set densopt --density_thr=[expr {[llength $mpopt] ? $::env(OX_DRC_MP) : 2}] }
+if {$dens eq "density_only"} { lappend densopt --density_only }
 if {$mode eq ""} { set mode flat }
 if {$mode ni {flat deep}} { fail "run mode must be flat or deep, not '$mode'" }
 
@@ -52,7 +66,7 @@ foreach f [glob -nocomplain -directory $rundir *.lyrdb] { file delete -force $f 
 
 set outfile [file join $rundir drc_kit.out]
 set t0 [clock seconds]
-lassign [ox_run_logged "kit DRC runner" $outfile $py $runner --path=$gds --topcell=$topcell --run_dir=$rundir --no_density --run_mode=$mode] rc out
+lassign [ox_run_logged "kit DRC runner" $outfile $py $runner --path=$gds --topcell=$topcell --run_dir=$rundir {*}$densopt {*}$mpopt --run_mode=$mode] rc out
 
 # Did the runner really run?  Fresh run log + fresh lyrdb.
 set freshlog 0
@@ -116,5 +130,8 @@ if {$verdict eq "Failed" && $total == 0} {
 puts "RESULT drc_kit $total"
 foreach cat [lsort -dictionary [array names cnt]] {
     puts "RULE $cat $cnt($cat)"
+}
+foreach {- lay pct lim} [regexp -all -inline -line {(\w+)\s+Density % =\s*([0-9.]+)%\s*\[([^\]]*)\]} $out] {
+    puts "DENSITY $lay $pct $lim"
 }
 exit 0

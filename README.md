@@ -64,7 +64,8 @@ make block            # RTL + SDC from block/block.tcl and the views present, ou
                       # OpenROAD-flow-scripts ($FLOW_HOME, ihp-sg13g2, NUM_CORES=2) to the final GDS in
                       # build/block/, then block/report.txt
 make block-route      # the same flow up to detailed routing only (what tests/t_block.tcl runs)
-make block-signoff    # kit DRC + kit LVS (--run_mode=deep) of the final GDS, gate-level Icarus sim: block/signoff.txt
+make block-signoff    # kit DRC + kit LVS (--run_mode=deep) of the final GDS, gate-level Icarus sim with the
+                      # routed block's SDF (tt, SPEF) back-annotated, kit filler + density rules: block/signoff.txt
 ```
 
 A gray-coded counter in clk_a crosses into clk_b through `ox_sync2_*` cells (one per bit; the

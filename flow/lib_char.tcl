@@ -33,11 +33,18 @@
 # by a short transient (see task_leak).
 #
 # A synchroniser (latency L > 1, -lab / -latency) is measured through its L edges: Q changes after
-# the L-th, t_CQ is taken from that edge, and a constraint is the smallest margin at which Q gets
-# the right value with that t_CQ within 10% of the reference. The first stage's own pushout is
-# absorbed by the clock period of the bench (two ramps + 2.4 ns x corner scale), so its setup and
-# hold are the first stage's capture limits with one period to resolve. Its internal energy per
-# Q change includes the inner stages' edges (above a passive edge).
+# the L-th, t_CQ is taken from that edge (NLDM, probe, RESET_B pulse width). Its constraints
+# (setup, hold, recovery, removal, CLK pulse widths) are its first stage's, judged on the first
+# stage's own output (lab(probe), exposed from the R+C netlist, loaded by the second stage as
+# built) with the flop's criterion: latency 1, 10% pushout of that output's t_CQ. That is the
+# stricter reading (the chain would absorb the first stage's pushout in the next period), and a
+# latency-1 run is a third of a latency-3 one. Without lab(probe) the constraints are judged on Q
+# after L edges (right value, t_CQ within 10%). Its internal energy per Q change includes the
+# inner stages' edges (above a passive edge).
+#
+# Seeded bisection (-seed 1, the default): a constraint table point waits for its neighbours in
+# the same table and starts from their plane (or line) +- 4 ps x corner scale, widening by doubling
+# until the ends pass and fail; each end is a run, so the value is the same bisection's to RES.
 #
 # A falling-edge cell (lab(edge) fall) is measured through the same events with its clock pin
 # driven by the complement of the bench's clock waveform (ideal, so slews are unchanged): "rise"
@@ -71,7 +78,7 @@ set flow [file dirname [file normalize [info script]]]
 source [file join $flow spice_prep.tcl]
 proc err {msg} { puts stderr "ERROR: lib_char: $msg"; exit 1 }
 
-array set opt {-latency 1 -corners {tt ss ff} -j 0 -only {nldm cons mpw misc} -slews {0 1 2 3 4 5 6} -loads {0 1 2 3 4 5 6}}
+array set opt {-seed 1 -latency 1 -corners {tt ss ff} -j 0 -only {nldm cons mpw misc} -slews {0 1 2 3 4 5 6} -loads {0 1 2 3 4 5 6}}
 if {[llength $argv] % 2} { err "usage: tclsh flow/lib_char.tcl -cell <cell> -netlist <netlist> -out <dir> \[options\]" }
 foreach {k v} $argv {
     if {![info exists opt($k)] && $k ni {-cell -netlist -out -lab}} { err "unknown option $k" }
@@ -87,7 +94,11 @@ if {[info exists opt(-lab)]} {
     if {[catch {set cfg [ox_lab_config $opt(-lab)]} m]} { err $m }
     if {[dict exists $cfg latency $cell]} { set LAT [dict get $cfg latency $cell] }
     if {[dict exists $cfg edge $cell]} { set EDGE [dict get $cfg edge $cell] }
+    if {[dict exists $cfg probe] && [dict exists [dict get $cfg probe] $cell]} { set PROBE [dict get $cfg probe $cell] }
 }
+# a synchroniser with its first stage's output named (lab(probe)): constraints on that output
+set CPROBE [expr {$LAT > 1 && [info exists PROBE]}]
+set SEED [expr {$opt(-seed) ? 1 : 0}]
 if {$EDGE ni {rise fall}} { err "edge must be rise or fall, not '$EDGE'" }
 if {![string is integer -strict $LAT] || $LAT < 1} { err "latency must be a whole number >= 1" }
 set J $opt(-j)
@@ -122,7 +133,8 @@ set netlist [file normalize $opt(-netlist)]
 set wd [file join $out work]
 file delete -force $wd
 file mkdir $wd
-if {[catch {set ports [ox_spice_prep $opt(-netlist) $cell [file join $wd dut.spice]]} m]} { err $m }
+if {[catch {set ports [ox_spice_prep $opt(-netlist) $cell [file join $wd dut.spice] [expr {$CPROBE ? [list $PROBE] : {}}]]} m]} { err $m }
+if {$CPROBE} { set ports [lrange $ports 0 end-1] }
 set PORTS [lmap p $ports {string toupper $p}]
 set HASQN [expr {"Q_N" in $PORTS}]
 # an active-low asynchronous reset (the kit's RESET_B, as sg13g2_dfrbp_1), and a cell without D
@@ -135,6 +147,7 @@ if {$HASD} { lappend pinmap D d }
 if {$HASQN} { lappend pinmap Q_N qn }
 if {$HASRB} { lappend pinmap RESET_B rb }
 if {[catch {set conn [ox_dut_conn $ports $cell $pinmap]} m]} { err $m }
+if {$CPROBE} { lappend conn p }
 ox_spiceinit $spiceinit $wd
 cd $wd
 
@@ -246,7 +259,11 @@ proc spawn {args} {
     incr ntasks
     coroutine task[incr seq] apply {{args} {
         global failures ntasks
-        if {[catch {{*}$args} m]} { lappend failures "[lrange $args 0 2]: $m" }
+        if {[catch {{*}$args} m]} {
+            lappend failures "[lrange $args 0 2]: $m"
+            # a failed table point: its neighbours bisect without its seed
+            if {[lindex $args 0] eq "task_cons"} { lassign $args - c kd dr i j; set ::FAILED($c,${kd}_$dr,$i,$j) 1 }
+        }
         incr ntasks -1
         if {$ntasks == 0} { set ::alldone 1 }
     }} {*}$args
@@ -539,8 +556,10 @@ proc task_rst {corner i loads {o q}} {
 # One run of a constraint / pulse-width experiment. kind: setup|hold|mpwh|mpwl; dir: rise|fall
 # (the D transition for setup/hold; for mpw the Q transition checked). x: the margin (s);
 # "ref" for the ample-margin reference. Returns {ok t_cq} (t_cq "" when Q did not switch).
-proc cons_run {corner kind dir sd sc x tag} {
+proc cons_run {corner kind dir sd sc x tag {obs q}} {
     global CORNER CONS_LOAD
+    # obs p: the synchroniser's first stage judged on its own output (latency 1; see the header)
+    set lat [expr {$obs eq "p" ? 1 : $::LAT}]
     lassign $CORNER($corner) sec vdd temp k
     set rc [expr {$sc / 0.6}]; set rd [expr {$sd / 0.6}]
     set Sq [expr {1.2e-9 * $k}]      ;# Q settling (constraint load is small)
@@ -666,7 +685,7 @@ proc cons_run {corner kind dir sd sc x tag} {
     }
     # a synchroniser (latency L > 1): L-1 more ordinary clock edges after the tested one; Q
     # switches after the last, and t_CQ is taken from that edge
-    for {set n 1} {$n < $::LAT && $kind ne "mpwr"} {incr n} {
+    for {set n 1} {$n < $lat && $kind ne "mpwr"} {incr n} {
         set le [lindex [lsort -real -index 0 $ck] end]
         set tl [expr {[lindex $le 0] + [lindex $le 1]}]
         if {[lindex $le 2] > $vdd / 2} {
@@ -693,11 +712,11 @@ proc cons_run {corner kind dir sd sc x tag} {
     # step cap 10 ps: t_CQ within 0.2 ps of a run capped at 1 ps (measured), 3-7x faster
     lappend d ".tran 1p [fmt [expr {$tstop + 20e-12}]] 0 10p"
     set h [expr {$vdd / 2}]
-    lappend d ".meas tran tq when v(q)=$h $qdir=1 td=[fmt $a2]"
-    lappend d ".meas tran qend find v(q) at=[fmt $tstop]"
+    lappend d ".meas tran tq when v($obs)=$h $qdir=1 td=[fmt $a2]"
+    lappend d ".meas tran qend find v($obs) at=[fmt $tstop]"
     # any crossing back after the switch (a glitch that Q recovers from still counts as a fail)
     set back [expr {$qdir eq "rise" ? "fall" : "rise"}]
-    lappend d ".meas tran tback when v(q)=$h $back=1 td=[fmt $a2]"
+    lappend d ".meas tran tback when v($obs)=$h $back=1 td=[fmt $a2]"
     lappend d ".end"
     set txt [sim [string map {. p - m} "${kind}_${corner}_${dir}_${tag}"] $d]
     set v [meas $txt]
@@ -712,17 +731,54 @@ proc cons_run {corner kind dir sd sc x tag} {
 }
 
 # One run judged: Q right and t_CQ within the pushout limit.
-proc cons_ok {corner kind dir sd sc x tag lim} {
-    lassign [cons_run $corner $kind $dir $sd $sc $x $tag] ok tcq
+proc cons_ok {corner kind dir sd sc x tag lim {obs q}} {
+    lassign [cons_run $corner $kind $dir $sd $sc $x $tag $obs] ok tcq
     expr {$ok && $tcq <= $lim}
 }
 
-# Bisection of one constraint: pass region is "large x" for setup/hold/mpw.
+# The seed of a table point's bisection: from its finished neighbours in the same table (corner,
+# kind, dir), waited for: the plane through (id-1,ic), (id,ic-1), (id-1,ic-1), or the line through
+# the two points before it on one axis, or the one point before it. "" for the first point, or
+# when a neighbour failed. Only where the search starts: every end is checked by a run.
+proc cons_seed {corner key id ic} {
+    global R
+    set need {}
+    if {$id > 0} { lappend need [list [expr {$id - 1}] $ic] }
+    if {$ic > 0} { lappend need [list $id [expr {$ic - 1}]] }
+    if {$id > 0 && $ic > 0} { lappend need [list [expr {$id - 1}] [expr {$ic - 1}]] }
+    if {$id > 1 && $ic == 0} { lappend need [list [expr {$id - 2}] 0] }
+    if {$ic > 1 && $id == 0} { lappend need [list 0 [expr {$ic - 2}]] }
+    if {![llength $need]} { return "" }
+    foreach n $need {
+        set k "$corner,$key,[join $n ,]"
+        while {![info exists R($k)]} {
+            if {[info exists ::FAILED($k)]} { return "" }
+            after 250 [info coroutine]; yield
+        }
+        set v([join $n ,]) [expr {$R($k) * 1e-9}]
+    }
+    set a [expr {$id - 1}],$ic; set b $id,[expr {$ic - 1}]
+    if {$id > 0 && $ic > 0} { return [expr {$v($a) + $v($b) - $v([expr {$id - 1}],[expr {$ic - 1}])}] }
+    if {$id > 1} { return [expr {2 * $v($a) - $v([expr {$id - 2}],0)}] }
+    if {$ic > 1} { return [expr {2 * $v($b) - $v(0,[expr {$ic - 2}])}] }
+    return [expr {$id > 0 ? $v($a) : $v($b)}]
+}
+
+# Bisection of one constraint: pass region is "large x" for setup/hold/mpw. The bracket is the
+# kind's ample ends, checked; with a seed (-seed) it starts at seed +- 4 ps x corner scale and
+# gallops outwards (doubling) until one end passes and the other fails, bounded by the ample
+# ends (then checked as without a seed). Either way the result is the passing end of an
+# interval of at most RES whose ends were both run.
 proc task_cons {corner kind dir id ic} {
     global CSLEWS CAX R RES PUSH CORNER
     set sd [lindex $CSLEWS $id]; set sc [lindex $CAX $ic]
     set k [lindex $CORNER($corner) 3]
-    lassign [cons_run $corner $kind $dir $sd $sc ref $id$ic] ok ref xref
+    set key $kind\_$dir
+    # a synchroniser's first stage on its own output (all but the RESET_B pulse: see the header)
+    set obs [expr {$::CPROBE && $kind ne "mpwr" ? "p" : "q"}]
+    set g ""
+    if {$::SEED} { set g [cons_seed $corner $key $id $ic] }
+    lassign [cons_run $corner $kind $dir $sd $sc ref $id$ic $obs] ok ref xref
     if {!$ok} { error "$kind $dir $id,$ic: the reference run (ample margin $xref) does not capture" }
     set lim [expr {$PUSH * $ref}]
     set rc [expr {$sc / 0.6}]; set rd [expr {$sd / 0.6}]
@@ -732,25 +788,49 @@ proc task_cons {corner kind dir id ic} {
         hold - rem { set hi [expr {$rc / 2 + $rd / 2 + 1.2e-9 * $k}]; set lo [expr {-($rc / 2 + $rd / 2 + 0.8e-9 * $k)}] }
         mpwh - mpwl - mpwr { set hi $xref; set lo [expr {0.02e-9}] }
     }
-    set okf cons_ok
+    set okf [list cons_ok $corner $kind $dir $sd $sc]
     set tag "$id$ic"
-    if {![{*}$okf $corner $kind $dir $sd $sc $hi $tag $lim]} { error "$kind $dir $id,$ic: passing end [fmt $hi] fails" }
-    # a cell that takes data after its clock edge (negative setup, e.g. the skew-tolerant flops):
-    # move the failing end later in steps of 0.2 ns x corner scale, at most 10
-    if {[info exists wide]} {
-        set w 0
-        while {$w < 10 && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { set hi $lo; set lo [expr {$lo - 0.2e-9 * $k}]; incr w }
+    set hiok 0; set look 0
+    if {$g ne "" && $g > $lo && $g < $hi} {
+        set step [expr {4e-12 * $k}]
+        set b [expr {min($g + $step, $hi)}]
+        if {[{*}$okf $b $tag $lim $obs]} {
+            set hi $b; set hiok 1
+            while {1} {
+                set step [expr {2 * $step}]
+                set a [expr {$hi - $step}]
+                if {$a <= $lo} break
+                if {![{*}$okf $a $tag $lim $obs]} { set lo $a; set look 1; break }
+                set hi $a
+            }
+        } else {
+            set lo $b; set look 1
+            while {1} {
+                set step [expr {2 * $step}]
+                set b [expr {$lo + $step}]
+                if {$b >= $hi} break
+                if {[{*}$okf $b $tag $lim $obs]} { set hi $b; set hiok 1; break }
+                set lo $b
+            }
+        }
     }
-    if {$kind ni {mpwh mpwl mpwr} && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { error "$kind $dir $id,$ic: failing end [fmt $lo] passes" }
-    if {$kind in {mpwh mpwl mpwr} && [{*}$okf $corner $kind $dir $sd $sc $lo $tag $lim]} { set hi $lo }
-    set n 0
+    if {!$hiok && ![{*}$okf $hi $tag $lim $obs]} { error "$kind $dir $id,$ic: passing end [fmt $hi] fails" }
+    if {!$look} {
+        # a cell that takes data after its clock edge (negative setup, e.g. the skew-tolerant flops):
+        # move the failing end later in steps of 0.2 ns x corner scale, at most 10
+        if {[info exists wide]} {
+            set w 0
+            while {$w < 10 && [{*}$okf $lo $tag $lim $obs]} { set hi $lo; set lo [expr {$lo - 0.2e-9 * $k}]; incr w }
+        }
+        if {$kind ni {mpwh mpwl mpwr} && [{*}$okf $lo $tag $lim $obs]} { error "$kind $dir $id,$ic: failing end [fmt $lo] passes" }
+        if {$kind in {mpwh mpwl mpwr} && [{*}$okf $lo $tag $lim $obs]} { set hi $lo }
+    }
     while {$hi - $lo > $RES} {
         set mid [expr {($hi + $lo) / 2}]
-        if {[{*}$okf $corner $kind $dir $sd $sc $mid $tag $lim]} { set hi $mid } else { set lo $mid }
-        incr n
+        if {[{*}$okf $mid $tag $lim $obs]} { set hi $mid } else { set lo $mid }
     }
-    set R($corner,$kind\_$dir,$id,$ic) [expr {$hi * 1e9}]
-    set R($corner,$kind\_$dir\_ref,$id,$ic) [expr {$ref * 1e9}]
+    set R($corner,$key,$id,$ic) [expr {$hi * 1e9}]
+    set R($corner,$key\_ref,$id,$ic) [expr {$ref * 1e9}]
 }
 
 # Leakage in one static state (CLK, D, Q): the state is set by a short transient (capture Q, then
@@ -959,6 +1039,7 @@ foreach corner $opt(-corners) {
     # new keys only for the new kinds of cell: a plain flop's result is as before
     if {$HASRB} { dict set D reset RESET_B; dict set D rst_slews $RSLEWS }
     if {!$HASD} { dict set D has_d 0 }
+    if {$CPROBE} { dict set D cons_probe $PROBE }
     foreach key [array names R $corner,*] {
         set parts [split $key ,]
         set name [lindex $parts 1]

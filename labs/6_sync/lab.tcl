@@ -14,7 +14,8 @@ set lab(target_sites) {ox_sync2_1 42 ox_sync2_2 46 ox_sync3_1 63 ox_sync3_2 69
 # two of them, the reset synchroniser 3 more for its own tie-high)
 # the first stage's output net in the staff extraction (Magic names it after the second stage's
 # D pin): the datasheet's first-stage figures and the metastability bench time it
-set lab(probe)     {ox_sync2_1 ox_dfftg_1_1/D ox_sync2_2 ox_dfftg_2_1/D ox_sync2r_1 ox_dfrtg_1_1/D ox_sync2r_2 ox_dfrtg_2_1/D
+set lab(probe)     {ox_sync2_1 ox_dfftg_1_1/D ox_sync2_2 ox_dfftg_2_1/D ox_sync3_1 ox_dfftg_1_1/D ox_sync3_2 ox_dfftg_2_1/D
+                   ox_sync2r_1 ox_dfrtg_1_1/D ox_sync2r_2 ox_dfrtg_2_1/D
                     ox_rsync_1 ox_dfrtg_1_1/D ox_rsync_2 ox_dfrtg_2_1/D}
 # grading (flow/grade.tcl): band on the reference figures in reference.txt beside this file.
 # Timing from the t_DQ sweep through both stages (latency 2): clk_q = CLK (the edge after the

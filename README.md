@@ -50,7 +50,12 @@ arcs, setup_falling/hold_falling, negedge in Verilog. A cell with Q_N gets the p
 its own clk->Q_N tables, measured with the swept load on Q_N and Q at 0.0234 pF (and the reverse for Q).
 The synchronisers (latency 2 or 3: lab(latency)) are chains of ff groups in Liberty (dont_use,
 so synthesis never takes one for a plain flip-flop) and of registers in Verilog; their setup and hold
-are the first stage's capture limits (its pushout is absorbed by the clock period). The semi-dynamic
+are their first stage's, measured on the first stage's own output (lab(probe), exposed from the R+C
+netlist, loaded by the second stage as built) with the flop's 10% pushout criterion: stricter than
+judging Q after the later edges (which absorb the first stage's pushout), and a third of the
+simulated time of a latency-3 run. Every constraint bisection starts from its finished neighbours in
+the table (seed +- 4 ps, widened by doubling until one end passes and the other fails, each end a
+run), to the same 1 ps. The semi-dynamic
 flop stops capturing on slow clock edges: its tables end at its last working clock slew (CLK
 max_transition).
 

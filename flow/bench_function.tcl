@@ -179,7 +179,10 @@ lappend deck "Xdut [join $conn { }] $cell"
 for {set i 1} {$i <= 14} {incr i} { lappend deck "Xl$i ql$i q vload 0 sg13g2_inv_1" }
 if {$hasqn} { for {set i 1} {$i <= 14} {incr i} { lappend deck "Xln$i qnl$i qn vload 0 sg13g2_inv_1" } }
 lappend deck ".control"
-lappend deck "tran 10p [fmt $tstop]"
+# step cap 40 ps (ngspice's default cap is the 10 ps print step): the verdict reads settled levels
+# mid-period; at ss, R+C the sampled Q levels moved by < 0.2 mV and the reset/clk-to-Q delays by
+# < 1.5 ps against the 10 ps cap, 2.5-3.4x less CPU (ox_sync2r_2, ox_sdff_1, ox_stffd_1, measured)
+lappend deck "tran 10p [fmt $tstop] 0 40p"
 for {set k 0} {$k < $N} {incr k} {
     set ts [expr {$t0 + ($k + 1) * $T - 0.1 * $T}]
     lappend deck "meas tran q$k find v(q) at=[fmt $ts]"

@@ -13,7 +13,9 @@
 //   after reset (rst_a in clk_a; arst_n, released on clk_b through the reset synchronisers, clears
 //   the resettable cells) and flush, dout = NSTAGES (mod 2^W) and qn_ok = 1;
 //   while inc_a pulses K times (once every 4 clk_a cycles): dout only ever holds or steps by +1,
-//   never X, qn_ok stays 1; at the end dout = K + NSTAGES (mod 2^W) and exactly K steps were seen.
+//   never X, qn_ok stays 1; at the end dout = K + NSTAGES (mod 2^W) and exactly K steps were seen;
+//   each sync_l<n> bus (the gray count through the longer-latency synchronisers, ox_block_x.vh)
+//   likewise: decoded, holds or steps +1, never X, exactly K steps, ends at K (mod 2^W).
 `timescale 1ns/1ps
 module tb_ox_block;
   `include "ox_block.vh"
@@ -21,7 +23,7 @@ module tb_ox_block;
   reg clk_a = 0, clk_b = 0, rst_a = 1, arst_n = 0, inc_a = 0;
   wire [W-1:0] dout;
   wire qn_ok;
-  ox_block dut (.clk_a(clk_a), .clk_b(clk_b), .rst_a(rst_a), .arst_n(arst_n), .inc_a(inc_a), .dout(dout), .qn_ok(qn_ok));
+  ox_block dut (.clk_a(clk_a), .clk_b(clk_b), .rst_a(rst_a), .arst_n(arst_n), .inc_a(inc_a), .dout(dout), .qn_ok(qn_ok) `OX_XPORTS);
   // clk_a rises at TA k + TA/2 (gray bits change ~0.1-0.3 ns later without SDF, ~0.4 ns with it, and
   // clk_b reaches the synchronisers ~0.25 ns after its port); clk_b rises at TB m + 0.275 TB:
   // with TA:TB = 5:4 the closest clk_b edge to a gray change is about 0.15 TB away on either side
@@ -46,6 +48,12 @@ module tb_ox_block;
     if ($realtime - t_ckb > dq_max) dq_max = $realtime - t_ckb;
   end
   initial seq = "";
+  // gray -> binary (the sync_l<n> buses carry the gray count)
+  function [W-1:0] g2b(input [W-1:0] g);
+    integer j;
+    begin g2b[W-1] = g[W-1]; for (j = W - 2; j >= 0; j = j - 1) g2b[j] = g2b[j+1] ^ g[j]; end
+  endfunction
+  `include "ox_block_x.vh"
   // sample 0.3 ns before each rising clk_b edge
   always @(negedge clk_b) begin
     #(TB/2 - 0.3);
@@ -86,6 +94,7 @@ module tb_ox_block;
       errors = errors + 1; $display("FAIL end: dout=%0d, want %0d", dout, (K + NSTAGES) % (1 << W));
     end
     if (steps != K) begin errors = errors + 1; $display("FAIL %0d +1 steps seen, want %0d", steps, K); end
+    xcheck_end;
     $display("sequence:%0s", seq);
     $display("dout after clk_b edge: min %.4f max %.4f ns", dq_min, dq_max);
     if (errors == 0) $display("PASS tb_ox_block: %0d increments crossed clk_a->clk_b through %0d stages (W=%0d, %0d with Q_N): dout %0d", K, NSTAGES, W, NQN, dout);

@@ -20,3 +20,11 @@ export TNS_END_PERCENT = 100
 # the skew-tolerant ones 0.3-0.4 ns), and with 0 margin the gate-level simulation (Verilog delays,
 # no SPEF) saw ox_saff_1's hold violated where STA had 0.015 ns to spare
 export HOLD_SLACK_MARGIN = 0.15
+
+# metal density fill in the finish stage: OpenROAD's density_fill over the whole die
+# (flow/orfs_fill_die.tcl; ORFS's own USE_FILL=1 step fills the core only) with block/fill.json:
+# the platform's fill.json with Metal1-5 fill squares of 1 um at 0.45 um (kit rules MFil.a1/a2
+# width 1..5 um, MFil.b/c space 0.42 um), TopMetal1-2 as the platform's
+export USE_FILL = 0
+export POST_DENSITY_FILL_TCL = $(OX_ROOT)/flow/orfs_fill_die.tcl
+override export FILL_CONFIG = $(OX_ROOT)/block/fill.json

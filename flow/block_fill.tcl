@@ -7,15 +7,17 @@
 #   libs.tech/klayout/tech/scripts/filler.py    runs the macros sg13g2_filler_{ActGatP,Metal,TopMetal}.lym
 #   libs.tech/klayout/tech/scripts/sealring.py  the SG13_dev 'sealring' PCell around a layout
 # The filler fills only EdgeSeal.holes, the inside of a seal ring (layer EdgeSeal 39/0), so:
-#   bare   filler.py on the block as it is: fill shapes placed (0 without a seal ring) and the kit's
-#          density rules on it (run_drc.py --density_only)
+#   own    the kit's density rules (run_drc.py --density_only) on the block's GDS as given, with the
+#          fill shapes it has (make block: OpenROAD's metal fill, flow/orfs_fill_die.tcl)
+#   bare   filler.py on the block as it is: fill shapes it adds (0 without a seal ring) and the
+#          kit's density rules on the result
 #   chip   the block centred in a kit seal ring of -size x -size um (a test chip), filler.py, then
 #          the kit's DRC of the filled chip: all rules but density (flow/drc_kit.tcl deep) and the
 #          density rules (density_only; global density is over the whole chip, seal ring and its
 #          25 um edge box included, which take no fill)
 #   block  the filled chip clipped to the block's die area (KLayout's strmclip): the kit's density
 #          rules over the block's own footprint with the fill it gets in a chip
-# Prints RESULT fill_<case> ..., FILLRULE <case> <rule> <n>, DENSITY <case> <layer> <%> <limits>; exits 1
+# Prints RESULT fill_<case> ... (fill_shapes: all filler polygons in the case's GDS), FILLRULE <case> <rule> <n>, DENSITY <case> <layer> <%> <limits>; exits 1
 # with one ERROR line when a step could not run.
 proc fail {msg} { puts stderr "ERROR: block_fill: $msg"; exit 1 }
 array set opt {-size 300}
@@ -67,11 +69,16 @@ proc show {case r} {
     foreach l [lindex $r 2] { puts "DENSITY $case [lrange $l 1 end]" }
 }
 
-# bare: the filler on the block as it is
+# own: the block's GDS as it is, with the fill shapes it has (make block: OpenROAD's density_fill)
 set t0 [clock seconds]
+set r0 [drc $gds $out/drc_own density_only]
+puts "RESULT fill_own fill_shapes [lindex $r0 3] density_violations [lindex $r0 0]"
+show own $r0
+
+# bare: the filler on the block as it is (fill shapes it adds)
 kscript filler.py $out/filler_bare.log $out/bare_filled.gds -rd output_file=$out/bare_filled.gds $gds
 set r [drc $out/bare_filled.gds $out/drc_bare density_only]
-puts "RESULT fill_bare fill_shapes [lindex $r 3] density_violations [lindex $r 0]"
+puts "RESULT fill_bare added_shapes [expr {[lindex $r 3] - [lindex $r0 3]}] density_violations [lindex $r 0]"
 show bare $r
 
 # chip: the block in a kit seal ring, filled

@@ -1,7 +1,8 @@
 # flow/block_signoff.tcl -- sign-off of the routed block (make block-signoff).
 # usage: tclsh flow/block_signoff.tcl -dir <WORK_HOME of the block> -build <cells' build dir> [-out <report>]
 #   [-steps {drc lvs sim}] [-flow <ORFS flow dir, default /opt/orfs/flow>]
-#  fill the kit's filler (tech/scripts/filler.py) and density rules: on the bare block, on the block in
+#  fill the kit's density rules on the final GDS with its own fill (OpenROAD's metal fill, make block), then
+#       the kit's filler (tech/scripts/filler.py) and density rules: on the bare block, on the block in
 #       a kit seal ring (tech/scripts/sealring.py) as a 300 um test chip (all rules), and over the
 #       block's footprint of that filled chip (flow/block_fill.tcl)
 #  drc  the kit's KLayout DRC (flow/drc_kit.tcl: run_drc.py --no_density) on 6_final.gds
@@ -156,11 +157,14 @@ if {$opt(-out) ne ""} {
         if {[regexp {^RESULT sim (.*)} $r -> x]} { lappend o "gate-level Icarus (6_final.v + lib/oxbow_sg13g2.v + kit Verilog, block/tb_ox_block.v, SDF at tt from the final odb + SPEF): $x" }
         if {[regexp {^RESULT sdf_annotation (.*)} $r -> x]} { lappend o "  $x" }
         if {[regexp {^RESULT sdf_delay (.*)} $r -> x]} { lappend o "  $x" }
-        if {[regexp {^RESULT fill_bare fill_shapes (\d+) density_violations (\d+)} $r -> a b]} {
-            lappend o "kit filler (tech/scripts/filler.py, KLayout batch) on the bare block: $a fill shapes (it fills inside a seal ring only: EdgeSeal.holes); kit density rules: $b violations[dens bare]"
+        if {[regexp {^RESULT fill_own fill_shapes (\d+) density_violations (\d+)} $r -> a b]} {
+            lappend o "kit density rules (run_drc.py --density_only) on the final GDS with its own fill ($a fill shapes: OpenROAD density_fill over the die, block/fill.json, flow/orfs_fill_die.tcl): $b violations[dens own]"
+        }
+        if {[regexp {^RESULT fill_bare added_shapes (\d+) density_violations (\d+)} $r -> a b]} {
+            lappend o "kit filler (tech/scripts/filler.py, KLayout batch) on the bare block: adds $a fill shapes (it fills inside a seal ring only: EdgeSeal.holes); kit density rules: $b violations[dens bare]"
         }
         if {[regexp {^RESULT fill_chip size (\S+) fill_shapes (\d+) drc_no_density (\d+) density_violations (\d+)} $r -> sz a b c]} {
-            lappend o "block in a $sz um kit seal ring (tech/scripts/sealring.py), filled by filler.py ($a fill shapes): kit DRC all rules but density $b violations; density rules $c violations (global over the whole test chip: its seal ring and edge take no fill)[dens chip]"
+            lappend o "block in a $sz um kit seal ring (tech/scripts/sealring.py), filled by filler.py ($a fill shapes, the block's own included): kit DRC all rules but density $b violations; density rules $c violations (global over the whole test chip: its seal ring and edge take no fill)[dens chip]"
         }
         if {[regexp {^RESULT fill_block fill_shapes (\d+) density_violations (\d+)} $r -> a b]} {
             lappend o "the block's footprint of that filled chip (clipped to the die, $a fill shapes): kit density rules $b violations[dens block]"

@@ -62,10 +62,12 @@ after a layout change (the suite's freshness checks say when a view is stale).
 ```
 make block            # RTL + SDC from block/block.tcl and the views present, our cells' GDS when missing,
                       # OpenROAD-flow-scripts ($FLOW_HOME, ihp-sg13g2, NUM_CORES=2) to the final GDS in
-                      # build/block/, then block/report.txt
+                      # build/block/ (metal density fill over the die: flow/orfs_fill_die.tcl, block/fill.json),
+                      # then block/report.txt
 make block-route      # the same flow up to detailed routing only (what tests/t_block.tcl runs)
 make block-signoff    # kit DRC + kit LVS (--run_mode=deep) of the final GDS, gate-level Icarus sim with the
-                      # routed block's SDF (tt, SPEF) back-annotated, kit filler + density rules: block/signoff.txt
+                      # routed block's SDF (tt, SPEF) back-annotated, kit density rules on the final GDS with
+                      # its own fill, kit filler (Activ/GatPoly in a seal ring) + density: block/signoff.txt
 ```
 
 A gray-coded counter in clk_a crosses into clk_b through `ox_sync2_*` cells (one per bit; the

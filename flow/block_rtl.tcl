@@ -39,7 +39,10 @@ set stages {}; set syncs {}; set sgroups {}; set rsyncs {}; set rcells {}; set s
 foreach cfg [lsort [glob -nocomplain [file join [file dirname $here] labs * lab.tcl]]] {
     set L [ox_lab_config $cfg]
     if {[dict exists $L subcells]} { foreach {c s} [dict get $L subcells] { dict set sub $c $s } }
-    foreach c [dict get $L cells] {
+    # every cell drawn in the lab (its schematics: the graded cells and their own subcells, e.g.
+    # lab 6's resettable flop ox_dfrtg_*), as flow/views_cells.tcl lists the library
+    set drawn [lmap f [lsort [glob -nocomplain [file join [file dirname $cfg] ox_*.sch]]] {file rootname [file tail $f]}]
+    foreach c [lsort -unique [concat [dict get $L cells] $drawn]] {
         if {![dict exists $libcells $c] || $c ni $lefcells} { lappend missing $c; continue }
         set lat [expr {[dict exists $L latency $c] ? [dict get $L latency $c] : 1}]
         set edge [expr {[dict exists $L edge $c] ? [dict get $L edge $c] : "rise"}]

@@ -835,3 +835,58 @@ module ox_sync3_1 (Q, CLK, D);
 `endif
 endmodule
 `endcelldefine
+
+`celldefine
+module ox_sync3_2 (Q, CLK, D);
+  output Q;
+  input CLK, D;
+  // a synchroniser: 3 flip-flops in a chain, Q = D 3 active edges later
+  reg s1, s2, q_r;
+`ifdef VERILATOR
+  // plain flip-flops here (specify blocks and timing checks are ignored by this simulator)
+  always @(posedge CLK) begin s1 <= D; s2 <= s1; q_r <= s2; end
+  assign Q = q_r;
+`else
+  specparam tCQ_r = 0.2028:0.3048:0.4927, tCQ_f = 0.2047:0.3131:0.4959;
+  specparam tSU_r = 0.0000:0.0000:0.0000, tSU_f = 0.0104:0.0185:0.0351;
+  specparam tH_r = 0.0472:0.0706:0.1204, tH_f = 0.0074:0.0077:0.0113;
+  specparam tPWH = 0.1030:0.1507:0.2484, tPWL = 0.0874:0.1366:0.2199;
+  reg notifier;
+  always @(posedge CLK) begin s1 <= D; s2 <= s1; q_r <= s2; end
+  always @(notifier) begin s1 <= 1'bx; s2 <= 1'bx; q_r <= 1'bx; end
+  buf (Q, q_r);
+  specify
+    (posedge CLK => (Q +: D)) = (tCQ_r, tCQ_f);
+    $setuphold(posedge CLK, posedge D, tSU_r, tH_r, notifier);
+    $setuphold(posedge CLK, negedge D, tSU_f, tH_f, notifier);
+    $width(posedge CLK, tPWH, 0, notifier);
+    $width(negedge CLK, tPWL, 0, notifier);
+  endspecify
+`ifdef __ICARUS__
+  // the checks above, in behavioural code (Icarus does not run timing checks)
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d;
+  reg d_rose;
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; d_rose = 1'b0; end
+  always @(posedge CLK) begin
+    // D changed less than the setup limit before this (active) edge
+    if ($realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
+    if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_r = $realtime;
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_ck_r < tPWH) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_f = $realtime;
+  end
+  always @(D) begin
+    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)
+    if ($realtime - t_ck_a < (D ? tH_r : tH_f) && $realtime - t_ck_a > -(D ? tSU_r : tSU_f))
+      notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_d = $realtime; d_rose = D;
+  end
+`endif
+`endif
+endmodule
+`endcelldefine

@@ -63,7 +63,7 @@ if {![info exists area] || [dict size $sta] != 3} { fail "OpenROAD gave no area 
 # the flops the block was made of (flow/block_rtl.tcl's cell list): each must be in the database
 set want {}; set left {}
 foreach l [split [slurp $dir/src/cells.txt] \n] {
-    if {[regexp {^(stage|sync) (\S+)} $l -> - c]} { lappend want $c }
+    if {[regexp {^(stage|sync|rsync) (\S+)} $l -> - c]} { lappend want $c }
     if {[regexp {^missing (.*)$} $l -> m]} { set left $m }
 }
 set absent [lmap c $want {expr {[dict exists $cells $c] ? [continue] : $c}}]

@@ -37,7 +37,7 @@ foreach f [list $res/6_final.gds $res/6_final.odb $res/6_final.v $dir/src/cells.
 }
 set cells {}
 set fh [open $dir/src/cells.txt]
-foreach l [split [read $fh] \n] { if {[regexp {^(stage|sync) (\S+)} $l -> - c]} { lappend cells $c } }
+foreach l [split [read $fh] \n] { if {[regexp {^(stage|sync|rsync) (\S+)} $l -> - c]} { lappend cells $c } }
 close $fh
 
 set results {}
@@ -89,6 +89,13 @@ foreach s $opt(-steps) {
             # the SDF of the routed block at tt (flow/block_sdf.tcl), back-annotated with $sdf_annotate
             set v $kit/verilog
             file mkdir $out/sim
+            # the kit's cell models declare `timescale 1ns/10ps: Icarus rounds their annotated SDF
+            # delays to 10 ps (a clock buffer's 0.0843 ns fall ran as 0.080). A build copy with 1 ps
+            # precision (nothing else changed) keeps the SDF's values; the UDPs are used as they are.
+            set fh [open $v/sg13g2_stdcell.v]; set kv [read $fh]; close $fh
+            set nts [regsub -all -line {^`timescale\s+1ns/10ps\s*$} $kv {`timescale 1ns/1ps} kv]
+            if {$nts == 0} { fail "sim: no `timescale 1ns/10ps in the kit's sg13g2_stdcell.v (expected one per cell)" }
+            set fh [open $out/sim/sg13g2_stdcell_1ps.v w]; puts -nonewline $fh $kv; close $fh
             set sdf $out/sim/$top.sdf
             set libs [list $opt(-flow)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
                           $root/lib/oxbow_sg13g2_tt_1p20V_25C.lib]
@@ -99,7 +106,7 @@ foreach s $opt(-steps) {
                 || ![regexp -line {^RESULT sdf_sta_dout min (\S+) max (\S+)} $txt -> sta_min sta_max]} {
                 fail "sdf: no RESULT lines (see $out/log_sdf.txt)"
             }
-            step sim_compile sh -c "iverilog -g2005 -gspecify -ginterconnect -Ttyp -DOX_SDF=\\\"$sdf\\\" -I $dir/src -o $out/sim/tb $root/block/tb_ox_block.v $res/6_final.v $root/lib/oxbow_sg13g2.v $v/sg13g2_stdcell.v $v/sg13g2_udp.v 2>$out/sim/iverilog.txt && echo RESULT sim_compile ok"
+            step sim_compile sh -c "iverilog -g2005 -gspecify -ginterconnect -Ttyp -DOX_SDF=\\\"$sdf\\\" -I $dir/src -o $out/sim/tb $root/block/tb_ox_block.v $res/6_final.v $root/lib/oxbow_sg13g2.v $out/sim/sg13g2_stdcell_1ps.v $v/sg13g2_udp.v 2>$out/sim/iverilog.txt && echo RESULT sim_compile ok"
             set txt [step sim_run sh -c "vvp -n $out/sim/tb -sdf-verbose"]
             # what Icarus' SDF reader did: every error it can give names the entry it could not apply
             set lines [split $txt \n]

@@ -75,11 +75,15 @@ make block-signoff    # kit DRC + kit LVS (--run_mode=deep) of the final GDS, ga
                       # its own fill, kit filler (Activ/GatPoly in a seal ring) + density: block/signoff.txt
 ```
 
-A gray-coded counter in clk_a crosses into clk_b through `ox_sync2_*` cells (one per bit; the
-same gray bits also cross through each longer-latency synchroniser, one bus per latency, out on `sync_l<n>`); in clk_b
-one pipeline stage per library flop (every latency-1 cell of `labs/*/lab.tcl` whose Liberty and LEF
-are committed, on its own clock edge), +1 between stages, so the output is the count plus the number
-of stages; cells with Q_N drive `qn_ok` (AND of Q xor Q_N). `flow/block_rtl.tcl` writes the RTL, SDC
+A gray-coded counter in clk_a crosses into clk_b through the latency-2 synchronisers (`ox_sync2_*`,
+`ox_sync2r_*`: the bits take them in turn; the same gray bits also cross through each longer-latency
+synchroniser, one bus per latency, out on `sync_l<n>`); in clk_b one pipeline stage per library flop
+(every latency-1 cell drawn in `labs/*/` whose Liberty and LEF are committed, the resettable
+`ox_dfrtg_*` included, on its own clock edge), +1 between stages, so the output is the count plus the
+number of stages; cells with Q_N drive `qn_ok` (AND of Q xor Q_N). Input `arst_n` is clk_b's reset:
+asserted at once, released through the reset synchronisers (`ox_rsync_*`, their outputs ANDed) on
+RESET_B of every resettable cell. The testbench checks dout and every `sync_l<n>` bus (decoded: only
++1 steps, never X, the right end value). `flow/block_rtl.tcl` writes the RTL, SDC
 and the ORFS variables (`block/config.mk` includes them); the kit's flip-flops are dont_use, so the
 counter's inferred registers map to ours. Our views go in through ADDITIONAL_LEFS, ADDITIONAL_GDS
 (`build/<cell>/<cell>.gds` from the sign-off's layout step) and ADDITIONAL_TYP/SLOW/FAST_LIBS.

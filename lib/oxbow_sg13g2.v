@@ -782,6 +782,76 @@ endmodule
 `endcelldefine
 
 `celldefine
+module ox_sync2r_2 (Q, CLK, D, RESET_B);
+  output Q;
+  input CLK, D, RESET_B;
+  // RESET_B low clears every stage at once (Q = 0)
+  // a synchroniser: 2 flip-flops in a chain, Q = D 2 active edges later
+  reg s1, q_r;
+`ifdef VERILATOR
+  // plain flip-flops here (specify blocks and timing checks are ignored by this simulator)
+  always @(posedge CLK or negedge RESET_B) begin if (!RESET_B) begin s1 <= 1'b0; q_r <= 1'b0; end else begin s1 <= D; q_r <= s1; end end
+  assign Q = q_r;
+`else
+  specparam tCQ_r = 0.2393:0.3590:0.5845, tCQ_f = 0.2102:0.3211:0.5088;
+  specparam tSU_r = 0.0013:0.0030:0.0122, tSU_f = 0.0131:0.0237:0.0419;
+  specparam tH_r = 0.0504:0.0772:0.1311, tH_f = 0.0066:0.0062:0.0077;
+  specparam tPWH = 0.1341:0.1948:0.3251, tPWL = 0.1022:0.1602:0.2622;
+  specparam tRQ_f = 0.1906:0.2934:0.4555;
+  specparam tREC = 0.0000:0.0000:0.0000, tREM = 0.0634:0.1013:0.1624, tPWR = 0.1445:0.2225:0.3451;
+  reg notifier;
+  always @(posedge CLK or negedge RESET_B) begin if (!RESET_B) begin s1 <= 1'b0; q_r <= 1'b0; end else begin s1 <= D; q_r <= s1; end end
+  always @(notifier) begin s1 <= 1'bx; q_r <= 1'bx; end
+  buf (Q, q_r);
+  specify
+    (posedge CLK => (Q +: D)) = (tCQ_r, tCQ_f);
+    $setuphold(posedge CLK &&& RESET_B, posedge D, tSU_r, tH_r, notifier);
+    $setuphold(posedge CLK &&& RESET_B, negedge D, tSU_f, tH_f, notifier);
+    (negedge RESET_B => (Q : 1'b0)) = (tRQ_f, tRQ_f);
+    $recrem(posedge RESET_B, posedge CLK, tREC, tREM, notifier);
+    $width(negedge RESET_B, tPWR, 0, notifier);
+    $width(posedge CLK, tPWH, 0, notifier);
+    $width(negedge CLK, tPWL, 0, notifier);
+  endspecify
+`ifdef __ICARUS__
+  // the checks above, in behavioural code (Icarus does not run timing checks)
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d, t_rb_r, t_rb_f;
+  reg d_rose;
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; t_rb_r = -1.0e9; t_rb_f = -1.0e9; d_rose = 1'b0; end
+  always @(posedge CLK) begin
+    // D changed less than the setup limit before this (active) edge
+    if (RESET_B && $realtime - t_d < (d_rose ? tSU_r : tSU_f)) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    // RESET_B released less than the recovery limit before this (active) edge
+    if (RESET_B && $realtime - t_rb_r < tREC) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
+    if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_r = $realtime;
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_ck_r < tPWH) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_f = $realtime;
+  end
+  always @(D) begin
+    // D changes inside (edge - setup, edge + hold) of the last active edge (covers negative setup)
+    if (RESET_B && $realtime - t_ck_a < (D ? tH_r : tH_f) && $realtime - t_ck_a > -(D ? tSU_r : tSU_f))
+      notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_d = $realtime; d_rose = D;
+  end
+  always @(posedge RESET_B) begin
+    // released less than the removal limit after the last active edge, or low for less than its pulse width
+    if ($realtime - t_ck_a < tREM) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    if ($realtime - t_rb_f < tPWR) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_rb_r = $realtime;
+  end
+  always @(negedge RESET_B) t_rb_f = $realtime;
+`endif
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module ox_sync3_1 (Q, CLK, D);
   output Q;
   input CLK, D;

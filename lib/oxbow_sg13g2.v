@@ -602,6 +602,65 @@ endmodule
 `endcelldefine
 
 `celldefine
+module ox_rsync_2 (Q, CLK, RESET_B);
+  output Q;
+  input CLK, RESET_B;
+  // RESET_B low clears every stage at once (Q = 0)
+  // no D: the first stage takes a constant 1 (Q rises 2 active edges after RESET_B rises)
+  // a synchroniser: 2 flip-flops in a chain, Q = D 2 active edges later
+  reg s1, q_r;
+`ifdef VERILATOR
+  // plain flip-flops here (specify blocks and timing checks are ignored by this simulator)
+  always @(posedge CLK or negedge RESET_B) begin if (!RESET_B) begin s1 <= 1'b0; q_r <= 1'b0; end else begin s1 <= 1'b1; q_r <= s1; end end
+  assign Q = q_r;
+`else
+  specparam tCQ_r = 0.2392:0.3588:0.5841;
+  specparam tPWH = 0.1341:0.1948:0.3251, tPWL = 0.1247:0.1978:0.3225;
+  specparam tRQ_f = 0.1904:0.2932:0.4551;
+  specparam tREC = 0.0000:0.0000:0.0000, tREM = 0.0594:0.0953:0.1526, tPWR = 0.1445:0.2225:0.3451;
+  reg notifier;
+  always @(posedge CLK or negedge RESET_B) begin if (!RESET_B) begin s1 <= 1'b0; q_r <= 1'b0; end else begin s1 <= 1'b1; q_r <= s1; end end
+  always @(notifier) begin s1 <= 1'bx; q_r <= 1'bx; end
+  buf (Q, q_r);
+  specify
+    (posedge CLK => (Q : 1'b1)) = (tCQ_r, tCQ_r);
+    (negedge RESET_B => (Q : 1'b0)) = (tRQ_f, tRQ_f);
+    $recrem(posedge RESET_B, posedge CLK, tREC, tREM, notifier);
+    $width(negedge RESET_B, tPWR, 0, notifier);
+    $width(posedge CLK, tPWH, 0, notifier);
+    $width(negedge CLK, tPWL, 0, notifier);
+  endspecify
+`ifdef __ICARUS__
+  // the checks above, in behavioural code (Icarus does not run timing checks)
+  realtime t_ck_r, t_ck_f, t_ck_a, t_d, t_rb_r, t_rb_f;
+  reg d_rose;
+  initial begin t_ck_r = -1.0e9; t_ck_f = -1.0e9; t_ck_a = -1.0e9; t_d = -1.0e9; t_rb_r = -1.0e9; t_rb_f = -1.0e9; d_rose = 1'b0; end
+  always @(posedge CLK) begin
+    // RESET_B released less than the recovery limit before this (active) edge
+    if (RESET_B && $realtime - t_rb_r < tREC) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_a = $realtime;
+  end
+  always @(posedge CLK) begin
+    if ($realtime - t_ck_f < tPWL) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_r = $realtime;
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_ck_r < tPWH) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_ck_f = $realtime;
+  end
+  always @(posedge RESET_B) begin
+    // released less than the removal limit after the last active edge, or low for less than its pulse width
+    if ($realtime - t_ck_a < tREM) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    if ($realtime - t_rb_f < tPWR) notifier = (notifier === 1'b1) ? 1'b0 : 1'b1;
+    t_rb_r = $realtime;
+  end
+  always @(negedge RESET_B) t_rb_f = $realtime;
+`endif
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
 module ox_sync2_1 (Q, CLK, D);
   output Q;
   input CLK, D;

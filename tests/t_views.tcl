@@ -206,8 +206,11 @@ proc tv_check {} {
     # ---- Icarus and verilator
     lassign $st(views_iverilog) code out
     set bad {}
+    set tv_vm [tv_read lib/oxbow_sg13g2.v]
     foreach c $tv_libcells {
-        if {![regexp "CELL $c\\n(.*?)(\\nCELL|\$)" $out -> b]} { lappend bad "$c: no run"; continue }
+        # a cell without D (the reset synchroniser) has no setup/hold: tb_reset.v below checks it
+        if {[regexp "module $c \\(.*?endmodule" $tv_vm body] && ![regexp {input [^;]*\mD\M} $body]} continue
+        if {![regexp "(?:^|\\n)CELL $c\\n(.*?)(\\nR?CELL|\$)" $out -> b]} { lappend bad "$c: no run"; continue }
         set ok [expr {[regexp {CLEAN toggles=0 q=(\S) want=\1} $b] && [regexp {SETUP toggles=1 q=x} $b]
                       && [regexp {RECOVER toggles=1 q=(\S) want=\1} $b] && [regexp {HOLD toggles=2 q=x} $b]}]
         if {!$ok} { lappend bad "$c: [string map {\n " | "} $b]" }
@@ -308,6 +311,8 @@ proc tv_check {} {
         set D [tv_read $TV/char_$c/${c}_tt.char]
         set C [tv_cell [dict get $L tt] $c]
         foreach {key g} {cell_rise cell_rise cell_fall cell_fall rise_tr rise_transition fall_tr fall_transition} {
+            # without D (reset synchroniser) the clocked arc has its rise only (Q falls by the clear)
+            if {![dict exists $D $key] && [dict exists $D has_d] && ![dict get $D has_d] && [string match *fall* $key]} continue
             set fresh [dict get $D $key 1,1]
             set com [lindex [lindex [tv_tab $C Q [tv_edge $C] $g] 2] 1 1]
             if {![tv_near $fresh $com [expr {0.01 * $com}]]} { lappend bad "$c $g: fresh [format %.4f $fresh] vs committed $com" }

@@ -39,4 +39,4 @@ set lab(cell_area_peer) {ox_dfrtg_1 {sg13g2_dfrbpq_1 1} ox_dfrtg_2 {sg13g2_dfrbp
 # signed off and graded, LEF made, Liberty/Verilog not yet: their characterisation (latency 2 and 3
 # through R+C netlists, and the RESET_B arcs) did not fit the session that drew them. flow/views_cells.tcl
 # leaves them out of the Liberty, Verilog and block until the line below loses them (make lib CELL=<cell>).
-set lab(views_pending) {ox_rsync_2}
+set lab(views_pending) {}

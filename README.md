@@ -38,13 +38,12 @@ make bench-lib             # time one cell's three-corner characterisation (limi
 | `lib/oxbow_sg13g2_{tt_1p20V_25C,ss_1p08V_125C,ff_1p32V_m40C}.lib` | Liberty (flow/lib_char.tcl, flow/lib_write.tcl): kit units, thresholds (50% delays, 20-80% slews) and index points; NLDM clk->Q and Q transition, setup/hold by bisection on the 10% pushout criterion, min pulse width, pin capacitance, internal power, leakage |
 | `lib/oxbow_sg13g2.v` | behavioural models with specify (clk->Q, $setuphold, $width; ff:tt:ss) for Icarus and Verilator |
 
-Every cell gets a LEF; every cell gets Liberty and Verilog too, except a lab's `lab(views_pending)`
-cells, which are signed off and graded but not yet characterised: today lab 6's ox_sync3_1/2,
-ox_sync2r_1/2 and ox_rsync_1/2 (the resettable flop ox_dfrtg_1/2 they are built from has its views) (`tclsh flow/views_cells.tcl pending` lists them;
-the latency-2 and -3 cells' constraint bisections through their R+C netlists took hours on a loaded
-machine). The engine handles RESET_B already (clear/preset arcs, recovery/removal, RESET_B pulse width,
-a reset synchroniser without D; proved on the kit's dfrbp_1 by tests/cases/views/reset_proof.tcl):
-`make lib CELL=<cell>`, then drop the cell from the list. A falling-edge cell (lab(edge) fall, the STFF-SE and STFF-D) is characterised with its
+Every cell gets a LEF, Liberty and Verilog. A lab may list cells in `lab(views_pending)` (signed off
+and graded, not yet characterised: left out of the Liberty, Verilog and block; `tclsh
+flow/views_cells.tcl pending` lists them; none today): `make lib CELL=<cell>`, then drop the cell
+from the list. RESET_B cells get clear arcs, recovery/removal and a RESET_B pulse width; a reset
+synchroniser without D (ox_rsync_*) gets its RESET_B release as the clocked data (proved on the
+kit's dfrbp_1 by tests/cases/views/reset_proof.tcl). A falling-edge cell (lab(edge) fall, the STFF-SE and STFF-D) is characterised with its
 clock pin driven by the complement of the bench clock and written as clocked_on "!CLK", falling_edge
 arcs, setup_falling/hold_falling, negedge in Verilog. A cell with Q_N gets the pin (function IQN) and
 its own clk->Q_N tables, measured with the swept load on Q_N and Q at 0.0234 pF (and the reverse for Q).

@@ -5,10 +5,11 @@
 # the cell's own clock edge, lab(edge)).  Periods in ns.
 set block(name)     ox_block
 set block(width)    4
-# clk_b 5.0 ns: the pipeline has a rising->falling half-cycle path (the skew-tolerant flops are the
-# falling-edge stages; their clk-to-Q is 0.4-0.7 ns), 4.0 ns left it 0.27 ns short at tt
-set block(clk_a)    6.25
-set block(clk_b)    5.0
+# clk_b 5.5 ns (clk_a 6.875: the testbench's 5:4 phases): the pipeline has half-cycle paths at the
+# falling-edge stages (the skew-tolerant flops, clk-to-Q 0.4-0.8 ns: ox_stffse_2's Q_N into qn_ok
+# was the worst tt path, 0.001 ns slack at 5.0 ns with every library cell in; 4.0 ns was 0.27 ns short)
+set block(clk_a)    6.875
+set block(clk_b)    5.5
 # input / output delay, fraction of the period
 set block(io_pct)   0.2
 # die and core (um): PDN needs a core at least ~65 um wide and a 17.5 um die-to-core margin

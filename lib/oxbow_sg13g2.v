@@ -672,9 +672,9 @@ module ox_sync2_1 (Q, CLK, D);
   assign Q = q_r;
 `else
   specparam tCQ_r = 0.2092:0.3147:0.5058, tCQ_f = 0.1981:0.3007:0.4784;
-  specparam tSU_r = 0.0000:0.0000:0.0000, tSU_f = 0.0034:0.0073:0.0137;
-  specparam tH_r = 0.0375:0.0540:0.0891, tH_f = 0.0042:0.0027:0.0015;
-  specparam tPWH = 0.0869:0.1519:0.2114, tPWL = 0.0856:0.1336:0.2133;
+  specparam tSU_r = 0.0000:0.0000:0.0000, tSU_f = 0.0117:0.0211:0.0381;
+  specparam tH_r = 0.0472:0.0716:0.1213, tH_f = 0.0066:0.0067:0.0086;
+  specparam tPWH = 0.0983:0.1454:0.2394, tPWL = 0.0868:0.1358:0.2186;
   reg notifier;
   always @(posedge CLK) begin s1 <= D; q_r <= s1; end
   always @(notifier) begin s1 <= 1'bx; q_r <= 1'bx; end
@@ -726,10 +726,10 @@ module ox_sync2_2 (Q, CLK, D);
   always @(posedge CLK) begin s1 <= D; q_r <= s1; end
   assign Q = q_r;
 `else
-  specparam tCQ_r = 0.2028:0.3049:0.4926, tCQ_f = 0.2047:0.3131:0.4958;
-  specparam tSU_r = 0.0000:0.0000:0.0000, tSU_f = 0.0034:0.0073:0.0153;
-  specparam tH_r = 0.0391:0.0560:0.0936, tH_f = 0.0050:0.0037:0.0033;
-  specparam tPWH = 0.0973:0.1942:0.2357, tPWL = 0.0862:0.1344:0.2146;
+  specparam tCQ_r = 0.2028:0.3049:0.4926, tCQ_f = 0.2047:0.3132:0.4958;
+  specparam tSU_r = 0.0000:0.0000:0.0000, tSU_f = 0.0104:0.0185:0.0351;
+  specparam tH_r = 0.0472:0.0706:0.1204, tH_f = 0.0074:0.0077:0.0113;
+  specparam tPWH = 0.1030:0.1507:0.2484, tPWL = 0.0874:0.1366:0.2199;
   reg notifier;
   always @(posedge CLK) begin s1 <= D; q_r <= s1; end
   always @(notifier) begin s1 <= 1'bx; q_r <= 1'bx; end

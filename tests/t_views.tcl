@@ -280,6 +280,17 @@ proc tv_check {} {
         if {($lat > 1) != ([lib_attr $C dont_use] eq "true")} { lappend bad "$c: dont_use '[lib_attr $C dont_use]' with latency $lat" }
     }
     check "views: Liberty cells have ff groups from D to Q's function on CLK (!CLK for a falling-edge cell) (one per stage, dont_use for synchronisers), clock : true and a footprint none of the kit's" [expr {![llength $bad]}] $bad
+    # a synchroniser's constraints are its first stage's (flow/lib_char.tcl): its lab must name the
+    # first stage's output net (lab(probe)), and that net must be in the cell's fresh R+C extraction
+    set bad {}
+    foreach c $tv_libcells {
+        if {[exec tclsh flow/views_cells.tcl latency $c] < 2} continue
+        set pn [exec tclsh flow/views_cells.tcl probe $c]
+        if {$pn eq ""} { lappend bad "$c: no lab(probe)"; continue }
+        set net $T/$c/${c}_rc.spice
+        if {![file readable $net] || [string first $pn [tv_read $net]] < 0} { lappend bad "$c: $pn not in $net" }
+    }
+    check "views: every synchroniser names its first stage's output (lab(probe)) and the fresh extraction has it" [expr {![llength $bad]}] $bad
 
     # ---- freshness: LEF from the fresh layout, merged LEF, Verilog
     set bad {}

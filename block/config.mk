@@ -28,3 +28,10 @@ export HOLD_SLACK_MARGIN = 0.15
 export USE_FILL = 0
 export POST_DENSITY_FILL_TCL = $(OX_ROOT)/flow/orfs_fill_die.tcl
 override export FILL_CONFIG = $(OX_ROOT)/block/fill.json
+
+# detailed routing takes the access points global routing's pin_access stored in the database
+# (-no_pin_access) instead of computing them again: ORFS's default arguments otherwise (end
+# iteration 64, verbose 1, DRC report every 5 iterations). Measured on this block: the same
+# violation sequence (118, 11, 4, 0) and 0 DRC, detailed routing 10 s instead of 203 s wall
+# (pin access was 368 CPU s of it, our cells' access points checked a second time).
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

@@ -24,6 +24,11 @@ file mkdir $outdir
 set outdir [file normalize $outdir]
 set sch [file normalize $sch]
 
+# xschem's first run on an account makes ~/.xschem; several first runs at once (the suite's parallel
+# sign-offs on a new machine) race there and all but one exit 1 without a word.  With the folder
+# present they run side by side (file mkdir is a no-op when it exists).
+if {[info exists ::env(HOME)] && $::env(HOME) ne ""} { catch {file mkdir [file join $::env(HOME) .xschem]} }
+
 proc netlist {sch rc outdir fname lvs} {
     # labs/ joins the symbol path, so a lab's schematic can place another lab's cell as
     # {<n>_<name>/<cell>.sym} (e.g. the synchronisers instantiate the lab-1 flop)

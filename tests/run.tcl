@@ -112,6 +112,15 @@ proc check_grade_lvs_fail {what job dir} {
         [lindex [regexp -inline {(?n)^LVS .*$} $g] 0]
 }
 
+# The committed lib/<cell>/grade.txt (make reference) is byte for byte the fresh grade of the staff
+# reference in <fresh>/grade.txt (grade.txt depends on nothing but its input).
+proc check_lib_grade {cell fresh} {
+    set rd {{f} {if {![file readable $f]} { return "" }; set fh [open $f]; set t [read $fh]; close $fh; return $t}}
+    set a [apply $rd lib/$cell/grade.txt]; set b [apply $rd $fresh/grade.txt]
+    check "$cell: committed lib/$cell/grade.txt is a fresh grade of the reference" [expr {$a ne "" && $a eq $b}] \
+        "[expr {$a eq "" ? "no lib/$cell/grade.txt" : "differs from $fresh/grade.txt"}]: run make reference"
+}
+
 # More tests live in tests/t_*.tcl: each may add jobs to $jl (name, command) and register a
 # checker proc in $checkers, called after every job has run (with st() holding {code output}).
 set checkers {}
@@ -140,7 +149,8 @@ foreach cell $cells {
 # width targets of the lab configs (CoreSites)
 foreach cfg [glob labs/*/lab.tcl] {
     foreach {cell target} [dict get [ox_lab_config $cfg] target_sites] {
-        set fh [open $T/$cell/$cell.mag]; set mag [read $fh]; close $fh
+        set mag ""
+        if {[file readable $T/$cell/$cell.mag]} { set fh [open $T/$cell/$cell.mag]; set mag [read $fh]; close $fh }
         set w [expr {[regexp {FIXED_BBOX \S+ \S+ (\S+)} $mag -> x2] ? $x2*0.005 : 0}]
         set sites [expr {round($w/0.48)}]
         check "$cell: width $sites sites <= target $target" [expr {$w > 0 && $sites <= $target}] "[format %.2f $w] um"

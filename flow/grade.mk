@@ -1,6 +1,7 @@
 # flow/grade.mk -- the grader (flow/grade.tcl), included by the Makefile.
 #   make grade LAB=<n> STUDENT=<dir> [CELL=<cell>] [OUT=<dir>]   writes <OUT>/grade.txt
-#   make reference [LAB=<n>]      regenerate labs/<lab>/reference.txt (also part of `make`)
+#   make reference [LAB=<n>]      regenerate labs/<lab>/reference.txt and each reference's lib/<cell>/grade.txt
+#                                 (also part of `make`)
 #   make bench                    time grading the lab-1 reference end to end on 2 cores (< 90 s)
 # Labs with a pass band (lab(band) in lab.tcl) have a committed reference.txt.
 GRADE_LABDIRS := $(patsubst %/lab.tcl,%,$(shell grep -l '^set lab(band)' labs/*/lab.tcl 2>/dev/null))
@@ -9,12 +10,19 @@ OUT ?=
 STUDENT ?=
 
 .PHONY: grade reference
-all: $(GRADE_REFS)
+# the staff cells each lab grades (lab(cells)): each gets its grade, lib/<cell>/grade.txt
+grade_cells = $(shell sed -n 's/^set lab(cells) *{\(.*\)}.*/\1/p' $(1)/lab.tcl)
+GRADE_LIBS := $(foreach d,$(GRADE_LABDIRS),$(foreach c,$(call grade_cells,$(d)),$(LIB)/$(c)/grade.txt))
+all: $(GRADE_REFS) $(GRADE_LIBS)
 
+# reference.txt and the lab's lib/<cell>/grade.txt come from one run (the references graded
+# against the reference.txt they give); a missing grade.txt alone is written from the last grades
 define grade_ref_rule
 $(1)/reference.txt: $(1)/lab.tcl $(wildcard $(1)/*.sch $(1)/*.tcl) $(wildcard flow/*.tcl) | tools
-	@echo "== reference figures $(notdir $(1))"
-	@tclsh flow/grade_ref.tcl -lab $(notdir $(1)) -out $$@
+	@echo "== reference figures and grades $(notdir $(1))"
+	@tclsh flow/grade_ref.tcl -lab $(notdir $(1)) -out $$@ -lib $(LIB)
+$(foreach c,$(call grade_cells,$(1)),$(LIB)/$(c)/grade.txt): | $(1)/reference.txt
+	@tclsh flow/grade_ref.tcl -lab $(notdir $(1)) -out $(1)/reference.txt -grades $(BUILD)/grade/reference_$(notdir $(1)) -lib $(LIB)
 endef
 $(foreach d,$(GRADE_LABDIRS),$(eval $(call grade_ref_rule,$(d))))
 
@@ -24,7 +32,7 @@ grade: tools
 	@tclsh flow/grade.tcl -lab $(LAB) -student $(STUDENT) $(if $(CELL),-cell $(CELL)) $(if $(OUT),-out $(OUT)) -j 2
 
 reference: tools
-	@$(foreach d,$(if $(LAB),$(wildcard labs/$(LAB)_*),$(GRADE_LABDIRS)),tclsh flow/grade_ref.tcl -lab $(notdir $(d)) -out $(d)/reference.txt &&) true
+	@$(foreach d,$(if $(LAB),$(wildcard labs/$(LAB)_*),$(GRADE_LABDIRS)),tclsh flow/grade_ref.tcl -lab $(notdir $(d)) -out $(d)/reference.txt -lib $(LIB) &&) true
 
 # double-colon: other job families may add their own benchmark recipes to `make bench`
 bench:: tools

@@ -77,6 +77,35 @@ proc check_grade {} {
             puts "PENDING grade reference $c: timing band (flow/char_sweep.tcl missing; timing is SKIP)"
         }
     }
+    foreach c {ox_dfftg_1 ox_dfftg_2} { check_lib_grade $c $GT/ref/$c }
+    # ---- every graded staff cell of every lab has its committed grade in lib/, on its lab's
+    # committed reference figures (no fresh run: lib/<cell>/grade.txt against reference.txt)
+    foreach cfg [lsort [glob labs/*/lab.tcl]] {
+        set lc [ox_lab_config $cfg]
+        if {![dict exists $lc band]} continue
+        set R {}
+        set ref [file join [file dirname $cfg] reference.txt]
+        if {[file readable $ref]} {
+            set fh [open $ref]
+            foreach l [split [read $fh] \n] { if {[regexp {^(\S+)\s+(\S+)\s+(\S+)$} $l -> c k v]} { dict set R $c $k $v } }
+            close $fh
+        }
+        foreach c [dict get $lc cells] {
+            set d [grade_read lib/$c]
+            set bad {}
+            if {![dict exists $d score] || [dict get $d score] ne {100 100}} { lappend bad "SCORE [expr {[dict exists $d score] ? [dict get $d score] : "none"}]" }
+            foreach it {DRC LVS function timing area} { if {[grade_v $d $it] ne "PASS"} { lappend bad "$it [grade_v $d $it]" } }
+            if {![dict exists $R $c]} {
+                lappend bad "no reference figures"
+            } else {
+                set f [dict get $R $c]
+                if {![string match "clk_q [dict get $f clk_q_ps] ps, dq_min [dict get $f dq_min_ps] ps |*" [grade_m $d timing]]} { lappend bad "timing [grade_m $d timing]" }
+                if {![string match "[dict get $f area_um2] um2 |*" [grade_m $d area]]} { lappend bad "area [grade_m $d area]" }
+            }
+            check "$c: committed lib/$c/grade.txt scores 100/100 on the figures of [file tail [file dirname $cfg]]/reference.txt" \
+                [expr {![llength $bad]}] "[lrange $bad 0 2]: run make reference"
+        }
+    }
     # ---- the committed reference report still matches a fresh grade of the references
     if {[catch {exec tclsh flow/grade_ref.tcl -lab 1 -grades $GT/ref -out $GT/reference.txt} e]} {
         check "grade: reference report regenerates from the reference grades" 0 $e

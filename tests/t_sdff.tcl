@@ -55,6 +55,7 @@ proc check_sdff {} {
             [lindex [regexp -inline -line "^$it .*$" $gt] 0]
     }
     check "grade lab 2 reference ox_sdff_1: SCORE 100/100" [regexp -line {^SCORE 100/100$} $gt] [lindex [regexp -inline -line {^SCORE.*$} $gt] 0]
+    check_lib_grade ox_sdff_1 $gd
     if {[catch {exec tclsh flow/grade_ref.tcl -lab 2 -grades $T/sd_grade -out $T/sd_grade/reference.txt} e]} {
         check "grade lab 2: reference report regenerates from the reference grade" 0 $e
     } else {

@@ -23,6 +23,7 @@ proc check_sync {} {
         check "sync grade reference ox_sync2_1: $it PASS" [regexp "^$it\\s+PASS" $l] $l
     }
     check "sync grade reference ox_sync2_1: SCORE 100/100" [regexp {(?n)^SCORE 100/100$} $g] [lsearch -inline -regexp [split $g \n] ^SCORE]
+    check_lib_grade ox_sync2_1 $T/sync_grade/ox_sync2_1
     # the committed reference figures are this grade's (what flow/grade_ref.tcl would write for it)
     set read {{f c} {set d {}; if {[file readable $f]} { set fh [open $f]; foreach l [split [read $fh] \n] { if {[regexp {^(\S+)\s+(\S+)\s+(\S+)$} $l -> x k v] && $x eq $c && $k in {area_um2 clk_q_ps dq_min_ps}} { dict set d $k $v } }; close $fh }; return $d}}
     set a [apply $read labs/6_sync/reference.txt ox_sync2_1]

@@ -92,7 +92,8 @@ counter's inferred registers map to ours. Our views go in through ADDITIONAL_LEF
 
 ```
 make grade LAB=1 STUDENT=path/to/folder [CELL=ox_dfftg_2] [OUT=dir]   # writes <OUT>/grade.txt
-make reference [LAB=1]      # the staff reference figures, labs/<lab>/reference.txt (also part of make)
+make reference [LAB=1]      # the staff reference figures, labs/<lab>/reference.txt, and each reference's
+                            # own grade, lib/<cell>/grade.txt (also part of make)
 make bench                  # grading the lab-1 reference end to end on 2 cores (target < 90 s)
 ```
 
@@ -104,7 +105,11 @@ and the area, and writes one line per item, `PASS|FAIL <measured> | band: <band>
 `SCORE n/100`. The band is lab(band) in the lab's lab.tcl (for lab 1: clk-Q and minimum D-Q within
 +10 % of the staff reference, area within +15 %) applied to the committed reference.txt. Bad input
 (empty folder, syntax error, endless loop, wrong cell name, no pins, not a layout) gives a reason
-line and a score, never a crash; the same input gives the same grade.txt.
+line and a score, never a crash; the same input gives the same grade.txt. Every staff cell a lab
+grades has its own grade committed as `lib/<cell>/grade.txt`: the reference graded as a hand-in
+against the reference.txt of the same run (when the figures move, `make reference` grades again
+on the new ones); the suite compares it byte for byte with a fresh grade where it grades the
+reference (ox_dfftg_1/2, ox_sdff_1, ox_sync2_1) and checks every other one against reference.txt.
 
 ## Characterisation and skew absorption (flow/char.mk)
 
@@ -151,7 +156,7 @@ boundary, t_CQ of the first stage is fitted against ln(offset) on the capture si
 |---|---|
 | `flow/` | the shared engine, one Tcl job per file: `template.tcl` (Magic cell template and column builder), `layout.tcl`, `cdl.tcl`, `drc_kit.tcl`, `lvs_kit.tcl`, `extract.tcl`, `lvs_netgen.tcl`, `bench_function.tcl`, `abut.tcl` + `abut_nets.tcl`, `signoff.tcl` (runs them all), `report.tcl`, `tools.tcl` |
 | `labs/<n>_<name>/` | per lab: schematics (`<cell>.sch`, the source of truth), layout scripts (`<cell>.tcl`), `lab.tcl` (pins, function, targets) |
-| `lib/` | committed reports (`<cell>/signoff.txt`), views (`<cell>/<cell>.lef`, `oxbow_sg13g2.lef`, `.lib` per corner, `oxbow_sg13g2.v`), later datasheets |
+| `lib/` | committed reports (`<cell>/signoff.txt`, `<cell>/grade.txt`), views (`<cell>/<cell>.lef`, `oxbow_sg13g2.lef`, `.lib` per corner, `oxbow_sg13g2.v`), datasheet sources (`<cell>/datasheet.txt`, `figures.txt`) |
 | `block/` | the OpenROAD block: `block.tcl` (data), `config.mk` (ORFS), `tb_ox_block.v` (gate-level testbench), committed `report.txt` and `signoff.txt` |
 | `tests/` | `run.tcl` (the suite), `cases/` (stimulus tables, damaged copies, bad input) |
 | `build/` | everything generated (GDS, extraction, decks' run folders): git-ignored |

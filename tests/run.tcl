@@ -188,7 +188,9 @@ foreach {name pat} {bad_syntax {ERROR: layout: .*} bad_topname {ERROR: layout: .
 lassign $st(bad_make) code out
 check "bad_make: make fails and writes no report in lib" [expr {$code != 0 && ![file exists $T/bad_make_lib/ox_dfftg_1/signoff.txt]}] $code
 
-foreach c $checkers { $c }
+# each checker's own time (they run one after another in this process, after the jobs)
+set chk_t {}
+foreach c $checkers { set t1 [clock milliseconds]; $c; lappend chk_t [list $c [expr {([clock milliseconds] - $t1) / 1000.0}]] }
 
 # CPU cost per job (user + system, children included), largest first
 set cpu {}
@@ -205,5 +207,9 @@ if {[llength $cpu]} {
     foreach c [lrange $cpu 0 11] { puts [format "    %-22s %7.1f s CPU %7.1f s wall" {*}$c] }
 }
 
+set chk_t [lsort -real -decreasing -index 1 $chk_t]
+set tot 0; foreach c $chk_t { set tot [expr {$tot + [lindex $c 1]}] }
+puts [format "  checkers: %.0f s wall in all, one after another; largest: %s" $tot \
+    [join [lmap c [lrange $chk_t 0 3] {format "%s %.0f s" {*}$c}] ", "]]
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -24,8 +24,12 @@ all: tools $(foreach c,$(CELLS),$(LIB)/$(c)/signoff.txt)
 tools:
 	@tclsh flow/tools.tcl
 
-# full sign-off of one cell into build/<cell>/, then its committed report
-$(LIB)/%/signoff.txt: labs/*/%.sch $(wildcard labs/*/*.tcl) $(wildcard flow/*.tcl) | tools
+# full sign-off of one cell into build/<cell>/, then its committed report; run again where the
+# build is missing (a fresh clone has the reports, as new as their sources, but no build/)
+.PHONY: FORCE
+FORCE:
+.SECONDEXPANSION:
+$(LIB)/%/signoff.txt: labs/*/%.sch $(wildcard labs/*/*.tcl) $(wildcard flow/*.tcl) $$(if $$(wildcard $(BUILD)/$$*/$$*.gds),,FORCE) | tools
 	@echo "== sign-off $*"
 	@tclsh flow/signoff.tcl -cell $* -sch $(call labdir,$*)/$*.sch \
 	   -layout $(or $(LAYOUT),$(call labdir,$*)/$*.tcl) -out $(BUILD)/$* \

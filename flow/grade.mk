@@ -16,9 +16,10 @@ GRADE_LIBS := $(foreach d,$(GRADE_LABDIRS),$(foreach c,$(call grade_cells,$(d)),
 all: $(GRADE_REFS) $(GRADE_LIBS)
 
 # reference.txt and the lab's lib/<cell>/grade.txt come from one run (the references graded
-# against the reference.txt they give); a missing grade.txt alone is written from the last grades
+# against the reference.txt they give), run again where the lab's grades are not in build/ (a
+# fresh clone); a missing grade.txt alone is written from the last grades
 define grade_ref_rule
-$(1)/reference.txt: $(1)/lab.tcl $(wildcard $(1)/*.sch $(1)/*.tcl) $(wildcard flow/*.tcl) | tools
+$(1)/reference.txt: $(1)/lab.tcl $(wildcard $(1)/*.sch $(1)/*.tcl) $(wildcard flow/*.tcl) $(if $(wildcard $(BUILD)/grade/reference_$(notdir $(1))/*/grade.txt),,FORCE) | tools
 	@echo "== reference figures and grades $(notdir $(1))"
 	@tclsh flow/grade_ref.tcl -lab $(notdir $(1)) -out $$@ -lib $(LIB)
 $(foreach c,$(call grade_cells,$(1)),$(LIB)/$(c)/grade.txt): | $(1)/reference.txt

@@ -7,9 +7,14 @@ off in the kit's own KLayout DRC and LVS decks.
 ## Set-up and use
 
 ```
-make          # checks the tools, builds and signs off every reference cell, writes lib/<cell>/signoff.txt
+make          # checks the tools, builds and signs off every reference cell, writes lib/<cell>/signoff.txt,
+              # grades every reference (labs/<lab>/reference.txt, lib/<cell>/grade.txt)
 make test     # the test suite; ends with "N passed, N failed"
 ```
+
+`make` runs a step again where its sources changed or its build output is missing (a fresh clone
+has every committed report but no `build/`, so its first `make` does all of it; `make -j 4` runs
+cells side by side).
 
 Everything needed is on the course machines (magic, netgen, klayout, xschem, ngspice, tclsh,
 `$PDK_ROOT` with ihp-sg13g2, `$PYTHON_EXE` with klayout for the kit's decks). `make` names any tool

@@ -79,7 +79,13 @@ proc ox_dut_conn {ports cell map} {
 # few dozen devices, and ngspice's own threads then cost CPU without speed (the sdff function
 # bench: 34 CPU s multi-threaded, 5.5 CPU s on one thread, measured); benches run in parallel
 # processes instead.
+# Benches of two corners may share <dir> (char_cell runs tt and ss side by side): the file is
+# written under a name of its own and renamed over .spiceinit, so an ngspice starting meanwhile
+# reads the old or the new file whole, never a truncated one (it then loaded no models: "Unknown
+# model type psp103va", seen on the kit's dfrbp_1 at ss).
 proc ox_spiceinit {kitfile dir} {
     set f [open $kitfile]; set si [read $f]; close $f
-    set f [open [file join $dir .spiceinit] w]; puts $f "set num_threads=1\n$si"; close $f
+    set tmp [file join $dir .spiceinit.[pid]]
+    set f [open $tmp w]; puts $f "set num_threads=1\n$si"; close $f
+    file rename -force $tmp [file join $dir .spiceinit]
 }

@@ -1,10 +1,12 @@
 # flow/views.mk -- the library views of every signed-off cell (included by the Makefile).
-#   make views             regenerate every committed view: lib/<cell>/<cell>.lef, lib/oxbow_sg13g2.lef,
-#                          lib/oxbow_sg13g2_{tt_1p20V_25C,ss_1p08V_125C,ff_1p32V_m40C}.lib, lib/oxbow_sg13g2.v
+#   make views             regenerate every committed view: lib/<cell>/<cell>.cdl, lib/<cell>/<cell>.lef,
+#                          lib/oxbow_sg13g2.lef, lib/oxbow_sg13g2_{tt_1p20V_25C,ss_1p08V_125C,ff_1p32V_m40C}.lib,
+#                          lib/oxbow_sg13g2.v
+#   make cdl               lib/<cell>/<cell>.cdl only (flow/cdl_lib.tcl; also part of `make`)
 #   make lib CELL=<cell>   characterise one cell again (tt, ss, ff) and rewrite the Liberty and Verilog views
 #                          (the other cells' groups are kept from the committed Liberty files)
 #   make bench-lib [CELL=<cell>]   time the characterisation of one cell's three corners (limit 600 s)
-# Every cell gets LEF, Liberty and Verilog; the synchronisers (lab latency 2) as chains of flip-flops.
+# Every cell gets CDL (the staff schematic's LVS netlist), LEF, Liberty and Verilog; the synchronisers (lab latency 2) as chains of flip-flops.
 # Views are made from the cell's own sign-off build (build/<cell>/: .mag, R+C extracted netlist) and
 # our own ngspice runs (build/libchar/<cell>/). LEF in Magic (flow/lef.tcl), Liberty by
 # flow/lib_char.tcl + flow/lib_write.tcl, Verilog by flow/verilog_write.tcl.
@@ -14,17 +16,25 @@ VIEWS_LIBS := $(LIB)/oxbow_sg13g2_tt_1p20V_25C.lib $(LIB)/oxbow_sg13g2_ss_1p08V_
 VIEWS_LIB_CELLS := $(shell tclsh flow/views_cells.tcl lib)
 VIEWS_LEFS := $(foreach c,$(CELLS),$(LIB)/$(c)/$(c).lef)
 VIEWS_V    := $(LIB)/oxbow_sg13g2.v
+VIEWS_CDLS := $(foreach c,$(CELLS),$(LIB)/$(c)/$(c).cdl)
 VIEWS_MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 VIEWS_BENCH_CELL := $(or $(CELL),ox_dfftg_1)
 
-.PHONY: views lib lib-write bench-lib lef
-views: $(VIEWS_LEFS) $(LIB)/oxbow_sg13g2.lef $(VIEWS_LIBS) $(VIEWS_V)
+.PHONY: views lib lib-write bench-lib lef cdl
+views: $(VIEWS_CDLS) $(VIEWS_LEFS) $(LIB)/oxbow_sg13g2.lef $(VIEWS_LIBS) $(VIEWS_V)
+cdl: $(VIEWS_CDLS)
+# the CDL comes with every sign-off (make): it is the schematic's, no characterisation
+all: $(VIEWS_CDLS)
 lef: $(VIEWS_LEFS) $(LIB)/oxbow_sg13g2.lef
 
 # the sign-off build of a cell must exist (a fresh clone has the committed report but no build/)
 views_need_build = test -f $(BUILD)/$(1)/$(1).mag -a -f $(BUILD)/$(1)/$(1)_rc.spice || $(MAKE) --no-print-directory -B $(LIB)/$(1)/signoff.txt
 
 define VIEWS_CELL_RULES
+$(LIB)/$(1)/$(1).cdl: $(LIB)/$(1)/signoff.txt flow/cdl_lib.tcl
+	@$(call views_need_build,$(1))
+	@tclsh flow/cdl_lib.tcl $(BUILD)/$(1)/$(1).cdl $$@
+
 $(LIB)/$(1)/$(1).lef: $(LIB)/$(1)/signoff.txt flow/lef.tcl
 	@$(call views_need_build,$(1))
 	@env OX_CELL=$(1) OX_DIR=$(BUILD)/$(1) OX_OUT=$$@ magic -dnull -noconsole -rcfile $(VIEWS_MAGICRC) flow/lef.tcl \

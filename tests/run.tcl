@@ -165,6 +165,13 @@ foreach cell $cells {
     set a [apply [list f [lindex $strip 0]] $rep]
     set b [apply [list f [lindex $strip 0]] $T/$cell/signoff.txt]
     check "$cell: committed lib/$cell/signoff.txt matches a fresh sign-off" [expr {$a eq $b}] "run make to refresh it"
+    # the CDL view: the fresh sign-off's schematic netlist through flow/cdl_lib.tcl, byte for byte
+    # (this checkout's paths are not the committer's: equal means no checkout path in the file)
+    set ok [expr {![catch {exec tclsh flow/cdl_lib.tcl $T/$cell/$cell.cdl $T/$cell/lib_$cell.cdl} e]}]
+    set rd {{f} {if {![file readable $f]} { return "" }; set fh [open $f]; set t [read $fh]; close $fh; return $t}}
+    set a [apply $rd lib/$cell/$cell.cdl]
+    check "$cell: committed lib/$cell/$cell.cdl is the fresh schematic CDL" [expr {$ok && $a ne "" && $a eq [apply $rd $T/$cell/lib_$cell.cdl]}] \
+        "[expr {$ok ? "" : $e}] run make cdl"
 }
 
 # ---- damaged copies must fail the check that guards them

@@ -39,11 +39,12 @@ make bench-lib             # time one cell's three-corner characterisation (limi
 
 | file | what |
 |---|---|
+| `lib/<cell>/<cell>.cdl` | the staff schematic's LVS netlist (xschem, flow/cdl.tcl; subcells included), for a block's LVS: `make cdl`, also part of `make` |
 | `lib/<cell>/<cell>.lef`, `lib/oxbow_sg13g2.lef` | abstracts (Magic `lef write -pinonly`, flow/lef.tcl): CLASS CORE, SITE CoreSite, SYMMETRY X Y, SIZE = prBoundary, pins on Metal1 = the layout's labels, OBS on Metal1 and Metal2 (and Metal3 in the synchronisers): the cells route on Metal2 |
 | `lib/oxbow_sg13g2_{tt_1p20V_25C,ss_1p08V_125C,ff_1p32V_m40C}.lib` | Liberty (flow/lib_char.tcl, flow/lib_write.tcl): kit units, thresholds (50% delays, 20-80% slews) and index points; NLDM clk->Q and Q transition, setup/hold by bisection on the 10% pushout criterion, min pulse width, pin capacitance, internal power, leakage |
 | `lib/oxbow_sg13g2.v` | behavioural models with specify (clk->Q, $setuphold, $width; ff:tt:ss) for Icarus and Verilator |
 
-Every cell gets a LEF, Liberty and Verilog. A lab may list cells in `lab(views_pending)` (signed off
+Every cell gets a CDL, LEF, Liberty and Verilog. A lab may list cells in `lab(views_pending)` (signed off
 and graded, not yet characterised: left out of the Liberty, Verilog and block; `tclsh
 flow/views_cells.tcl pending` lists them; none today): `make lib CELL=<cell>`, then drop the cell
 from the list. RESET_B cells get clear arcs, recovery/removal and a RESET_B pulse width; a reset
@@ -161,7 +162,7 @@ boundary, t_CQ of the first stage is fitted against ln(offset) on the capture si
 |---|---|
 | `flow/` | the shared engine, one Tcl job per file: `template.tcl` (Magic cell template and column builder), `layout.tcl`, `cdl.tcl`, `drc_kit.tcl`, `lvs_kit.tcl`, `extract.tcl`, `lvs_netgen.tcl`, `bench_function.tcl`, `abut.tcl` + `abut_nets.tcl`, `signoff.tcl` (runs them all), `report.tcl`, `tools.tcl` |
 | `labs/<n>_<name>/` | per lab: schematics (`<cell>.sch`, the source of truth), layout scripts (`<cell>.tcl`), `lab.tcl` (pins, function, targets) |
-| `lib/` | committed reports (`<cell>/signoff.txt`, `<cell>/grade.txt`), views (`<cell>/<cell>.lef`, `oxbow_sg13g2.lef`, `.lib` per corner, `oxbow_sg13g2.v`), datasheet sources (`<cell>/datasheet.txt`, `figures.txt`) |
+| `lib/` | committed reports (`<cell>/signoff.txt`, `<cell>/grade.txt`), views (`<cell>/<cell>.cdl`, `<cell>/<cell>.lef`, `oxbow_sg13g2.lef`, `.lib` per corner, `oxbow_sg13g2.v`), datasheet sources (`<cell>/datasheet.txt`, `figures.txt`) |
 | `block/` | the OpenROAD block: `block.tcl` (data), `config.mk` (ORFS), `tb_ox_block.v` (gate-level testbench), committed `report.txt` and `signoff.txt` |
 | `tests/` | `run.tcl` (the suite), `cases/` (stimulus tables, damaged copies, bad input) |
 | `build/` | everything generated (GDS, extraction, decks' run folders): git-ignored |

@@ -205,12 +205,20 @@ proc tv_check {} {
 
     # ---- Icarus and verilator
     lassign $st(views_iverilog) code out
+    # the output in blocks, one per "CELL <c>" / "RCELL <c>" line, in one pass (a non-greedy regexp
+    # per cell over the whole 114 kB output took 240 s of the suite's serial checker time)
+    set blocks {}; set cur ""
+    foreach l [split $out \n] {
+        if {[regexp {^(R?CELL) (\S+)$} $l -> k n]} { set cur [list $k $n]; dict set blocks $cur ""; continue }
+        if {$cur ne ""} { dict append blocks $cur "$l\n" }
+    }
     set bad {}
     set tv_vm [tv_read lib/oxbow_sg13g2.v]
     foreach c $tv_libcells {
         # a cell without D (the reset synchroniser) has no setup/hold: tb_reset.v below checks it
         if {[regexp "module $c \\(.*?endmodule" $tv_vm body] && ![regexp {input [^;]*\mD\M} $body]} continue
-        if {![regexp "(?:^|\\n)CELL $c\\n(.*?)(\\nR?CELL|\$)" $out -> b]} { lappend bad "$c: no run"; continue }
+        if {![dict exists $blocks [list CELL $c]]} { lappend bad "$c: no run"; continue }
+        set b [dict get $blocks [list CELL $c]]
         set ok [expr {[regexp {CLEAN toggles=0 q=(\S) want=\1} $b] && [regexp {SETUP toggles=1 q=x} $b]
                       && [regexp {RECOVER toggles=1 q=(\S) want=\1} $b] && [regexp {HOLD toggles=2 q=x} $b]}]
         if {!$ok} { lappend bad "$c: [string map {\n " | "} $b]" }
@@ -218,7 +226,9 @@ proc tv_check {} {
     check "views: iverilog compiles the models; setup and hold violations toggle the \$setuphold notifier (Q -> X), clean edges do not" [expr {$code == 0 && ![llength $bad]}] [lrange $bad 0 1]
     # cells with RESET_B (none until the reset labs' cells are in the library)
     set bad {}; set nr 0
-    foreach {- c b} [regexp -all -inline {RCELL (\S+)\n(.*?)(?=\nR?CELL|$)} $out] {
+    dict for {k b} $blocks {
+        lassign $k kind c
+        if {$kind ne "RCELL"} continue
         incr nr
         set ok [expr {[regexp {SET toggles=0 q=1} $b] && [regexp {CLEAR toggles=0 q=0} $b] && [regexp {HELD toggles=0 q=0} $b]
                       && [regexp {EARLY toggles=0 q=0} $b] && [regexp {RELEASE toggles=0 q=1} $b] && [regexp {RECOVERY toggles=1 q=x} $b]

@@ -319,9 +319,13 @@ proc gen_src {opt} {
             append r4 " | [format %.1f [dict get $SB($c) setup10_ps]]"
         }
         lappend s $r1 $r2 $r3 $r4
+        # a latency-L chain has L-1 stages that may resolve, each with a period less the next
+        # stage's setup and its own clk-Q (stage k+1's taken as the first stage's: same flop, same load)
+        set nres [expr {$lat - 1}]
+        set trlab [expr {$nres > 1 ? "$nres (T - setup2 - clk-Q1)" : "T - setup2 - clk-Q1"}]
         foreach f {100 250 500} {
-            foreach c {tt ss} { set TR($f,$c) [expr {1e6/$f - [dict get $SB($c) setup10_ps] - [dict get $S1($c) clk_q_ps]}] }
-            lappend s "row Resolution time at $f MHz = T - setup2 - clk-Q1 \[ps\] | [format %.0f $TR($f,tt)] | [format %.0f $TR($f,ss)]"
+            foreach c {tt ss} { set TR($f,$c) [expr {$nres * (1e6/$f - [dict get $SB($c) setup10_ps] - [dict get $S1($c) clk_q_ps])}] }
+            lappend s "row Resolution time at $f MHz = $trlab \[ps\] | [format %.0f $TR($f,tt)] | [format %.0f $TR($f,ss)]"
         }
         if {[dict size $MT(tt)] && [dict size $MT(ss)]} {
             lappend s "row tau, resolution time constant \[ps\] | [v $MT(tt) tau_ps] | [v $MT(ss) tau_ps]"
@@ -339,7 +343,7 @@ proc gen_src {opt} {
             }
             lappend s "note Metastability (flow/bench_meta.tcl, make meta): rising D multisected to the capture boundary t_D,clk* (ngspice, reltol 1e-6, 1 ps step); t_CQ1 fitted against ln(delta) on the capture side over the range above (t_CQ1 >= plateau + [v $MT(tt) fit_excess_min_ps %.0f]/[v $MT(ss) fit_excess_min_ps %.0f] ps, delta >= [v $MT(tt) fit_delta_min_s %.0e] s: smaller offsets meet the simulator's resolution). T0 = 2 exp((a - clk-Q1)/tau), failing side taken as the mirror of the capturing one; MTBF = exp(t_r/tau) / (T0 f_clk f_data). For scale: a kit flop at 130 nm, tau 60-90 ps typical, 110-160 ps slow (public measurement)."
         }
-        lappend s "note Resolution time t_r: period - second stage setup (its flop's 10% pushout figure, lib/$sub) - first-stage clk-Q plateau to the second stage's D (sweep timing that net: make char-stage1)."
+        lappend s "note Resolution time t_r: period - second stage setup (its flop's 10% pushout figure, lib/$sub) - first-stage clk-Q plateau to the second stage's D (sweep timing that net: make char-stage1)[expr {$nres > 1 ? ", times the $nres stages that may resolve before Q (a stage still metastable at the next edge passes it on: the chances multiply, the resolution times add; stages 2..$nres taken as the first: same flop, same load)" : ""}]."
     }
     file mkdir [dict get $opt -out]
     set f [open [file join [dict get $opt -out] datasheet.txt] w]; puts $f [join $s \n]; close $f

@@ -36,7 +36,6 @@ set lab(dpin)      {ox_rsync_1 {RESET_B r} ox_rsync_2 {RESET_B r}}
 # datasheets (flow/datasheet.tcl): the subcell flop's own function text and kit peer
 set lab(cell_function)  {ox_dfrtg_1 "Q <= D on rising CLK; RESET_B low clears Q at once, without a clock" ox_dfrtg_2 "Q <= D on rising CLK; RESET_B low clears Q at once, without a clock"}
 set lab(cell_area_peer) {ox_dfrtg_1 {sg13g2_dfrbpq_1 1} ox_dfrtg_2 {sg13g2_dfrbpq_1 1}}
-# signed off and graded, LEF made, Liberty/Verilog not yet: their characterisation (latency 2 and 3
-# through R+C netlists, and the RESET_B arcs) did not fit the session that drew them. flow/views_cells.tcl
-# leaves them out of the Liberty, Verilog and block until the line below loses them (make lib CELL=<cell>).
+# cells signed off and graded but not yet characterised (flow/views_cells.tcl leaves them out of the
+# Liberty, Verilog and block until `make lib CELL=<cell>` and this list loses them): none today
 set lab(views_pending) {}

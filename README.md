@@ -122,7 +122,7 @@ reference (ox_dfftg_1/2, ox_sdff_1, ox_sync2_1) and checks every other one again
 ```
 make char CELL=<cell>            # t_DQ sweep, power, input load, patterns at tt and ss (C and R+C)
 make datasheet-src CELL=<cell>   # lib/<cell>/datasheet.txt + figures.txt (kit dfrbp_1 beside)
-make skew [SKEW_QUICK=1]         # lib/skew_stffse.txt + build/skew.pdf: the paper's Figs. 19.5.4-19.5.6 (needs lab 4, held back from this landing: see git log)
+make skew [SKEW_QUICK=1]         # lib/skew_stffse.txt + build/skew.pdf: the paper's Figs. 19.5.4-19.5.6
 ```
 
 The benches take each cell's active clock edge from its lab (`lab(edge)`; a falling-edge cell gets

@@ -317,7 +317,10 @@ if {"function" ni $want} { item function SKIP "not asked" "" - } else {
         if {$v ne ""} { lappend got "[string range $k 9 end] [lindex $v 0]" }
         if {[lindex $v 0] ne "PASS"} { lappend bad $k }
     }
-    set bt "Q follows D ($lab(function)) at tt and ss, C and R+C extraction"
+    # the cell's own function text where the lab gives one (lab(cell_function)); a cell whose D is
+    # tied inside (lab(tied): the reset synchroniser) has no D to follow
+    set ftxt [expr {[info exists lab(cell_function)] && [dict exists $lab(cell_function) $cell] ? [dict get $lab(cell_function) $cell] : $lab(function)}]
+    set bt "[expr {[info exists lab(tied)] && [dict exists $lab(tied) $cell] ? "Q as specified" : "Q follows D"}] ($ftxt) at tt and ss, C and R+C extraction"
     if {[llength $got] == 0} {
         item function FAIL $nores $bt 0
     } else {

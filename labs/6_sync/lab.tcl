@@ -33,8 +33,11 @@ set lab(tied)      {ox_rsync_1 {D 1} ox_rsync_2 {D 1}}
 # synchronous release; the asynchronous assertion is the function bench's), so its clk_q is the
 # release's CLK-to-Q and dq_min the smallest RESET_B-rise-to-Q less the two clock periods
 set lab(dpin)      {ox_rsync_1 {RESET_B r} ox_rsync_2 {RESET_B r}}
-# datasheets (flow/datasheet.tcl): the subcell flop's own function text and kit peer
-set lab(cell_function)  {ox_dfrtg_1 "Q <= D on rising CLK; RESET_B low clears Q at once, without a clock" ox_dfrtg_2 "Q <= D on rising CLK; RESET_B low clears Q at once, without a clock"}
+# a cell's own function text (datasheets, flow/datasheet.tcl, and the grader's function line) and
+# the subcell flop's kit peer
+set lab(cell_function)  {ox_dfrtg_1 "Q <= D on rising CLK; RESET_B low clears Q at once, without a clock" ox_dfrtg_2 "Q <= D on rising CLK; RESET_B low clears Q at once, without a clock"
+                         ox_rsync_1 "RESET_B low clears Q at once, without a clock; after RESET_B rises, Q rises on the second rising CLK edge (the first stage's D is tied high inside)"
+                         ox_rsync_2 "RESET_B low clears Q at once, without a clock; after RESET_B rises, Q rises on the second rising CLK edge (the first stage's D is tied high inside)"}
 set lab(cell_area_peer) {ox_dfrtg_1 {sg13g2_dfrbpq_1 1} ox_dfrtg_2 {sg13g2_dfrbpq_1 1}}
 # cells signed off and graded but not yet characterised (flow/views_cells.tcl leaves them out of the
 # Liberty, Verilog and block until `make lib CELL=<cell>` and this list loses them): none today

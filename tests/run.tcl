@@ -30,6 +30,12 @@ proc results {dir} {
     return $d
 }
 proc get {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "missing"} }
+# a file's text, "" when it is not there (the suite judges what a run left, which may be nothing)
+proc slurp {f} {
+    if {![file readable $f]} { return "" }
+    set fh [open $f]; set t [read $fh]; close $fh
+    return $t
+}
 
 # ---- run jobs: name -> command; at most $jobs at once (pipes run concurrently)
 proc run_all {jobs_list} {
@@ -98,15 +104,13 @@ proc check_dmg_lvs {what dir pat patlabel} {
     set r [results $dir]
     check "$what: kit LVS fails" [string match FAIL* [get $r lvs_kit]] [get $r lvs_kit]
     check "$what: netgen fails" [string match FAIL* [get $r lvs_netgen]] [get $r lvs_netgen]
-    set out ""
-    if {[file readable $dir/netgen/netgen.out]} { set fh [open $dir/netgen/netgen.out]; set out [read $fh]; close $fh }
+    set out [slurp $dir/netgen/netgen.out]
     check "$what: netgen names $patlabel" [regexp $pat $out] "see $dir/netgen/netgen.out"
 }
 # The same copy graded (grade.tcl -items LVS, job <job> into <dir>): LVS FAIL from both tools, 0 marks.
 proc check_grade_lvs_fail {what job dir} {
     upvar #0 st st
-    set g ""
-    if {[file readable $dir/grade.txt]} { set fh [open $dir/grade.txt]; set g [read $fh]; close $fh }
+    set g [slurp $dir/grade.txt]
     check "$what, graded: LVS FAIL from kit LVS and netgen, 0/20" \
         [expr {[lindex $st($job) 0] == 0 && [regexp {(?n)^LVS +FAIL kit LVS FAIL[^\n]*netgen FAIL[^\n]*\| 0/20$} $g]}] \
         [lindex [regexp -inline {(?n)^LVS .*$} $g] 0]
@@ -115,8 +119,7 @@ proc check_grade_lvs_fail {what job dir} {
 # The committed lib/<cell>/grade.txt (make reference) is byte for byte the fresh grade of the staff
 # reference in <fresh>/grade.txt (grade.txt depends on nothing but its input).
 proc check_lib_grade {cell fresh} {
-    set rd {{f} {if {![file readable $f]} { return "" }; set fh [open $f]; set t [read $fh]; close $fh; return $t}}
-    set a [apply $rd lib/$cell/grade.txt]; set b [apply $rd $fresh/grade.txt]
+    set a [slurp lib/$cell/grade.txt]; set b [slurp $fresh/grade.txt]
     check "$cell: committed lib/$cell/grade.txt is a fresh grade of the reference" [expr {$a ne "" && $a eq $b}] \
         "[expr {$a eq "" ? "no lib/$cell/grade.txt" : "differs from $fresh/grade.txt"}]: run make reference"
 }
@@ -149,8 +152,7 @@ foreach cell $cells {
 # width targets of the lab configs (CoreSites)
 foreach cfg [glob labs/*/lab.tcl] {
     foreach {cell target} [dict get [ox_lab_config $cfg] target_sites] {
-        set mag ""
-        if {[file readable $T/$cell/$cell.mag]} { set fh [open $T/$cell/$cell.mag]; set mag [read $fh]; close $fh }
+        set mag [slurp $T/$cell/$cell.mag]
         set w [expr {[regexp {FIXED_BBOX \S+ \S+ (\S+)} $mag -> x2] ? $x2*0.005 : 0}]
         set sites [expr {round($w/0.48)}]
         check "$cell: width $sites sites <= target $target" [expr {$w > 0 && $sites <= $target}] "[format %.2f $w] um"
@@ -168,9 +170,8 @@ foreach cell $cells {
     # the CDL view: the fresh sign-off's schematic netlist through flow/cdl_lib.tcl, byte for byte
     # (this checkout's paths are not the committer's: equal means no checkout path in the file)
     set ok [expr {![catch {exec tclsh flow/cdl_lib.tcl $T/$cell/$cell.cdl $T/$cell/lib_$cell.cdl} e]}]
-    set rd {{f} {if {![file readable $f]} { return "" }; set fh [open $f]; set t [read $fh]; close $fh; return $t}}
-    set a [apply $rd lib/$cell/$cell.cdl]
-    check "$cell: committed lib/$cell/$cell.cdl is the fresh schematic CDL" [expr {$ok && $a ne "" && $a eq [apply $rd $T/$cell/lib_$cell.cdl]}] \
+    set a [slurp lib/$cell/$cell.cdl]
+    check "$cell: committed lib/$cell/$cell.cdl is the fresh schematic CDL" [expr {$ok && $a ne "" && $a eq [slurp $T/$cell/lib_$cell.cdl]}] \
         "[expr {$ok ? "" : $e}] run make cdl"
 }
 

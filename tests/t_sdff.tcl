@@ -48,8 +48,7 @@ proc check_sdff {} {
     check "ox_sdff_1: keeper removed -> x droops past the threshold" [expr {$hn eq "FAIL"}] "$hn min=[expr {[dict exists $nk hold_min] ? [dict get $nk hold_min] : {?}}]"
     # grading the staff reference of lab 2: every item PASS, 100/100
     set gd $T/sd_grade/ox_sdff_1
-    set gt ""
-    if {[file readable $gd/grade.txt]} { set fh [open $gd/grade.txt]; set gt [read $fh]; close $fh }
+    set gt [slurp $gd/grade.txt]
     foreach it {DRC LVS function timing area} {
         check "grade lab 2 reference ox_sdff_1: $it PASS" [regexp -line "^$it +PASS " $gt] \
             [lindex [regexp -inline -line "^$it .*$" $gt] 0]

@@ -15,8 +15,7 @@ proc check_sync {} {
     upvar #0 st st T T
     # ---- the grade of the reference
     lassign $st(sync_grade) code out
-    set g ""
-    if {[file readable $T/sync_grade/ox_sync2_1/grade.txt]} { set fh [open $T/sync_grade/ox_sync2_1/grade.txt]; set g [read $fh]; close $fh }
+    set g [slurp $T/sync_grade/ox_sync2_1/grade.txt]
     check "sync grade reference ox_sync2_1: grader exits 0 and writes grade.txt" [expr {$code == 0 && $g ne ""}] [lindex [split [string trim $out] \n] end]
     foreach it {DRC LVS function timing area} {
         set l [lsearch -inline -regexp [split $g \n] "^$it\\s"]
